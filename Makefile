@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 LOGIC := $(BUILD)/logic
 
-.PHONY: all logic schematic codes sim test crossings plots clean
+.PHONY: all logic schematic layout codes sim test crossings plots clean
 
 all: logic schematic codes
 
@@ -41,6 +41,21 @@ schematic: $(CELLS:%=$(SCHEMATIC)/%.spice)
 
 $(SCHEMATIC)/%.spice: xschem/%.sch xschem/%.sym flow/netlist.sh
 	bash flow/netlist.sh $* $(@D)
+
+# drawn core
+# each script draws one block in Magic and writes NAME.gds into the folder it runs in
+
+LAYOUTS := carray swrow
+LAYOUT := $(BUILD)/layout
+MAGICRC = $(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUTS:%=$(LAYOUT)/%.gds)
+
+$(LAYOUT)/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$<: no $@ written" >&2; exit 1; }
 
 # testbench code sources
 

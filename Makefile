@@ -17,17 +17,16 @@ all: logic schematic codes
 
 # code logic
 
-logic: $(LOGIC)/code_logic.v $(LOGIC)/code_logic.spice
+logic: $(LOGIC)/code_logic.json $(LOGIC)/code_logic.spice
 
 # abc hangs in a dumb terminal when TMPDIR is a long path, so keep it short
-$(LOGIC)/code_logic.v: rtl/code_logic.sv flow/synth.tcl
+$(LOGIC)/code_logic.json: rtl/code_logic.sv flow/synth.tcl
 	@mkdir -p $(@D)
-	TMPDIR=/tmp RTL=$< NETLIST=$@ LIBERTY=$(LIBERTY) \
+	TMPDIR=/tmp RTL=$< NETLIST=$(LOGIC)/code_logic.v JSON=$@ LIBERTY=$(LIBERTY) \
 		$(YOSYS) -q -l $(LOGIC)/synth.log -c flow/synth.tcl </dev/null
 
-$(LOGIC)/code_logic.spice: $(LOGIC)/code_logic.v flow/verilog_to_spice.py
-	$(PYTHON) flow/verilog_to_spice.py --source rtl/code_logic.sv \
-		--cells $(CELLS_SPICE) --liberty $(LIBERTY) $< $@
+$(LOGIC)/code_logic.spice: $(LOGIC)/code_logic.json flow/json_to_spice.py
+	$(PYTHON) flow/json_to_spice.py --source rtl/code_logic.sv --cells $(CELLS_SPICE) $< $@
 
 clean:
 	rm -rf $(BUILD)

@@ -5,9 +5,7 @@
 
 * code logic
 xlogic VDD_DIG VSS clk rst_n i_s i_m_4 i_m_3 i_m_2 i_m_1 i_m_0 q_s q_m_4 q_m_3 q_m_2 q_m_1 q_m_0
-+ en_11 en_10 en_9 en_8 en_7 en_6 en_5 en_4 en_3 en_2 en_1 en_0
-+ axq_5 axq_4 axq_3 axq_2 axq_1 axq_0
-+ sgn_11 sgn_10 sgn_9 sgn_8 sgn_7 sgn_6 sgn_5 sgn_4 sgn_3 sgn_2 sgn_1 sgn_0
++ en_11 en_10 en_9 en_8 en_7 en_6 en_5 en_4 en_3 en_2 en_1 en_0 i_sgn q_sgn
 + code_logic
 
 * lo distribution, estimated wire loads
@@ -16,30 +14,30 @@ xclo90 lo90 VSS cparasitic C=40f
 xclo180 lo180 VSS cparasitic C=40f
 xclo270 lo270 VSS cparasitic C=40f
 
-* selectors and drivers
-xsel_u0 lo0 lo90 lo180 lo270 en_0 axq_0 sgn_0 sel_0 VDD_DRV VSS psel S=8
+* selectors and drivers, each cell's axis fixed: u0 to u2 and bi serve I, u3 to u5 and bq Q
+xsel_u0 lo0 lo90 lo180 lo270 en_0 VSS i_sgn sel_0 VDD_DRV VSS psel S=8
 xdrv_u0 sel_0 gd_0 VDD_DRV VSS drv S=8
-xsel_u1 lo0 lo90 lo180 lo270 en_1 axq_1 sgn_1 sel_1 VDD_DRV VSS psel S=8
+xsel_u1 lo0 lo90 lo180 lo270 en_1 VSS i_sgn sel_1 VDD_DRV VSS psel S=8
 xdrv_u1 sel_1 gd_1 VDD_DRV VSS drv S=8
-xsel_u2 lo0 lo90 lo180 lo270 en_2 axq_2 sgn_2 sel_2 VDD_DRV VSS psel S=8
+xsel_u2 lo0 lo90 lo180 lo270 en_2 VSS i_sgn sel_2 VDD_DRV VSS psel S=8
 xdrv_u2 sel_2 gd_2 VDD_DRV VSS drv S=8
-xsel_u3 lo0 lo90 lo180 lo270 en_3 axq_3 sgn_3 sel_3 VDD_DRV VSS psel S=8
+xsel_u3 lo0 lo90 lo180 lo270 en_3 VDD_DRV q_sgn sel_3 VDD_DRV VSS psel S=8
 xdrv_u3 sel_3 gd_3 VDD_DRV VSS drv S=8
-xsel_u4 lo0 lo90 lo180 lo270 en_4 axq_4 sgn_4 sel_4 VDD_DRV VSS psel S=8
+xsel_u4 lo0 lo90 lo180 lo270 en_4 VDD_DRV q_sgn sel_4 VDD_DRV VSS psel S=8
 xdrv_u4 sel_4 gd_4 VDD_DRV VSS drv S=8
-xsel_u5 lo0 lo90 lo180 lo270 en_5 axq_5 sgn_5 sel_5 VDD_DRV VSS psel S=8
+xsel_u5 lo0 lo90 lo180 lo270 en_5 VDD_DRV q_sgn sel_5 VDD_DRV VSS psel S=8
 xdrv_u5 sel_5 gd_5 VDD_DRV VSS drv S=8
-xsel_bi4 lo0 lo90 lo180 lo270 en_6 VSS sgn_6 sel_6 VDD_DRV VSS psel S=4
+xsel_bi4 lo0 lo90 lo180 lo270 en_6 VSS i_sgn sel_6 VDD_DRV VSS psel S=4
 xdrv_bi4 sel_6 gd_6 VDD_DRV VSS drv S=4
-xsel_bi2 lo0 lo90 lo180 lo270 en_7 VSS sgn_7 sel_7 VDD_DRV VSS psel S=2
+xsel_bi2 lo0 lo90 lo180 lo270 en_7 VSS i_sgn sel_7 VDD_DRV VSS psel S=2
 xdrv_bi2 sel_7 gd_7 VDD_DRV VSS drv S=2
-xsel_bi1 lo0 lo90 lo180 lo270 en_8 VSS sgn_8 sel_8 VDD_DRV VSS psel S=1
+xsel_bi1 lo0 lo90 lo180 lo270 en_8 VSS i_sgn sel_8 VDD_DRV VSS psel S=1
 xdrv_bi1 sel_8 gd_8 VDD_DRV VSS drv S=1
-xsel_bq4 lo0 lo90 lo180 lo270 en_9 VDD_DRV sgn_9 sel_9 VDD_DRV VSS psel S=4
+xsel_bq4 lo0 lo90 lo180 lo270 en_9 VDD_DRV q_sgn sel_9 VDD_DRV VSS psel S=4
 xdrv_bq4 sel_9 gd_9 VDD_DRV VSS drv S=4
-xsel_bq2 lo0 lo90 lo180 lo270 en_10 VDD_DRV sgn_10 sel_10 VDD_DRV VSS psel S=2
+xsel_bq2 lo0 lo90 lo180 lo270 en_10 VDD_DRV q_sgn sel_10 VDD_DRV VSS psel S=2
 xdrv_bq2 sel_10 gd_10 VDD_DRV VSS drv S=2
-xsel_bq1 lo0 lo90 lo180 lo270 en_11 VDD_DRV sgn_11 sel_11 VDD_DRV VSS psel S=1
+xsel_bq1 lo0 lo90 lo180 lo270 en_11 VDD_DRV q_sgn sel_11 VDD_DRV VSS psel S=1
 xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
 
 * gate straps and bottom-plate routes, estimated as 16/S and 4/S ohm, with 3 fF of route a unit

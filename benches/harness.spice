@@ -16,8 +16,9 @@ rlo90 lo90_source lo90 50
 rlo180 lo180_source lo180 50
 rlo270 lo270_source lo270 50
 
-* sample clock f_lo/10, first rising edge at 2 periods; reset released one period earlier
-vclk clk_source 0 pulse(0 {vdd} {2*period-edge/2} {edge} {edge} {5*period-edge} {10*period})
+* sample clock f_lo/clock_periods (set by the code file), first rising edge at 2 periods;
+* reset released one period earlier
+vclk clk_source 0 pulse(0 {vdd} {2*period-edge/2} {edge} {edge} {clock_periods*period/2-edge} {clock_periods*period})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {period-edge/2} 0 {period+edge/2} {vdd})
 rrst rst_source rst_n 50

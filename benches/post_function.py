@@ -11,7 +11,8 @@ from dubscpa.stimulus import CODES as BENCH_CODES  # noqa: E402
 
 CODES = BENCH_CODES["function"]
 
-# bottom plates of the 8, 4, 2 and 1 unit I cells, all on LO0 in the first code
+# bottom plates of the 8, 4, 2 and 1 unit I cells, all on LO0 at this code
+DELAY_CODE = (+31, 0)
 DELAY_COLUMNS = ["v(xdut.bp_0)", "v(xdut.bp_6)", "v(xdut.bp_7)", "v(xdut.bp_8)"]
 
 
@@ -26,9 +27,9 @@ def main():
     codes = [complex(i, q) for i, q in CODES]
     fit = measure.vector_error(measured, codes)
 
-    first_start = starts[0]
+    delay_start = starts[CODES.index(DELAY_CODE)]
     lo0_edges = measure.rising_crossings(time, lo0, vdd / 2)
-    lo0_edges = lo0_edges[(lo0_edges >= first_start) & (lo0_edges < first_start + periods * period)]
+    lo0_edges = lo0_edges[(lo0_edges >= delay_start) & (lo0_edges < delay_start + periods * period)]
     delays = [
         measure.mean_delay(
             lo0_edges,

@@ -21,7 +21,8 @@ def code_run(folder, bench, corner):
 def fullcode(folder, label, output):
     run = code_run(folder, "fullcode", "tt")
     data, time, start = run.data, run.time, run.starts[0]
-    keep = (time >= start) & (time <= start + 3 / measure.LO_FREQ)
+    # the measured period and the two before it
+    keep = (time >= start - 2 / measure.LO_FREQ) & (time <= start + 1 / measure.LO_FREQ)
     shown = (time[keep] - start) * 1e9
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
@@ -31,8 +32,8 @@ def fullcode(folder, label, output):
     axes[0].legend(loc="upper right", fontsize=7)
     axes[1].plot(shown, measure.column(data, "v(top_load)")[keep])
     axes[1].set_ylabel("load V")
-    axes[1].set_xlabel("ns into the measurement window")
-    figure.suptitle(f"full code at tt, schematic ({label})", fontsize=9)
+    axes[1].set_xlabel("ns from the start of the measured period")
+    figure.suptitle(f"full code at tt ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -51,7 +52,7 @@ def ampm(folder, label, output):
     axes[1].set_xlabel("diagonal code")
     axes[1].set_ylabel("phase against code 31, deg")
     axes[1].legend(fontsize=7)
-    figure.suptitle(f"AM-AM and AM-PM, schematic ({label})", fontsize=9)
+    figure.suptitle(f"AM-AM and AM-PM ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from dubscpa import measure  # noqa: E402
 from dubscpa.measure import MeasurementError  # noqa: E402
+from dubscpa import stimulus  # noqa: E402
+from dubscpa.stimulus import CLOCK_PERIODS  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREQ = 915e6
@@ -280,28 +282,30 @@ LO_FIRST = 0.3 * PERIOD
 LO_CENTRE = LO_FIRST + PERIOD / 8
 CLOCK_FIRST = 2.5 * PERIOD
 RESET_RELEASE = 6.0 * PERIOD
+REGISTER_DELAY = 0.3e-9
 
 
 def code_edges(count):
-    return CLOCK_FIRST + 10 * PERIOD * (1 + np.arange(count))
+    return CLOCK_FIRST + CLOCK_PERIODS * PERIOD * (1 + np.arange(count))
 
 
 def synthetic_run(codes):
     # each code is an output sinusoid (amplitude, phase against lo0 in degrees)
-    # held from its clock edge to the next one
+    # that takes over a register delay after its clock edge, as in the circuit,
+    # and holds until the next code does
     edges = code_edges(len(codes))
-    time = nonuniform_time(edges[-1] + 11.5 * PERIOD, 3e-12, 9e-12, seed=7)
+    time = nonuniform_time(edges[-1] + (CLOCK_PERIODS + 1.5) * PERIOD, 3e-12, 9e-12, seed=7)
 
     output = 0.05 * np.cos(2 * np.pi * FREQ * time + 1.0)
     for edge, (amplitude, phase) in zip(edges, codes):
         wave = amplitude * np.cos(2 * np.pi * FREQ * (time - LO_CENTRE) + math.radians(phase))
-        output = np.where(time >= edge, wave, output)
+        output = np.where(time >= edge + REGISTER_DELAY, wave, output)
 
     return time, {
         "time": time,
         "v(top_load)": output,
         "v(lo0)": pulse_train(time, LO_FIRST, PERIOD, PERIOD / 4),
-        "v(clk)": pulse_train(time, CLOCK_FIRST, 10 * PERIOD, 5 * PERIOD),
+        "v(clk)": pulse_train(time, CLOCK_FIRST, CLOCK_PERIODS * PERIOD, CLOCK_PERIODS * PERIOD / 2),
         "v(rst_n)": step(time, RESET_RELEASE, 0, VDD),
     }
 
@@ -310,7 +314,7 @@ def add_supplies(time, columns, switch, driver, logic, settle_factor=1.0):
     # currents as ngspice reports them for delivering sources, with ripple
     # that averages out over whole periods and a settling value before the
     # measurement window
-    first_window = code_edges(1)[0] + 7 * PERIOD
+    first_window = code_edges(1)[0] + measure.SETTLE_PERIODS * PERIOD
     ripple = 1 + 0.4 * np.sin(2 * np.pi * FREQ * time) + 0.2 * np.cos(4 * np.pi * FREQ * time)
     for name, current in [("i(vsw)", switch), ("i(vdrv)", driver), ("i(vdig)", logic)]:
         level = step(time, first_window - PERIOD / 2, settle_factor * current, current)
@@ -319,7 +323,8 @@ def add_supplies(time, columns, switch, driver, logic, settle_factor=1.0):
 
 def truncate(columns, count):
     # end half a period before the last code window does
-    keep = columns["time"] <= code_edges(count)[-1] + 9.5 * PERIOD
+    window_end = code_edges(count)[-1] + (measure.SETTLE_PERIODS + measure.WINDOW_PERIODS) * PERIOD
+    keep = columns["time"] <= window_end - 0.5 * PERIOD
     return {name: values[keep] for name, values in columns.items()}
 
 
@@ -350,11 +355,11 @@ def test_post_fullcode(tmp_path):
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=0.01)
     assert figures["psw_mw"] == pytest.approx(9.6, rel=1e-3)
     assert figures["pdrv_mw"] == pytest.approx(3.6, rel=1e-3)
-    # the logic is averaged from half a period after its clock edge over ten
-    # periods: six at the settling level of twice its current, four at it
-    assert figures["pdig_mw"] == pytest.approx(1.92, rel=1e-3)
-    assert figures["pdc_mw"] == pytest.approx(15.12, rel=1e-3)
-    assert figures["eff_pct"] == pytest.approx(100 * pout / 15.12e-3, rel=3e-3)
+    # the logic is averaged from half a period after its clock edge over eight
+    # periods: six at the settling level of twice its current, two at it
+    assert figures["pdig_mw"] == pytest.approx(2.1, rel=1e-3)
+    assert figures["pdc_mw"] == pytest.approx(15.3, rel=1e-3)
+    assert figures["eff_pct"] == pytest.approx(100 * pout / 15.3e-3, rel=3e-3)
     assert figures["phase_deg"] == pytest.approx(-35.0, abs=0.05)
     assert figures["pulse_pct"] == pytest.approx(30.0, abs=0.05)
 
@@ -386,21 +391,23 @@ def test_post_ampm(tmp_path):
 
 
 def test_post_function(tmp_path):
-    codes = np.array([complex(i, q) for i, q in FUNCTION_CODES])
+    bench_codes = stimulus.CODES["function"]
+    codes = np.array([complex(i, q) for i, q in bench_codes])
     distortion = np.ones(len(codes), dtype=complex)
-    distortion[5] = 1.06 * np.exp(0.02j)
-    distortion[9] = 0.98
+    distortion[bench_codes.index((+1, -2))] = 1.06 * np.exp(0.02j)
+    distortion[bench_codes.index((+7, -5))] = 0.98
     measured = 0.021 * np.exp(1j * math.radians(-40)) * codes * distortion
     outputs = [(abs(value), math.degrees(np.angle(value))) for value in measured]
     time, columns = synthetic_run(outputs)
 
-    # the plate delays hold in the first code only, later codes add 60 ps
-    second_edge = code_edges(2)[1]
+    # the plate delays hold in the (+31, 0) code only, other codes add 60 ps
+    slot = code_edges(len(codes))[bench_codes.index((+31, 0))]
+    inside = (time >= slot) & (time < slot + CLOCK_PERIODS * PERIOD)
     delays = {"v(xdut.bp_0)": 18e-12, "v(xdut.bp_6)": 25e-12, "v(xdut.bp_7)": 31e-12, "v(xdut.bp_8)": 12e-12}
     for name, delay in delays.items():
-        early = pulse_train(time, LO_FIRST + delay, PERIOD, PERIOD / 4)
-        late = pulse_train(time, LO_FIRST + delay + 60e-12, PERIOD, PERIOD / 4)
-        columns[name] = np.where(time < second_edge, early, late)
+        held = pulse_train(time, LO_FIRST + delay, PERIOD, PERIOD / 4)
+        moved = pulse_train(time, LO_FIRST + delay + 60e-12, PERIOD, PERIOD / 4)
+        columns[name] = np.where(inside, held, moved)
     write_wrdata(tmp_path / "function.txt", columns)
 
     result, figures = run_post("post_function.py", tmp_path)

@@ -35,7 +35,7 @@ def test_codes_change_on_falling_edge_before_their_register_edge():
     codes = [(1, 0), (-2, 0)]
     lines = {line.split()[0]: line for line in stimulus.sources(codes) if line.startswith("v")}
     period = stimulus.PERIOD
-    falling = stimulus.clock_edge(1) - 5 * period
+    falling = stimulus.clock_edge(1) - stimulus.CLOCK_PERIODS * period / 2
 
     # registered at the first edge: +1
     assert level_at(lines["vi_m_0"], stimulus.clock_edge(0)) == 1
@@ -50,7 +50,7 @@ def test_codes_change_on_falling_edge_before_their_register_edge():
 
 def test_run_covers_last_window():
     count = len(stimulus.CODES["function"])
-    last_window_end = stimulus.clock_edge(count - 1) + 10 * stimulus.PERIOD
+    last_window_end = stimulus.clock_edge(count - 1) + stimulus.CLOCK_PERIODS * stimulus.PERIOD
     assert stimulus.stop_time(count) > last_window_end + 0.5 * stimulus.PERIOD
 
 

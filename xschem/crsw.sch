@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {pmos 39u: under a third of the 210 ohm unit,} 140 -40 0 0 0.25 0.25 {}
-T {so it stays in triode at 90% swing at ss_cold} 140 -15 0 0 0.25 0.25 {}
-T {rsil 43.3u and 49.6u: two thirds and four fifths} 140 80 0 0 0.25 0.25 {}
-T {of each side} 140 105 0 0 0.25 0.25 {}
-T {nmos 19.5u: a fifth of the unit} 140 370 0 0 0.25 0.25 {}
+T {pmos 35.1u: 30% of the 213 ohm unit, the narrowest that} 140 -40 0 0 0.25 0.25 {}
+T {keeps the ratio under 1.5 at ss mos with bcs rsil} 140 -15 0 0 0.25 0.25 {}
+T {rsil 41.5u and 48u: the rest of each side,} 140 80 0 0 0.25 0.25 {}
+T {so up and down match at tt} 140 105 0 0 0.25 0.25 {}
+T {nmos 17.55u: a fifth of the unit} 140 370 0 0 0.25 0.25 {}
 T {m=S: every cell is S unit devices, so delay and RC match} -200 510 0 0 0.25 0.25 {}
 T {wire loads} 600 330 0 0 0.3 0.3 {}
 N 20 -30 20 -80 {}
@@ -47,21 +47,21 @@ C {devices/iopin.sym} -380 20 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -380 50 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=mp
 l=0.13u
-w=39u
+w=35.1u
 ng=12
 m=\{S\}
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=mn
 l=0.13u
-w=19.5u
+w=17.55u
 ng=6
 m=\{S\}
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 20 110 0 0 {name=rp
 w=2u
-l=43.3u
+l=41.5u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -69,7 +69,7 @@ b=0
 m=\{S\}}
 C {sg13g2_pr/rsil.sym} 20 270 0 0 {name=rn
 w=2u
-l=49.6u
+l=48u
 model=rsil
 body=VSS
 spiceprefix=X

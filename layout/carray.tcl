@@ -1,12 +1,13 @@
 # carray: 62 cap_cmim units in common centroid inside a dummy ring, bottom-plate routes to the south edge
 
-# placement, north row first; every unit and its mirror through the centre belong to one cell
-# (bi1 and bq1 excepted), and X is a dummy
+# placement, north row first: every unit and its mirror through the centre belong to one cell
+# (bi1 and bq1 excepted), X is a dummy, and the two cells of a column alternate by row so that
+# no line runs beside a line of its own cell
 set placement {
-    {u0 u2 u4 u4 u3 u1 bi4 bq4 X   bq2 u0 u2 u5 u5 u3 u1}
-    {u1 u3 u5 u5 u2 u0 bi2 bi1 bq4 bi4 u1 u3 u4 u4 u2 u0}
-    {u0 u2 u4 u4 u3 u1 bi4 bq4 bq1 bi2 u0 u2 u5 u5 u3 u1}
-    {u1 u3 u5 u5 u2 u0 bq2 X   bq4 bi4 u1 u3 u4 u4 u2 u0}
+    {u4 u2 u0 u0 u3 u5 bi4 bq4 X   bq2 u4 u2 u1 u1 u3 u5}
+    {u5 u3 u1 u1 u2 u4 bi2 bi1 bq4 bi4 u5 u3 u0 u0 u2 u4}
+    {u4 u2 u0 u0 u3 u5 bi4 bq4 bq1 bi2 u4 u2 u1 u1 u3 u5}
+    {u5 u3 u1 u1 u2 u4 bq2 X   bq4 bi4 u5 u3 u0 u0 u2 u4}
 }
 set cells {u0 u1 u2 u3 u4 u5 bi4 bi2 bi1 bq4 bq2 bq1}
 set size {u0 8 u1 8 u2 8 u3 8 u4 8 u5 8 bi4 4 bi2 2 bi1 1 bq4 4 bq2 2 bq1 1}
@@ -23,7 +24,7 @@ set bus_width 0.8       ;# Metal3 bus height for each unit
 set bus_space 0.6
 set stub_space 1.0
 set top_width 8.0       ;# TopMetal2 over the middle column, 16 mA/um
-set reach {bi4 45 bq4 45 bq1 14}    ;# buses drawn past their taps, see below
+set reach {u0 95 u1 95 u2 95 u3 95 u4 95 u5 95 bi4 60 bi2 27 bi1 12 bq4 76 bq2 28 bq1 21}   ;# bus trims
 
 set last_row [expr {[llength $placement] - 1}]
 set last_col [expr {[llength [lindex $placement 0]] - 1}]
@@ -116,9 +117,10 @@ foreach name $cells {
     set stub($name) [list [expr {$x1 + $shift}] [expr {$x2 + $shift}]]
 }
 
-# Metal3 buses under the ring, north to south in pin order, each from its taps to its stub.
-# The 4-unit and bq1 buses are drawn past their taps so that every cell's route has the same
-# capacitance a unit as the long unary buses give theirs (load within 7% by extraction).
+# Metal3 buses under the ring, north to south in pin order, each from its taps to its stub and
+# at least its reach either side of the middle. The unary buses all span the core. The others
+# are drawn past their taps to trim each cell's load, because their shorter routes have less
+# resistance: a unit's load times 220 ohm plus R*S times 160 fF then agrees within 0.3 ps.
 set y [expr {$ring_bottom - 1.0}]
 foreach name $cells {
     lassign $stub($name) west east
@@ -138,7 +140,7 @@ foreach name $cells {
 }
 set south [expr {$y + $bus_space - 1.5}]
 
-# taps: each line goes on down to its own bus
+# taps: each line goes on down to its own bus, with the same vias for every unit
 foreach {name x1 x2 yc} $lines {
     set tap [expr {$bus_top($name) - $bus_width}]
     rect m4 $x1 $tap $x2 $ring_bottom
@@ -186,9 +188,10 @@ select top cell
 puts "carray bbox [box values] um"
 gds write carray.gds
 
-# route resistance from this geometry, as the mean Elmore path resistance of a cell's units
-# times S; Metal2 to Metal4 sheet and Via2 to Via4 resistance at the typical and the high
-# corner of the SG13G2 interconnect technology file and Magic extraction rules
+# route resistance from this geometry: R*S is the mean over a cell's units of the Elmore path
+# resistance, each segment weighted by the units beyond it. Sheet and via resistance of Metal2
+# to Metal4 and Via2 to Via4: typical from the kit's interconnect technology file (ITF), high
+# from the high-resistance corner of the kit's Magic extraction rules.
 proc cuts {w h} {
     set space [expr {$w >= 1.42 && $h >= 1.42 ? 0.29 : 0.22}]
     return [expr {int(($w - 0.01 + $space) / (0.19 + $space)) * int(($h - 0.01 + $space) / (0.19 + $space))}]
@@ -199,13 +202,14 @@ foreach {corner sheet via} {typical 0.088 9.0 high 0.103 20.0} {
         set height [expr {$s * $bus_width}]
         lassign $stub($name) x1 x2
         set pin [expr {($x1 + $x2) / 2}]
-        set r [expr {$sheet * ($bus_top($name) - $bus_width / 2 - $south) / ($x2 - $x1) + $via / [cuts [expr {$x2 - $x1}] $bus_width]}]
+        set centre [expr {$bus_top($name) - $bus_width / 2}]
+        set r [expr {$sheet * ($centre - $south) / ($x2 - $x1) + $via / [cuts [expr {$x2 - $x1}] $bus_width]}]
         set sum [expr {$r * $s * $s}]
         set taps {}
         foreach {line x1 x2 yc} $lines {
             if {$line ne $name} { continue }
             set w [expr {$x2 - $x1}]
-            set sum [expr {$sum + $via / [cuts $w 10.0] + $sheet * ($yc - $bus_top($name) + $bus_width / 2) / $w + $via / [cuts $w $bus_width]}]
+            set sum [expr {$sum + $via / [cuts $w 10.0] + $sheet * ($yc - $centre) / $w + $via / [cuts $w $bus_width]}]
             lappend taps [expr {($x1 + $x2) / 2}]
         }
         set points [lsort -real -unique [concat $taps $pin]]

@@ -10,8 +10,11 @@ import klayout.lay as lay
 
 # IHP SG13G2 GDS layers in drawing order, with colour and KLayout dither pattern (0 solid, 1 hollow)
 LAYERS = [
+    ((31, 0), "NWell", 0xe8e8c0, 0),
+    ((1, 0), "Activ", 0x60c060, 0),
+    ((5, 0), "GatPoly", 0xd03030, 0),
     ((67, 0), "Metal5", 0xf0c8a0, 0),
-    ((8, 0), "Metal1", 0x3050c0, 0),
+    ((8, 0), "Metal1", 0x3050c0, 2),
     ((10, 0), "Metal2", 0xc8a000, 0),
     ((30, 0), "Metal3", 0x20a060, 0),
     ((50, 0), "Metal4", 0x8040c0, 0),

@@ -18,9 +18,9 @@ set plate 5.5           ;# half the Metal5 plate
 set top_half 4.7        ;# half the TopMetal1 over the MIM contact
 set strap 4.0           ;# plate-to-plate straps on TopMetal1 and Metal5
 set span 10.2           ;# the lines of a column stay under its plates
-set unit_width 1.2      ;# line and tap width, on a 3.0 pitch across the whole core
+set unit_width 1.0      ;# line and tap width, on a 3.0 pitch across the whole core
 set stub_width 1.2      ;# stub width for each unit
-set bus_width 0.8       ;# Metal3 bus height for each unit
+set bus_width 0.7       ;# Metal3 bus height for each unit
 set bus_space 0.6
 set stub_space 1.0
 set top_width 8.0       ;# TopMetal2 over the middle column, 16 mA/um

@@ -17,7 +17,7 @@ set pitch 12.0          ;# 11.0 Metal5 plate and a 1.0 gap, wide Metal5 needs 0.
 set plate 5.5           ;# half the Metal5 plate
 set top_half 4.7        ;# half the TopMetal1 over the MIM contact
 set strap 4.0           ;# plate-to-plate straps on TopMetal1 and Metal5
-set span 10.2           ;# the lines of a column stay under its plates
+set span 10.0           ;# the lines of a column stay under its plates
 set unit_width 1.0      ;# line and tap width, on a 3.0 pitch across the whole core
 set stub_width 1.2      ;# stub width for each unit
 set bus_width 0.7       ;# Metal3 bus height for each unit

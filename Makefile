@@ -13,7 +13,7 @@ LOGIC := $(BUILD)/logic
 
 .PHONY: all logic schematic layout codes sim test crossings plots clean
 
-all: logic schematic codes
+all: logic schematic layout codes
 
 # code logic
 
@@ -44,7 +44,7 @@ $(SCHEMATIC)/%.spice: xschem/%.sch xschem/%.sym flow/netlist.sh
 # drawn core
 # each script draws one block in Magic and writes NAME.gds into the folder it runs in
 
-LAYOUTS := carray swrow
+LAYOUTS := carray
 LAYOUT := $(BUILD)/layout
 MAGICRC = $(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -40,46 +40,35 @@ xdrv_bq2 sel_10 gd_10 VDD_DRV VSS drv S=2
 xsel_bq1 lo270 lo90 en_11 q_sgn sel_11 VDD_DRV VSS psel S=1
 xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
 
-* gate straps and bottom-plate routes, estimated as 16/S and 4/S ohm, with 3 fF of route a unit
+* gate straps, estimated as 16/S ohm; bottom-plate routes inside carray from its drawn geometry
+* (typical sheet and via resistance), because the extraction keeps only their capacitance
 xrg_u0 gd_0 g_0 Rparasitic R=2
-xrb_u0 bs_0 bp_0 Rparasitic R=0.5
-xcb_u0 bp_0 VSS cparasitic C=24f
+xrb_u0 bs_0 bp_0 Rparasitic R=1.96
 xrg_u1 gd_1 g_1 Rparasitic R=2
-xrb_u1 bs_1 bp_1 Rparasitic R=0.5
-xcb_u1 bp_1 VSS cparasitic C=24f
+xrb_u1 bs_1 bp_1 Rparasitic R=1.87
 xrg_u2 gd_2 g_2 Rparasitic R=2
-xrb_u2 bs_2 bp_2 Rparasitic R=0.5
-xcb_u2 bp_2 VSS cparasitic C=24f
+xrb_u2 bs_2 bp_2 Rparasitic R=1.85
 xrg_u3 gd_3 g_3 Rparasitic R=2
-xrb_u3 bs_3 bp_3 Rparasitic R=0.5
-xcb_u3 bp_3 VSS cparasitic C=24f
+xrb_u3 bs_3 bp_3 Rparasitic R=1.81
 xrg_u4 gd_4 g_4 Rparasitic R=2
-xrb_u4 bs_4 bp_4 Rparasitic R=0.5
-xcb_u4 bp_4 VSS cparasitic C=24f
+xrb_u4 bs_4 bp_4 Rparasitic R=1.77
 xrg_u5 gd_5 g_5 Rparasitic R=2
-xrb_u5 bs_5 bp_5 Rparasitic R=0.5
-xcb_u5 bp_5 VSS cparasitic C=24f
+xrb_u5 bs_5 bp_5 Rparasitic R=1.78
 xrg_bi4 gd_6 g_6 Rparasitic R=4
-xrb_bi4 bs_6 bp_6 Rparasitic R=1
-xcb_bi4 bp_6 VSS cparasitic C=12f
+xrb_bi4 bs_6 bp_6 Rparasitic R=3.15
 xrg_bi2 gd_7 g_7 Rparasitic R=8
-xrb_bi2 bs_7 bp_7 Rparasitic R=2
-xcb_bi2 bp_7 VSS cparasitic C=6f
+xrb_bi2 bs_7 bp_7 Rparasitic R=6.38
 xrg_bi1 gd_8 g_8 Rparasitic R=16
-xrb_bi1 bs_8 bp_8 Rparasitic R=4
-xcb_bi1 bp_8 VSS cparasitic C=3f
+xrb_bi1 bs_8 bp_8 Rparasitic R=12.89
 xrg_bq4 gd_9 g_9 Rparasitic R=4
-xrb_bq4 bs_9 bp_9 Rparasitic R=1
-xcb_bq4 bp_9 VSS cparasitic C=12f
+xrb_bq4 bs_9 bp_9 Rparasitic R=2.99
 xrg_bq2 gd_10 g_10 Rparasitic R=8
-xrb_bq2 bs_10 bp_10 Rparasitic R=2
-xcb_bq2 bp_10 VSS cparasitic C=6f
+xrb_bq2 bs_10 bp_10 Rparasitic R=6.24
 xrg_bq1 gd_11 g_11 Rparasitic R=16
-xrb_bq1 bs_11 bp_11 Rparasitic R=4
-xcb_bq1 bp_11 VSS cparasitic C=3f
+xrb_bq1 bs_11 bp_11 Rparasitic R=11.48
 
 * switch row and array
 xrow g_11 g_10 g_9 g_8 g_7 g_6 g_5 g_4 g_3 g_2 g_1 g_0 bs_11 bs_10 bs_9 bs_8 bs_7 bs_6 bs_5 bs_4 bs_3 bs_2 bs_1 bs_0 VDD_SW VSS swrow
-xarray bp_11 bp_10 bp_9 bp_8 bp_7 bp_6 bp_5 bp_4 bp_3 bp_2 bp_1 bp_0 top carray
+xarray bp_11 bp_10 bp_9 bp_8 bp_7 bp_6 bp_5 bp_4 bp_3 bp_2 bp_1 bp_0 top VSS carray
 xctop top VSS cparasitic C=100f
 .ends

@@ -1,4 +1,6 @@
 dubscpa switch_dc: every switch size in both states, output forced from 10% to 90% of vdd
+* g_ratio takes the conductance as current over voltage across the unit; g_inc_ratio takes
+* the slope dI/dV instead, and is printed for reference only
 * the output follows the normalised sweep vx through a vcvs, and a 0 V source senses its current
 vx x 0 0.5
 vhigh in_down 0 {vdd}
@@ -41,6 +43,7 @@ eforce1down force1down 0 x 0 {vdd}
 dc vx 0.1 0.9 0.01
 let vdd = v(vdd_sw)[0]
 let g_ratio = 0
+let g_inc_ratio = 0
 let r_up = 0
 let r_down = 0
 let gup = abs(i(vsense8up)) / (vdd - v(out8up))
@@ -48,6 +51,12 @@ let gdown = abs(i(vsense8down)) / v(out8down)
 let ratio = max(vecmax(gup) / vecmin(gup), vecmax(gdown) / vecmin(gdown))
 if ratio > g_ratio
   let g_ratio = ratio
+end
+let dup = abs(deriv(i(vsense8up))) / vdd
+let ddown = abs(deriv(i(vsense8down))) / vdd
+let ratio = max(vecmax(dup) / vecmin(dup), vecmax(ddown) / vecmin(ddown))
+if ratio > g_inc_ratio
+  let g_inc_ratio = ratio
 end
 * unit resistance at half swing, worst of the sizes
 let rup = 8 / gup[40]
@@ -64,6 +73,12 @@ let ratio = max(vecmax(gup) / vecmin(gup), vecmax(gdown) / vecmin(gdown))
 if ratio > g_ratio
   let g_ratio = ratio
 end
+let dup = abs(deriv(i(vsense4up))) / vdd
+let ddown = abs(deriv(i(vsense4down))) / vdd
+let ratio = max(vecmax(dup) / vecmin(dup), vecmax(ddown) / vecmin(ddown))
+if ratio > g_inc_ratio
+  let g_inc_ratio = ratio
+end
 * unit resistance at half swing, worst of the sizes
 let rup = 4 / gup[40]
 let rdown = 4 / gdown[40]
@@ -78,6 +93,12 @@ let gdown = abs(i(vsense2down)) / v(out2down)
 let ratio = max(vecmax(gup) / vecmin(gup), vecmax(gdown) / vecmin(gdown))
 if ratio > g_ratio
   let g_ratio = ratio
+end
+let dup = abs(deriv(i(vsense2up))) / vdd
+let ddown = abs(deriv(i(vsense2down))) / vdd
+let ratio = max(vecmax(dup) / vecmin(dup), vecmax(ddown) / vecmin(ddown))
+if ratio > g_inc_ratio
+  let g_inc_ratio = ratio
 end
 * unit resistance at half swing, worst of the sizes
 let rup = 2 / gup[40]
@@ -94,6 +115,12 @@ let ratio = max(vecmax(gup) / vecmin(gup), vecmax(gdown) / vecmin(gdown))
 if ratio > g_ratio
   let g_ratio = ratio
 end
+let dup = abs(deriv(i(vsense1up))) / vdd
+let ddown = abs(deriv(i(vsense1down))) / vdd
+let ratio = max(vecmax(dup) / vecmin(dup), vecmax(ddown) / vecmin(ddown))
+if ratio > g_inc_ratio
+  let g_inc_ratio = ratio
+end
 * unit resistance at half swing, worst of the sizes
 let rup = 1 / gup[40]
 let rdown = 1 / gdown[40]
@@ -104,6 +131,6 @@ if rdown > r_down
   let r_down = rdown
 end
 let r_diff_pct = 200 * abs(r_up - r_down) / (r_up + r_down)
-print g_ratio r_up r_down r_diff_pct
+print g_ratio g_inc_ratio r_up r_down r_diff_pct
 .endc
 .end

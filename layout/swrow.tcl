@@ -1,0 +1,282 @@
+# unit slice, as in the crsw schematic
+set pmos_w 39.0
+set pmos_ng 12
+set nmos_w 19.5
+set nmos_ng 6
+set mos_l 0.13
+set rsil_w 2.0
+set rsilp_l 43.3
+set rsiln_l 49.6
+
+# wiring
+set gate_bus_h 4.0
+set out_bus_h 6.0
+set bar_h 0.8
+set riser_w 1.4
+set link_w 1.6
+set feed_w 0.6
+
+# cells from west to east: name, units S, index k
+set cells {u0 8 0 u1 8 1 u2 8 2 u3 8 3 u4 8 4 u5 8 5 bi4 4 6 bi2 2 7 bi1 1 8 bq4 4 9 bq2 2 10 bq1 1 11}
+
+snap internal
+units microns
+
+proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+# labels wait for the flat cell, since flatten -nolabels drops the top cell's own too
+set pins {}
+proc pin {name layer x1 y1 x2 y2} {
+    lappend ::pins [list $name $layer $x1 $y1 $x2 $y2]
+}
+
+# label positions of a generated cell: bbox, first stripe, stripe pitch, gate strip, resistor heads
+proc geometry {cell} {
+    load $cell
+    select top cell
+    set g(bbox) [box values]
+    if {![string match rsil* $cell]} {
+        findlabel S1
+        lassign [box values] x1 y1
+        findlabel S3
+        set g(pitch) [expr {([lindex [box values] 0] - $x1) / 2.0}]
+        set g(d0) [list [expr {$x1 - $g(pitch)}] $y1]
+        findlabel G
+        set g(gate) [lindex [box values] 1]
+    } else {
+        findlabel R1
+        set g(top) [lindex [box values] 1]
+        findlabel R2
+        set g(bottom) [lindex [box values] 1]
+    }
+    return [array get g]
+}
+
+# devices
+# even stripes (outer ones included) are sources with Metal2, odd ones drains on Metal1 only,
+# so the drain is the ng/2 inner stripes that the model assumes for even ng
+set pwf [expr {$pmos_w / $pmos_ng}]
+set nwf [expr {$nmos_w / $nmos_ng}]
+set fet_options {conn_gates 1 botc 1 topc 0 viasrc 0 viagate 0 m 1}
+set pcell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pwf l $mos_l nf $pmos_ng {*}$fet_options]
+set ncell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $nwf l $mos_l nf $nmos_ng {*}$fet_options]
+# no guard ring on the resistors: their body is the substrate, tied to VSS in every slice
+set rpcell [magic::gencell_makecell sg13g2::rsil w $rsil_w l $rsilp_l bar 0 guard 0 m 1]
+set rncell [magic::gencell_makecell sg13g2::rsil w $rsil_w l $rsiln_l bar 0 guard 0 m 1]
+array set pg [geometry $pcell]
+array set ng [geometry $ncell]
+array set rpg [geometry $rpcell]
+array set rng [geometry $rncell]
+
+cellname create swrow_drawn
+load swrow_drawn
+
+# slice floor plan, x from the slice's west edge and y from the row's south edge
+lassign $pg(bbox) pbx1 pby1 pbx2 pby2
+lassign $ng(bbox) nbx1 nby1 nbx2 nby2
+set pbw [expr {$pbx2 - $pbx1}]
+set nbw [expr {$nbx2 - $nbx1}]
+set half [expr {$riser_w / 2.0}]
+
+# the pitch fits the pmos, the nmos with the pmos gate feed and the nmos drain riser beside it,
+# and the two resistors
+set pitch [expr {max($pbw + 0.5, 4.0 * ($nbw - $pbw / 2.0 + 0.65 + $feed_w + $half), 2.0 * $rsil_w + 2.0)}]
+set pitch [expr {ceil($pitch * 50.0) / 50.0}]
+set xp [expr {$pitch / 2.0}]
+set xn [expr {$xp + $pbx1 - $nbx1}]
+set xrp [expr {$pitch / 4.0}]
+set xrn [expr {3.0 * $pitch / 4.0}]
+
+# nmos row
+set yn [expr {$gate_bus_h + 0.4 - $nby1}]
+set n_first [expr {$xn + [lindex $ng(d0) 0]}]
+set n_last [expr {$xn - [lindex $ng(d0) 0]}]
+set n_mid [expr {$yn + [lindex $ng(d0) 1]}]
+set n_top [expr {$n_mid + $nwf / 2.0}]
+set dn_bar [expr {$n_top + 0.25}]
+set ptap_y [expr {$dn_bar + $bar_h + 0.3}]
+set ptap_top [expr {$ptap_y + 0.6}]
+
+# pmos row, in its own n-well above the substrate tie
+set yp [expr {$ptap_top + 1.2 - $pby1}]
+set p_first [expr {$xp + [lindex $pg(d0) 0]}]
+set p_last [expr {$xp - [lindex $pg(d0) 0]}]
+set p_mid [expr {$yp + [lindex $pg(d0) 1]}]
+set p_top [expr {$p_mid + $pwf / 2.0}]
+set p_gate [expr {$yp + $pg(gate)}]
+set dp_bar [expr {$p_top + 0.25}]
+set ntap_y [expr {$dp_bar + $bar_h + 0.3}]
+set ntap_top [expr {$ntap_y + 0.6}]
+set well_top [expr {$ntap_top + 0.4}]
+
+# the pmos gate feed climbs between the nmos and the nmos drain riser
+set feed_x1 [expr {$xn + $nbx2 + 0.3}]
+set feed_x2 [expr {$xrn - $half - 0.35}]
+set stack_x2 [expr {$xrn - $half - 0.4}]
+
+# the nmos drain riser, widened east up to the next slice
+set riser_x1 [expr {$xrn - $half}]
+set riser_x2 [expr {$pitch + $n_first - 0.5}]
+set link [expr {$link_w / 2.0}]
+set head [expr {$rsil_w / 2.0 - 0.07}]
+
+# resistors, tops level so that both meet the output strap
+set r_top [expr {$well_top + 2.0 + max([lindex $rpg(bbox) 3] - [lindex $rpg(bbox) 1], [lindex $rng(bbox) 3] - [lindex $rng(bbox) 1])}]
+set yrn [expr {$r_top - [lindex $rng(bbox) 3]}]
+set yrp [expr {$r_top - [lindex $rpg(bbox) 3]}]
+set out_y [expr {$yrn + $rng(top)}]
+set rp_contact [expr {$yrp + $rpg(bottom)}]
+set rn_contact [expr {$yrn + $rng(bottom)}]
+set out_bus [expr {$r_top + 1.0}]
+set row_top [expr {$out_bus + $out_bus_h}]
+
+# supply split: VSS on TopMetal1 below it, VDD on TopMetal1 above it, VSS on TopMetal2 over both
+set split [expr {($ptap_top + $dp_bar) / 2.0}]
+set rail_top [expr {$r_top - 4.0}]
+
+set units_all 0
+foreach {name units k} $cells { incr units_all $units }
+set row_w [expr {$units_all * $pitch}]
+set n_gate [expr {$yn + $ng(gate)}]
+set dn_top [expr {$dn_bar + $bar_h}]
+set dp_top [expr {$dp_bar + $bar_h}]
+
+# rails, painted before the vias that land on them
+# strips no wider than 30 um need no slits (Slt.c), and TopMetal2 strips that wide keep 5 um apart
+proc strips {layer y1 y2 gap} {
+    upvar #0 row_w row_w
+    set count [expr {int(ceil(($y2 - $y1 + $gap) / (30.0 + $gap)))}]
+    set width [expr {($y2 - $y1 - ($count - 1) * $gap) / $count}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$y1 + $i * ($width + $gap)}]
+        rect $layer 0 $y $row_w [expr {$y + $width}]
+    }
+}
+strips metal6 0 [expr {$split - 0.82}] 1.64
+strips metal6 [expr {$split + 0.82}] $rail_top 1.64
+strips metal7 0 $rail_top 5.0
+rect nwell 0 [expr {$yp + $pby1 + 0.06}] $row_w $well_top
+
+set x_cell 0.0
+foreach {name units k} $cells {
+    set x_end [expr {$x_cell + $units * $pitch}]
+    set x_mid [expr {($x_cell + $x_end) / 2.0}]
+    for {set s 0} {$s < $units} {incr s} {
+        set x0 [expr {$x_cell + $s * $pitch}]
+        place $pcell [expr {$x0 + $xp}] $yp
+        place $ncell [expr {$x0 + $xn}] $yn
+        place $rpcell [expr {$x0 + $xrp}] $yrp
+        place $rncell [expr {$x0 + $xrn}] $yrn
+
+        # nmos gate onto the gate bus
+        rect metal1 [expr {$x0 + $n_first}] [expr {$gate_bus_h - 0.1}] [expr {$x0 + $n_last}] $n_gate
+
+        # nmos combs
+        for {set j 0} {$j <= $nmos_ng} {incr j} {
+            set x [expr {$x0 + $n_first + $j * $ng(pitch)}]
+            if {$j % 2} {
+                rect metal1 [expr {$x - 0.13}] $n_mid [expr {$x + 0.13}] $dn_top
+            } else {
+                rect metal2 [expr {$x - 0.1}] $n_mid [expr {$x + 0.1}] $ptap_top
+            }
+        }
+        rect metal2 [expr {$x0 + $n_first - 0.1}] $dn_bar [expr {$x0 + $n_last + 0.1}] $ptap_top
+
+        # substrate tie and VSS tap
+        rect ptap [expr {$x0 + $n_first - 0.15}] $ptap_y [expr {$x0 + $n_last + 0.15}] $ptap_top
+        foreach layer {ptapc via1} {
+            rect $layer [expr {$x0 + $n_first - 0.08}] [expr {$ptap_y + 0.07}] [expr {$x0 + $n_last + 0.08}] [expr {$ptap_top - 0.07}]
+        }
+        foreach layer {via2 via3 via4 via5} {
+            rect $layer [expr {$x0 + $n_first - 0.1}] $dn_bar [expr {$x0 + $n_last + 0.1}] $ptap_top
+        }
+        rect via6 [expr {$x0 + 0.5}] 0.5 [expr {$x0 + $pitch - 0.5}] [expr {$split - 1.32}]
+
+        # nmos drain up to its resistor on Metal3, with vias kept clear of the resistor head's own
+        foreach layer {metal1 via1 via2} {
+            rect $layer [expr {$x0 + $riser_x1}] $dn_bar [expr {$x0 + $riser_x2}] $ptap_top
+        }
+        rect metal3 [expr {$x0 + $riser_x1}] $dn_bar [expr {$x0 + $riser_x2}] [expr {$rn_contact - 0.45}]
+        set pad_x1 [expr {$x0 + $xrp + $link + 0.4}]
+        foreach layer {metal1 metal2} {
+            rect $layer $pad_x1 [expr {$ntap_top + 0.35}] [expr {$x0 + $riser_x2}] [expr {$rn_contact + 0.1}]
+        }
+        foreach layer {via1 via2} {
+            rect $layer $pad_x1 [expr {$ntap_top + 0.35}] [expr {$x0 + $riser_x2}] [expr {$rn_contact - 0.45}]
+        }
+
+        # pmos gate strap, fed from the gate bus past the nmos
+        rect metal1 [expr {$x0 + $p_first}] [expr {$p_gate - 0.5}] [expr {$x0 + $p_last}] [expr {$p_gate + 0.08}]
+        rect via1 [expr {$x0 + $p_first}] [expr {$p_gate - 0.5}] [expr {$x0 + $p_last}] [expr {$p_gate - 0.04}]
+        rect metal2 [expr {$x0 + $feed_x1}] [expr {$gate_bus_h - 0.1}] [expr {$x0 + $feed_x2}] [expr {$p_gate - 0.04}]
+
+        # pmos combs
+        for {set j 0} {$j <= $pmos_ng} {incr j} {
+            set x [expr {$x0 + $p_first + $j * $pg(pitch)}]
+            if {$j % 2} {
+                rect metal1 [expr {$x - 0.13}] $p_mid [expr {$x + 0.13}] $dp_top
+            } else {
+                rect metal2 [expr {$x - 0.1}] $p_mid [expr {$x + 0.1}] $ntap_top
+            }
+        }
+        rect metal2 [expr {$x0 + $p_first - 0.1}] $dp_bar [expr {$x0 + $p_last + 0.1}] $ntap_top
+
+        # n-well tie and VDD tap
+        rect ntap [expr {$x0 + $xrp + $link + 0.4}] $ntap_y [expr {$x0 + $p_last + 0.15}] $ntap_top
+        foreach layer {ntapc via1} {
+            rect $layer [expr {$x0 + $xrp + $link + 0.47}] [expr {$ntap_y + 0.07}] [expr {$x0 + $p_last + 0.08}] [expr {$ntap_top - 0.07}]
+        }
+        foreach layer {via2 via3 via4 via5} {
+            rect $layer [expr {$x0 + $p_first - 0.1}] $dp_bar [expr {$x0 + $stack_x2}] $ntap_top
+        }
+
+        # pmos drain to its resistor
+        rect metal1 [expr {$x0 + $xrp - $link}] $dp_bar [expr {$x0 + $xrp + $link}] [expr {$rp_contact + 0.1}]
+
+        # output strap from both resistor heads up to the output bus
+        rect metal1 [expr {$x0 + $xrp - $head}] [expr {$out_y - 0.1}] [expr {$x0 + $xrn + $head}] [expr {$out_bus + 0.1}]
+        rect metal2 [expr {$x0 + $xrp - $head}] $out_y [expr {$x0 + $xrn + $head}] [expr {$out_bus + 0.1}]
+    }
+
+    # drain bars, gate bus and output bus of the cell
+    # the drain bars join the slices as the schematic's m = S does
+    set x_last [expr {$x_end - $pitch}]
+    rect metal1 [expr {$x_cell + $n_first - 0.13}] $dn_bar [expr {$x_last + $riser_x2}] $dn_top
+    rect metal1 [expr {$x_cell + $p_first - 0.13}] $dp_bar [expr {$x_last + $p_last + 0.13}] $dp_top
+    foreach layer {via1 via2} {
+        rect $layer [expr {$x_cell + 0.15}] 0 [expr {$x_end - 0.15}] $gate_bus_h
+    }
+    foreach layer {via1 via2 via3 via4} {
+        rect $layer [expr {$x_cell + 0.15}] $out_bus [expr {$x_end - 0.15}] $row_top
+    }
+    pin in_$k metal2 [expr {$x_mid - 0.5}] 0 [expr {$x_mid + 0.5}] 0.5
+    pin bp_$k metal3 [expr {$x_mid - 0.5}] [expr {$row_top - 0.5}] [expr {$x_mid + 0.5}] $row_top
+    puts [format "cell %s: x %.2f to %.2f, in_%d and bp_%d at x %.2f" $name $x_cell $x_end $k $k $x_mid]
+    set x_cell $x_end
+}
+pin VDD metal6 0 [expr {$split + 1.0}] 1.0 [expr {$split + 2.0}]
+pin VSS metal7 0 0.5 1.0 1.5
+
+puts [format "row: %.2f x %.2f um, slice pitch %.2f um" $row_w $row_top $pitch]
+
+# written flat: the generated devices' contacts and implants merge with the straps painted over
+# them, which Magic's hierarchical GDS output reports as a parent-child conflict
+flatten -nolabels swrow
+load swrow
+foreach p $pins {
+    lassign $p name layer x1 y1 x2 y2
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+}
+gds write swrow.gds
+quit -noprompt

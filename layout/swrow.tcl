@@ -11,7 +11,7 @@ set rsiln_l 49.6
 # wiring
 set gate_bus_h 4.0
 set out_bus_h 6.0
-set bar_h 0.8
+set bar_h 1.2
 set riser_w 1.4
 set link_w 1.6
 set feed_w 0.6

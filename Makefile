@@ -44,7 +44,7 @@ $(SCHEMATIC)/%.spice: xschem/%.sch xschem/%.sym flow/netlist.sh
 # drawn core
 # each script draws one block in Magic and writes NAME.gds into the folder it runs in
 
-LAYOUTS := carray
+LAYOUTS := carray swrow
 LAYOUT := $(BUILD)/layout
 MAGICRC = $(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 

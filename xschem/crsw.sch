@@ -10,7 +10,6 @@ T {rsil 41.5u and 48u: the rest of each side,} 140 80 0 0 0.25 0.25 {}
 T {so up and down match at tt} 140 105 0 0 0.25 0.25 {}
 T {nmos 17.55u: a fifth of the unit} 140 370 0 0 0.25 0.25 {}
 T {m=S: every cell is S unit devices, so delay and RC match} -200 510 0 0 0.25 0.25 {}
-T {wire loads} 600 330 0 0 0.3 0.3 {}
 N 20 -30 20 -80 {}
 N 20 0 30 0 {}
 N 30 0 30 -80 {}
@@ -35,12 +34,6 @@ N -100 0 -100 190 {}
 N -100 190 -100 380 {}
 N -100 380 -20 380 {}
 N -180 190 -100 190 {}
-N 640 410 640 390 {}
-N 640 470 640 490 {}
-N 740 410 740 390 {}
-N 740 470 740 490 {}
-N 840 410 840 390 {}
-N 840 470 840 490 {}
 C {devices/ipin.sym} -400 -40 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -380 -10 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -380 20 0 0 {name=p3 lab=VDD}
@@ -81,12 +74,3 @@ C {devices/lab_pin.sym} -40 55 0 0 {name=l7 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 240 190 2 0 {name=l8 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -40 325 0 0 {name=l9 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} -180 190 0 0 {name=l10 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cpara.sym} 640 440 0 0 {name=cdp model=cparasitic C=\{S*1f\} spiceprefix=X}
-C {devices/lab_pin.sym} 640 390 0 0 {name=l11 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 640 490 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 740 440 0 0 {name=cdn model=cparasitic C=\{S*1f\} spiceprefix=X}
-C {devices/lab_pin.sym} 740 390 0 0 {name=l13 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 740 490 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 440 0 0 {name=cout model=cparasitic C=\{S*2f\} spiceprefix=X}
-C {devices/lab_pin.sym} 840 390 0 0 {name=l15 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 840 490 0 0 {name=l16 sig_type=std_logic lab=VSS}

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from collections import OrderedDict
+
+# pins that a device's model treats as interchangeable when their parameters match
+SYMMETRIC = {"sg13_lv_nmos": (0, 2), "sg13_lv_pmos": (0, 2)}
+MOS_SIDES = (("ad", "as"), ("pd", "ps"))
+
+
+class MergeError(Exception):
+    pass
+
+
+def parse_value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise MergeError(f"cannot read the value {text!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    unit = match.group(2).lower()
+    if unit not in scale:
+        raise MergeError(f"unknown unit in {text!r}")
+    return float(match.group(1)) * scale[unit]
+
+
+def device_key(fields):
+    # X name, nodes..., model, key=value...
+    params = [f for f in fields[1:] if "=" in f]
+    words = [f for f in fields[1:] if "=" not in f]
+    nodes, model = words[:-1], words[-1]
+    values = OrderedDict(p.split("=", 1) for p in params)
+    multiplier = parse_value(values.pop("m", "1"))
+    if model in SYMMETRIC and all(values.get(a) == values.get(b) for a, b in MOS_SIDES):
+        first, second = SYMMETRIC[model]
+        if nodes[second] < nodes[first]:
+            nodes[first], nodes[second] = nodes[second], nodes[first]
+    return (tuple(nodes), model, tuple(values.items())), multiplier
+
+
+def merge(lines):
+    devices = OrderedDict()
+    capacitors = OrderedDict()
+    resistors = []
+    head, tail = [], []
+    for line in lines:
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            (tail if devices or capacitors else head).append(line)
+            continue
+        kind = fields[0][0].upper()
+        if kind == "X" and not fields[0].startswith(".") and len(fields) > 3:
+            key, multiplier = device_key(fields)
+            devices[key] = devices.get(key, 0) + multiplier
+        elif kind == "C":
+            if len(fields) != 4:
+                raise MergeError(f"capacitor line not understood: {line.strip()}")
+            pair = tuple(sorted(fields[1:3]))
+            capacitors[pair] = capacitors.get(pair, 0.0) + parse_value(fields[3])
+        elif kind == "R" and len(fields) == 4:
+            # the extractor ties each floating net to ground through a huge resistor
+            resistors.append(line)
+        elif fields[0].lower() == ".ends":
+            tail.append(line)
+        elif fields[0].lower() == ".subckt":
+            head.append(line)
+        else:
+            raise MergeError(f"line not understood: {line.strip()}")
+
+    out = list(head) + resistors
+    for number, ((nodes, model, params), multiplier) in enumerate(devices.items()):
+        text = " ".join(f"{name}={value}" for name, value in params)
+        count = f" m={multiplier:g}" if multiplier != 1 else ""
+        out.append(f"X{number} {' '.join(nodes)} {model} {text}{count}".rstrip())
+    for number, ((first, second), value) in enumerate(capacitors.items()):
+        if first != second:
+            out.append(f"C{number} {first} {second} {value * 1e15:.6g}f")
+    return out + [line for line in tail if line.strip()]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="merge parallel devices of an extracted netlist into one device with m")
+    parser.add_argument("netlist")
+    parser.add_argument("output")
+    options = parser.parse_args(argv)
+    try:
+        with open(options.netlist) as handle:
+            lines = handle.read().splitlines()
+        merged = merge(lines)
+    except (OSError, MergeError) as error:
+        sys.exit(f"merge_parallel: {options.netlist}: {error}")
+    with open(options.output, "w") as handle:
+        handle.write(f"* {options.netlist} with parallel devices merged by flow/merge_parallel.py\n")
+        handle.write("\n".join(merged) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

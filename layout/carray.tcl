@@ -1,13 +1,14 @@
 # carray: 62 cap_cmim units in common centroid inside a dummy ring, bottom-plate routes to the south edge
 
 # placement, north row first: every unit and its mirror through the centre belong to one cell
-# (bi1 and bq1 excepted), X is a dummy, and the two cells of a column alternate by row so that
-# no line runs beside a line of its own cell
+# (bi1 and bq1 excepted), X is a dummy. Each unary cell fills a column and its mirror, so that
+# its plates join on Metal5 and no route of it passes under another cell's plate. bi1 and bq1
+# sit in the south row right above their pins.
 set placement {
-    {u4 u2 u0 u0 u3 u5 bi4 bq4 X   bq2 u4 u2 u1 u1 u3 u5}
-    {u5 u3 u1 u1 u2 u4 bi2 bi1 bq4 bi4 u5 u3 u0 u0 u2 u4}
-    {u4 u2 u0 u0 u3 u5 bi4 bq4 bq1 bi2 u4 u2 u1 u1 u3 u5}
-    {u5 u3 u1 u1 u2 u4 bq2 X   bq4 bi4 u5 u3 u0 u0 u2 u4}
+    {u0 u1 u2 u3 u4 u5 bi4 X   X   bq4 u5 u4 u3 u2 u1 u0}
+    {u0 u1 u2 u3 u4 u5 bi4 bi2 bq2 bq4 u5 u4 u3 u2 u1 u0}
+    {u0 u1 u2 u3 u4 u5 bq4 bq2 bi2 bi4 u5 u4 u3 u2 u1 u0}
+    {u0 u1 u2 u3 u4 u5 bq4 bi1 bq1 bi4 u5 u4 u3 u2 u1 u0}
 }
 set cells {u0 u1 u2 u3 u4 u5 bi4 bi2 bi1 bq4 bq2 bq1}
 set size {u0 8 u1 8 u2 8 u3 8 u4 8 u5 8 bi4 4 bi2 2 bi1 1 bq4 4 bq2 2 bq1 1}
@@ -16,15 +17,26 @@ set size {u0 8 u1 8 u2 8 u3 8 u4 8 u5 8 bi4 4 bi2 2 bi1 1 bq4 4 bq2 2 bq1 1}
 set pitch 12.0          ;# 11.0 Metal5 plate and a 1.0 gap, wide Metal5 needs 0.6
 set plate 5.5           ;# half the Metal5 plate
 set top_half 4.7        ;# half the TopMetal1 over the MIM contact
-set strap 4.0           ;# plate-to-plate straps on TopMetal1 and Metal5
-set span 10.0           ;# the lines of a column stay under its plates
-set unit_width 1.0      ;# line and tap width, on a 3.0 pitch across the whole core
-set stub_width 1.2      ;# stub width for each unit
-set bus_width 0.7       ;# Metal3 bus height for each unit
-set bus_space 0.6
+set strap 4.0           ;# plate-to-plate straps on TopMetal1, and on Metal5 between dummies
+set join 9.0            ;# Metal5 between the plates of one cell
+set stub_width 1.2      ;# pin width for each unit
 set stub_space 1.0
 set top_width 8.0       ;# TopMetal2 over the middle column, 16 mA/um
-set reach {u0 95 u1 95 u2 95 u3 95 u4 95 u5 95 bi4 60 bi2 27 bi1 12 bq4 76 bq2 28 bq1 21}   ;# bus trims
+set bus_order {bq2 bi2 bq4 bi4 u0 u1 u2 u3 u4 u5}
+set bus_height {u0 2.0 u1 2.0 u2 2.0 u3 2.0 u4 2.0 u5 2.0 bi4 3.0 bi2 3.0 bq4 3.0 bq2 3.0}
+set bus_space 4.5       ;# TopMetal1 side coupling falls off slowly, 1.64 is the minimum
+set pin_stack 6.0       ;# Via2 to TopVia2 above each pin
+# binary pin stacks, x from and to: Via2 to Via4, TopVia1, TopVia2 and the TopMetal2 stub.
+# TopMetal1 needs 1.64 and TopMetal2 2.0 between neighbours, so bi2 and bq2 spread east over
+# the Metal3 of the one-unit cell beside them.
+set pin_binary {
+    bi4 {79.4 83.6 80.0 82.9 79.6 82.6}
+    bi2 {85.2 87.0 85.6 86.6 85.6 87.6}
+    bq4 {90.8 95.0 91.3 94.3 90.9 94.7}
+    bq2 {96.6 98.4 97.1 98.1 96.8 98.8}
+}
+set target 12.0         ;# R*S of every route in ohm, typical
+set widest {u0 8.0 u1 8.0 u2 8.0 u3 8.0 u4 8.0 u5 8.0 bi4 2.4 bi2 1.6 bi1 1.2 bq4 2.4 bq2 1.6 bq1 1.2}
 
 set last_row [expr {[llength $placement] - 1}]
 set last_col [expr {[llength [lindex $placement 0]] - 1}]
@@ -54,7 +66,8 @@ for {set row -1} {$row <= $last_row + 1} {incr row} {
     }
 }
 
-# top plates joined on TopMetal1; dummies joined on TopMetal1 and Metal5 and tied through TopVia1
+# top plates joined on TopMetal1; dummies joined on TopMetal1 and Metal5 and tied through
+# TopVia1; the bottom plates of one cell's neighbouring units joined on Metal5
 for {set row -1} {$row <= $last_row + 1} {incr row} {
     for {set col -1} {$col <= $last_col + 1} {incr col} {
         set x [expr {$col * $pitch}]
@@ -64,7 +77,15 @@ for {set row -1} {$row <= $last_row + 1} {incr row} {
             set other_row [expr {$row - $north}]
             set other_col [expr {$col + $east}]
             if {$other_row < -1 || $other_col > $last_col + 1} { continue }
-            if {($here eq "dummy") != ([unit_at $other_row $other_col] eq "dummy")} { continue }
+            set other [unit_at $other_row $other_col]
+            if {$here ne "dummy" && $other eq $here} {
+                if {$east} {
+                    rect m5 [expr {$x + $plate}] [expr {$y - $join / 2}] [expr {$x + $pitch - $plate}] [expr {$y + $join / 2}]
+                } else {
+                    rect m5 [expr {$x - $join / 2}] [expr {$y + $plate}] [expr {$x + $join / 2}] [expr {$y + $pitch - $plate}]
+                }
+            }
+            if {($here eq "dummy") != ($other eq "dummy")} { continue }
             if {$east} {
                 set x1 [expr {$x + $top_half}]; set x2 [expr {$x + $pitch - $top_half}]
                 set y1 [expr {$y - $strap / 2}]; set y2 [expr {$y + $strap / 2}]
@@ -87,19 +108,29 @@ for {set row -1} {$row <= $last_row + 1} {incr row} {
     }
 }
 
-# lines: one a unit on Metal4, from under its plate to the ring, in the slot of its row
-set ring_bottom [expr {-$pitch - $plate}]
-set slot [expr {($span - $unit_width) / $last_row}]
-set lines {}
+# lines: one on Metal3 for each cell of a column, from a pad under its southmost plate, the
+# plates above it being joined on Metal5. Metal3 rather than Metal4 because a line that passes
+# under another cell's plate couples to its Metal5 about a third as much.
+set slots {{0.0} {-3.0 3.0} {-4.0 0.0 4.0}}
+set pin_lines {7 {bi2 -4.0 bq2 0.0 bi1 4.9} 8 {bq2 -4.0 bi2 0.0 bq1 4.3}}   ;# one-unit lines over their pins
+set columns {}
 for {set col 0} {$col <= $last_col} {incr col} {
+    set here {}
     for {set row 0} {$row <= $last_row} {incr row} {
         set name [lindex $placement $row $col]
-        set x1 [expr {$col * $pitch - $span / 2 + $row * $slot}]
-        set x2 [expr {$x1 + $unit_width}]
-        set yc [expr {($last_row - $row) * $pitch}]
-        rect m4 $x1 $ring_bottom $x2 [expr {$yc + 5.0}]
-        rect via4 $x1 [expr {$yc - 5.0}] $x2 [expr {$yc + 5.0}]
-        if {$name ne "X"} { lappend lines $name $x1 $x2 $yc }
+        if {$name eq "X"} { continue }
+        dict lappend here $name $row
+    }
+    if {[dict exists $pin_lines $col]} {
+        set offsets [dict get $pin_lines $col]
+    } else {
+        set offsets {}
+        foreach name [dict keys $here] offset [lindex $slots [expr {[dict size $here] - 1}]] {
+            lappend offsets $name $offset
+        }
+    }
+    dict for {name rows} $here {
+        lappend columns $name [expr {$col * $pitch + [dict get $offsets $name]}] $rows
     }
 }
 
@@ -117,42 +148,147 @@ foreach name $cells {
     set stub($name) [list [expr {$x1 + $shift}] [expr {$x2 + $shift}]]
 }
 
-# Metal3 buses under the ring, north to south in pin order, each from its taps to its stub and
-# at least its reach either side of the middle. The unary buses all span the core. The others
-# are drawn past their taps to trim each cell's load, because their shorter routes have less
-# resistance: a unit's load times 220 ohm plus R*S times 160 fF then agrees within 0.3 ps.
-set y [expr {$ring_bottom - 1.0}]
-foreach name $cells {
+# TopMetal1 buses under the ring, binary cells north, each from its westmost line to its
+# eastmost line and over its pin. TopMetal1 has a fifth of Metal3's sheet resistance and half
+# its area capacitance to the substrate.
+set ring_bottom [expr {-$pitch - $plate}]
+set y [expr {$ring_bottom - 2.0}]
+foreach name $bus_order {
     lassign $stub($name) west east
-    if {[dict exists $reach $name]} {
-        set west [expr {min($west, $middle - [dict get $reach $name])}]
-        set east [expr {max($east, $middle + [dict get $reach $name])}]
-    }
-    foreach {line x1 x2 yc} $lines {
+    foreach {line xl rows} $columns {
         if {$line ne $name} { continue }
-        set west [expr {min($west, $x1)}]
-        set east [expr {max($east, $x2)}]
+        set west [expr {min($west, $xl - 1.5)}]
+        set east [expr {max($east, $xl + 1.5)}]
     }
     set bus_top($name) $y
-    set y [expr {$y - [dict get $size $name] * $bus_width}]
-    rect m3 $west $y $east $bus_top($name)
+    set y [expr {$y - [dict get $bus_height $name]}]
+    set bus_bottom($name) $y
+    rect m6 $west $y $east $bus_top($name)
     set y [expr {$y - $bus_space}]
 }
-set south [expr {$y + $bus_space - 1.5}]
-
-# taps: each line goes on down to its own bus, with the same vias for every unit
-foreach {name x1 x2 yc} $lines {
-    set tap [expr {$bus_top($name) - $bus_width}]
-    rect m4 $x1 $tap $x2 $ring_bottom
-    rect via3 $x1 $tap $x2 $bus_top($name)
+set south [expr {$y + $bus_space - 3.0 - $pin_stack}]
+foreach name {bi1 bq1} {
+    set bus_bottom($name) [expr {$south + 0.5}]
+    set bus_top($name) [expr {$south + 0.5 + $pin_stack}]
 }
 
-# Metal2 stubs from each bus down to its pin
+# route resistance from this geometry: R*S is the mean over a cell's units of the Elmore path
+# resistance, each segment weighted by the units beyond it. Sheet and via resistance: typical
+# from the kit's interconnect technology file (ITF), high from the high-resistance corner of
+# the kit's Magic extraction rules.
+set corners {
+    typical {m 0.088 tm1 0.018 tm2 0.011 via 9.0 tv1 2.2 tv2 1.1}
+    high    {m 0.103 tm1 0.021 tm2 0.015 via 20.0 tv1 4.0 tv2 2.2}
+}
+proc cuts {w h} {
+    set space [expr {$w >= 1.42 && $h >= 1.42 ? 0.29 : 0.22}]
+    return [expr {max(1, int(($w - 0.01 + $space) / (0.19 + $space))) * max(1, int(($h - 0.01 + $space) / (0.19 + $space)))}]
+}
+proc cuts_tv1 {w h} { return [expr {max(1, int(($w - 0.2 + 0.42) / 0.84)) * max(1, int(($h - 0.2 + 0.42) / 0.84))}] }
+proc cuts_tv2 {w h} { return [expr {max(1, int(($w - 1.0 + 1.06) / 1.96)) * max(1, int(($h - 1.0 + 1.06) / 1.96))}] }
+
+proc stack_width {w} { return [expr {max($w, 3.0)}] }
+
+proc route_sum {name w corner} {
+    global corners size stub columns bus_top bus_bottom south last_row pitch plate join pin_binary pin_stack
+    dict with corners $corner {}
+    set s [dict get $size $name]
+    set h [expr {$bus_top($name) - $bus_bottom($name)}]
+    set centre [expr {$bus_top($name) - $h / 2}]
+    lassign $stub($name) x1 x2
+    set pin [expr {($x1 + $x2) / 2}]
+    if {$s == 1} {
+        set r [expr {$via / [cuts [expr {$x2 - $x1}] $pin_stack]}]
+        set bus_sheet $m
+    } elseif {$s == 8} {
+        set r [expr {3 * $via / [cuts [expr {$x2 - $x1 - 0.6}] $pin_stack] + $tv1 / [cuts_tv1 [expr {$x2 - $x1 - 1.4}] $pin_stack]}]
+        set r [expr {$r + $tv2 / [cuts_tv2 [expr {$x2 - $x1 - 1.4}] $pin_stack]}]
+        set r [expr {$r + $tm2 * ($centre - $south - $pin_stack / 2) / ($x2 - $x1 - 4.1)}]
+        set r [expr {$r + $tv2 / [cuts_tv2 [expr {$x2 - $x1 - 1.2}] $h]}]
+        set bus_sheet $tm1
+    } else {
+        lassign [dict get $pin_binary $name] a1 a2 b1 b2 c1 c2
+        set r [expr {3 * $via / [cuts [expr {$a2 - $a1}] $pin_stack] + $tv1 / [cuts_tv1 [expr {$b2 - $b1}] $pin_stack]}]
+        set r [expr {$r + $tv2 / [cuts_tv2 [expr {$c2 - $c1}] $pin_stack]}]
+        set r [expr {$r + $tm2 * ($centre - $south - $pin_stack / 2) / ($c2 - $c1)}]
+        set r [expr {$r + $tv2 / [cuts_tv2 [expr {$c2 - $c1}] $h]}]
+        set bus_sheet $tm1
+    }
+    set sum [expr {$r * $s * $s}]
+    set taps {}
+    foreach {line xl rows} $columns {
+        if {$line ne $name} { continue }
+        set n [llength $rows]
+        if {$s > 1} {
+            set sw [stack_width $w]
+            set sum [expr {$sum + (2 * $via / [cuts $sw $h] + $tv1 / [cuts_tv1 $sw $h]) * $n * $n}]
+        }
+        set yc [expr {($last_row - [lindex $rows end]) * $pitch}]
+        set sum [expr {$sum + ($m * ($yc - $centre) / $w + 2 * $via / [cuts $w 9.0]) * $n * $n}]
+        for {incr n -1} {$n > 0} {incr n -1} {
+            set sum [expr {$sum + $m * (2 * $plate / 11.0 + 1.0 / $join) * $n * $n}]
+        }
+        lappend taps $xl [llength $rows]
+    }
+    set points [lsort -real -unique [concat [dict keys $taps] $pin]]
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        set n 0
+        dict for {t units} $taps { if {($b <= $pin && $t <= $a) || ($a >= $pin && $t >= $b)} { incr n $units } }
+        set sum [expr {$sum + $bus_sheet * ($b - $a) / $h * $n * $n}]
+    }
+    return $sum
+}
+
+# line width for each cell, so that every cell has the target R*S
+foreach name $cells {
+    set s [dict get $size $name]
+    set low 0.4; set high [dict get $widest $name]
+    for {set i 0} {$i < 30} {incr i} {
+        set w [expr {($low + $high) / 2}]
+        if {[route_sum $name $w typical] / $s > $target} { set low $w } else { set high $w }
+    }
+    dict set line_width $name [expr {ceil($high * 100) / 100.0}]
+}
+
+# lines, their pads under the plates, and the stack up to the bus
+proc rect_stack {layers x1 y1 x2 y2} {
+    foreach layer $layers { rect $layer $x1 $y1 $x2 $y2 }
+    if {"via5" in $layers} { rect m6 [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}] }
+}
+foreach {name xl rows} $columns {
+    set w [dict get $line_width $name]
+    set x1 [expr {$xl - $w / 2}]; set x2 [expr {$xl + $w / 2}]
+    set yc [expr {($last_row - [lindex $rows end]) * $pitch}]
+    rect m3 $x1 $bus_bottom($name) $x2 [expr {$yc + 4.5}]
+    rect_stack {via3 via4} $x1 [expr {$yc - 4.5}] $x2 [expr {$yc + 4.5}]
+    if {[dict get $size $name] == 1} { continue }
+    set half [expr {[stack_width $w] / 2}]
+    rect_stack {via3 via4 via5} [expr {$xl - $half}] $bus_bottom($name) [expr {$xl + $half}] $bus_top($name)
+}
+
+# stubs down to the pins, TopMetal2 over the buses with TopVia2 onto their own bus and a
+# stack down to Metal2 above the pin. The unary cells' stubs keep 5.1 um apart, so that they
+# can exceed 5 um in width. The one-unit cells' lines end on their pins.
 set index 0
 foreach name $cells {
     lassign $stub($name) x1 x2
-    rect m2 $x1 $south $x2 $bus_top($name)
-    rect via2 $x1 [expr {$bus_top($name) - $bus_width}] $x2 $bus_top($name)
+    set y1 [expr {$south + 0.5}]; set y2 [expr {$y1 + $pin_stack}]
+    rect m2 $x1 $south $x2 [expr {$y2 + 0.5}]
+    if {[dict get $size $name] == 1} {
+        rect via2 $x1 $y1 $x2 $y2
+    } elseif {[dict get $size $name] == 8} {
+        rect m7 [expr {$x1 + 2.05}] $y1 [expr {$x2 - 2.05}] $bus_top($name)
+        rect via6 [expr {$x1 + 0.6}] $bus_bottom($name) [expr {$x2 - 0.6}] $bus_top($name)
+        rect_stack {via2 via3 via4} [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y2
+        rect_stack {via5 via6} [expr {$x1 + 0.7}] $y1 [expr {$x2 - 0.7}] $y2
+    } else {
+        lassign [dict get $pin_binary $name] a1 a2 b1 b2 c1 c2
+        rect m7 $c1 $y1 $c2 $bus_top($name)
+        rect via6 $c1 $bus_bottom($name) $c2 $bus_top($name)
+        rect_stack {via2 via3 via4} $a1 $y1 $a2 $y2
+        rect_stack via5 $b1 $y1 $b2 $y2
+        rect via6 $c1 $y1 $c2 $y2
+    }
     box values ${x1}um ${south}um ${x2}um [expr {$south + 1.0}]um
     label bp_$index s m2
     port make
@@ -188,37 +324,12 @@ select top cell
 puts "carray bbox [box values] um"
 gds write carray.gds
 
-# route resistance from this geometry: R*S is the mean over a cell's units of the Elmore path
-# resistance, each segment weighted by the units beyond it. Sheet and via resistance of Metal2
-# to Metal4 and Via2 to Via4: typical from the kit's interconnect technology file (ITF), high
-# from the high-resistance corner of the kit's Magic extraction rules.
-proc cuts {w h} {
-    set space [expr {$w >= 1.42 && $h >= 1.42 ? 0.29 : 0.22}]
-    return [expr {int(($w - 0.01 + $space) / (0.19 + $space)) * int(($h - 0.01 + $space) / (0.19 + $space))}]
-}
-foreach {corner sheet via} {typical 0.088 9.0 high 0.103 20.0} {
+foreach corner [dict keys $corners] {
     foreach name $cells {
         set s [dict get $size $name]
-        set height [expr {$s * $bus_width}]
-        lassign $stub($name) x1 x2
-        set pin [expr {($x1 + $x2) / 2}]
-        set centre [expr {$bus_top($name) - $bus_width / 2}]
-        set r [expr {$sheet * ($centre - $south) / ($x2 - $x1) + $via / [cuts [expr {$x2 - $x1}] $bus_width]}]
-        set sum [expr {$r * $s * $s}]
-        set taps {}
-        foreach {line x1 x2 yc} $lines {
-            if {$line ne $name} { continue }
-            set w [expr {$x2 - $x1}]
-            set sum [expr {$sum + $via / [cuts $w 10.0] + $sheet * ($yc - $centre) / $w + $via / [cuts $w $bus_width]}]
-            lappend taps [expr {($x1 + $x2) / 2}]
-        }
-        set points [lsort -real -unique [concat $taps $pin]]
-        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-            set n 0
-            foreach t $taps { if {($b <= $pin && $t <= $a) || ($a >= $pin && $t >= $b)} { incr n } }
-            set sum [expr {$sum + $sheet * ($b - $a) / $height * $n * $n}]
-        }
-        puts [format "route %-7s %-3s R %6.3f ohm  R*S %5.2f ohm" $corner $name [expr {$sum / $s / $s}] [expr {$sum / $s}]]
+        set sum [route_sum $name [dict get $line_width $name] $corner]
+        puts [format "route %-7s %-3s w %4.2f R %6.3f ohm  R*S %5.2f ohm" $corner $name \
+            [dict get $line_width $name] [expr {$sum / $s / $s}] [expr {$sum / $s}]]
     }
 }
 quit -noprompt

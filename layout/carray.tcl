@@ -23,20 +23,22 @@ set stub_width 1.2      ;# pin width for each unit
 set stub_space 1.0
 set top_width 8.0       ;# TopMetal2 over the middle column, 16 mA/um
 set bus_order {bq2 bi2 bq4 bi4 u0 u1 u2 u3 u4 u5}
-set bus_height {u0 2.0 u1 2.0 u2 2.0 u3 2.0 u4 2.0 u5 2.0 bi4 3.0 bi2 3.0 bq4 3.0 bq2 3.0}
-set bus_space 4.5       ;# TopMetal1 side coupling falls off slowly, 1.64 is the minimum
-set pin_stack 6.0       ;# Via2 to TopVia2 above each pin
+set bus_height {u0 2.0 u1 2.0 u2 2.0 u3 2.0 u4 2.0 u5 2.0 bi4 2.0 bi2 2.0 bq4 2.0 bq2 2.0}
+set bus_space {u 3.5 binary 2.5}   ;# the unary buses are long and their side coupling falls off slowly
+set pin_stack 4.0       ;# Via2 to TopVia2 above each pin
 # binary pin stacks, x from and to: Via2 to Via4, TopVia1, TopVia2 and the TopMetal2 stub.
-# TopMetal1 needs 1.64 and TopMetal2 2.0 between neighbours, so bi2 and bq2 spread east over
-# the Metal3 of the one-unit cell beside them.
+# TopMetal1 needs 1.64 and TopMetal2 2.0 between neighbours. The stubs are narrow and bi2 and
+# bq2 move east over the line of the one-unit cell beside them, to keep the stubs 3 um apart.
 set pin_binary {
-    bi4 {79.4 83.6 80.0 82.9 79.6 82.6}
-    bi2 {85.2 87.0 85.6 86.6 85.6 87.6}
-    bq4 {90.8 95.0 91.3 94.3 90.9 94.7}
-    bq2 {96.6 98.4 97.1 98.1 96.8 98.8}
+    bi4 {79.4 83.6 80.0 82.9 79.4 81.4}
+    bi2 {85.2 87.0 85.6 86.6 86.3 88.3}
+    bq4 {90.8 95.0 91.3 94.3 91.5 93.5}
+    bq2 {96.6 98.4 97.1 98.1 97.5 99.5}
 }
-set target 12.0         ;# R*S of every route in ohm, typical
-set widest {u0 8.0 u1 8.0 u2 8.0 u3 8.0 u4 8.0 u5 8.0 bi4 2.4 bi2 1.6 bi1 1.2 bq4 2.4 bq2 1.6 bq1 1.2}
+# TopVia2 from each binary stub onto its bus, x from and to, 2.0 from the stubs that pass
+set junction {bq2 {96.0 101.0} bi2 {83.4 89.5} bq4 {90.3 95.5} bi4 {74.0 84.3}}
+set target 13.0         ;# R*S of every route in ohm, typical
+set widest {u0 8.0 u1 8.0 u2 8.0 u3 8.0 u4 8.0 u5 8.0 bi4 3.0 bi2 1.6 bi1 1.2 bq4 3.0 bq2 1.6 bq1 1.2}
 
 set last_row [expr {[llength $placement] - 1}]
 set last_col [expr {[llength [lindex $placement 0]] - 1}]
@@ -164,9 +166,10 @@ foreach name $bus_order {
     set y [expr {$y - [dict get $bus_height $name]}]
     set bus_bottom($name) $y
     rect m6 $west $y $east $bus_top($name)
-    set y [expr {$y - $bus_space}]
+    set space [dict get $bus_space [expr {[dict get $size $name] == 8 ? "u" : "binary"}]]
+    set y [expr {$y - $space}]
 }
-set south [expr {$y + $bus_space - 3.0 - $pin_stack}]
+set south [expr {$y + $space - 3.0 - $pin_stack}]
 foreach name {bi1 bq1} {
     set bus_bottom($name) [expr {$south + 0.5}]
     set bus_top($name) [expr {$south + 0.5 + $pin_stack}]
@@ -190,7 +193,7 @@ proc cuts_tv2 {w h} { return [expr {max(1, int(($w - 1.0 + 1.06) / 1.96)) * max(
 proc stack_width {w} { return [expr {max($w, 3.0)}] }
 
 proc route_sum {name w corner} {
-    global corners size stub columns bus_top bus_bottom south last_row pitch plate join pin_binary pin_stack
+    global corners size stub columns bus_top bus_bottom south last_row pitch plate join pin_binary pin_stack junction
     dict with corners $corner {}
     set s [dict get $size $name]
     set h [expr {$bus_top($name) - $bus_bottom($name)}]
@@ -204,14 +207,15 @@ proc route_sum {name w corner} {
         set r [expr {3 * $via / [cuts [expr {$x2 - $x1 - 0.6}] $pin_stack] + $tv1 / [cuts_tv1 [expr {$x2 - $x1 - 1.4}] $pin_stack]}]
         set r [expr {$r + $tv2 / [cuts_tv2 [expr {$x2 - $x1 - 1.4}] $pin_stack]}]
         set r [expr {$r + $tm2 * ($centre - $south - $pin_stack / 2) / ($x2 - $x1 - 4.1)}]
-        set r [expr {$r + $tv2 / [cuts_tv2 [expr {$x2 - $x1 - 1.2}] $h]}]
+        set r [expr {$r + $tv2 / [cuts_tv2 [expr {$x2 - $x1 - 1.6}] $h]}]
         set bus_sheet $tm1
     } else {
         lassign [dict get $pin_binary $name] a1 a2 b1 b2 c1 c2
         set r [expr {3 * $via / [cuts [expr {$a2 - $a1}] $pin_stack] + $tv1 / [cuts_tv1 [expr {$b2 - $b1}] $pin_stack]}]
         set r [expr {$r + $tv2 / [cuts_tv2 [expr {$c2 - $c1}] $pin_stack]}]
         set r [expr {$r + $tm2 * ($centre - $south - $pin_stack / 2) / ($c2 - $c1)}]
-        set r [expr {$r + $tv2 / [cuts_tv2 [expr {$c2 - $c1}] $h]}]
+        lassign [dict get $junction $name] j1 j2
+        set r [expr {$r + $tv2 / [cuts_tv2 [expr {$j2 - $j1}] $h]}]
         set bus_sheet $tm1
     }
     set sum [expr {$r * $s * $s}]
@@ -278,13 +282,14 @@ foreach name $cells {
         rect via2 $x1 $y1 $x2 $y2
     } elseif {[dict get $size $name] == 8} {
         rect m7 [expr {$x1 + 2.05}] $y1 [expr {$x2 - 2.05}] $bus_top($name)
-        rect via6 [expr {$x1 + 0.6}] $bus_bottom($name) [expr {$x2 - 0.6}] $bus_top($name)
+        rect via6 [expr {$x1 + 0.8}] $bus_bottom($name) [expr {$x2 - 0.8}] $bus_top($name)
         rect_stack {via2 via3 via4} [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y2
         rect_stack {via5 via6} [expr {$x1 + 0.7}] $y1 [expr {$x2 - 0.7}] $y2
     } else {
         lassign [dict get $pin_binary $name] a1 a2 b1 b2 c1 c2
+        lassign [dict get $junction $name] j1 j2
         rect m7 $c1 $y1 $c2 $bus_top($name)
-        rect via6 $c1 $bus_bottom($name) $c2 $bus_top($name)
+        rect via6 $j1 $bus_bottom($name) $j2 $bus_top($name)
         rect_stack {via2 via3 via4} $a1 $y1 $a2 $y2
         rect_stack via5 $b1 $y1 $b2 $y2
         rect via6 $c1 $y1 $c2 $y2

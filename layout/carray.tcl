@@ -25,7 +25,7 @@ set top_width 8.0       ;# TopMetal2 over the middle column, 16 mA/um
 set bus_order {bq2 bi2 bq4 bi4 u0 u1 u2 u3 u4 u5}
 set bus_height {u0 2.0 u1 2.0 u2 2.0 u3 2.0 u4 2.0 u5 2.0 bi4 2.0 bi2 2.0 bq4 2.0 bq2 2.0}
 set bus_space {u 3.5 binary 2.5}   ;# the unary buses are long and their side coupling falls off slowly
-set pin_stack 4.0       ;# Via2 to TopVia2 above each pin
+set pin_stack 6.0       ;# Via2 to TopVia2 above each pin
 # binary pin stacks, x from and to: Via2 to Via4, TopVia1, TopVia2 and the TopMetal2 stub.
 # TopMetal1 needs 1.64 and TopMetal2 2.0 between neighbours. The stubs are narrow and bi2 and
 # bq2 move east over the line of the one-unit cell beside them, to keep the stubs 3 um apart.
@@ -37,8 +37,13 @@ set pin_binary {
 }
 # TopVia2 from each binary stub onto its bus, x from and to, 2.0 from the stubs that pass
 set junction {bq2 {96.0 101.0} bi2 {83.4 89.5} bq4 {90.3 95.5} bi4 {74.0 84.3}}
-set target 13.0         ;# R*S of every route in ohm, typical
-set widest {u0 8.0 u1 8.0 u2 8.0 u3 8.0 u4 8.0 u5 8.0 bi4 3.0 bi2 1.6 bi1 1.2 bq4 3.0 bq2 1.6 bq1 1.2}
+# R*S of each route, typical, against the load a unit of the weights testbench at tt: a unit's
+# load times 220 ohm plus R*S times 160 fF (R_u and C_u at ss_hot) is the route's share of the
+# cell's delay, and it is held equal because the binary cells' loads cannot be brought down to
+# the unary cells'
+set load_ff {u0 8.9 u1 8.9 u2 8.7 u3 8.3 u4 8.2 u5 7.7 bi4 11.3 bi2 17.2 bi1 13.6 bq4 10.9 bq2 16.2 bq1 12.9}
+set delay_ohm 26.5      ;# R*S of a route with no load
+set widest {u0 8.0 u1 8.0 u2 8.0 u3 8.0 u4 8.0 u5 8.0 bi4 3.0 bi2 1.2 bi1 1.2 bq4 3.0 bq2 1.2 bq1 1.2}
 
 set last_row [expr {[llength $placement] - 1}]
 set last_col [expr {[llength [lindex $placement 0]] - 1}]
@@ -114,7 +119,7 @@ for {set row -1} {$row <= $last_row + 1} {incr row} {
 # plates above it being joined on Metal5. Metal3 rather than Metal4 because a line that passes
 # under another cell's plate couples to its Metal5 about a third as much.
 set slots {{0.0} {-3.0 3.0} {-4.0 0.0 4.0}}
-set pin_lines {7 {bi2 -4.0 bq2 0.0 bi1 4.9} 8 {bq2 -4.0 bi2 0.0 bq1 4.3}}   ;# one-unit lines over their pins
+set pin_lines {7 {bi2 -4.5 bq2 0.5 bi1 4.9} 8 {bq2 -4.5 bi2 0.0 bq1 4.3}}   ;# one-unit lines over their pins
 set columns {}
 for {set col 0} {$col <= $last_col} {incr col} {
     set here {}
@@ -243,9 +248,10 @@ proc route_sum {name w corner} {
     return $sum
 }
 
-# line width for each cell, so that every cell has the target R*S
+# line width for each cell, so that every cell has its R*S
 foreach name $cells {
     set s [dict get $size $name]
+    set target [expr {$delay_ohm - 220.0 / 160.0 * [dict get $load_ff $name]}]
     set low 0.4; set high [dict get $widest $name]
     for {set i 0} {$i < 30} {incr i} {
         set w [expr {($low + $high) / 2}]

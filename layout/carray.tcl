@@ -27,23 +27,23 @@ set bus_height {u0 2.0 u1 2.0 u2 2.0 u3 2.0 u4 2.0 u5 2.0 bi4 2.0 bi2 2.0 bq4 2.
 set bus_space {u 3.5 binary 2.5}   ;# the unary buses are long and their side coupling falls off slowly
 set pin_stack 6.0       ;# Via2 to TopVia2 above each pin
 # binary pin stacks, x from and to: Via2 to Via4, TopVia1, TopVia2 and the TopMetal2 stub.
-# TopMetal1 needs 1.64 and TopMetal2 2.0 between neighbours. The stubs are narrow and bi2 and
-# bq2 move east over the line of the one-unit cell beside them, to keep the stubs 3 um apart.
+# TopMetal1 needs 1.64 and TopMetal2 2.0 between neighbours. The stubs are narrow, and bq2's
+# moves east over the line of bq1 to keep 4 um from bq4's.
 set pin_binary {
     bi4 {79.4 83.6 80.0 82.9 79.4 81.4}
-    bi2 {85.2 87.0 85.6 86.6 86.3 88.3}
+    bi2 {85.2 87.0 85.6 86.6 85.45 87.45}
     bq4 {90.8 95.0 91.3 94.3 91.5 93.5}
     bq2 {96.6 98.4 97.1 98.1 97.5 99.5}
 }
 # TopVia2 from each binary stub onto its bus, x from and to, 2.0 from the stubs that pass
-set junction {bq2 {96.0 101.0} bi2 {83.4 89.5} bq4 {90.3 95.5} bi4 {74.0 84.3}}
-# R*S of each route, typical, against the load a unit of the weights testbench at tt: a unit's
-# load times 220 ohm plus R*S times 160 fF (R_u and C_u at ss_hot) is the route's share of the
-# cell's delay, and it is held equal because the binary cells' loads cannot be brought down to
-# the unary cells'
-set load_ff {u0 8.9 u1 8.9 u2 8.7 u3 8.3 u4 8.2 u5 7.7 bi4 11.3 bi2 17.2 bi1 13.6 bq4 10.9 bq2 16.2 bq1 12.9}
+set junction {bq2 {96.0 101.0} bi2 {83.4 89.5} bq4 {90.3 95.5} bi4 {74.0 83.4}}
+# R*S of each route, typical, follows its load a unit (weights testbench at tt), so that the
+# route's share of the cell's delay, load times 220 ohm plus R*S times 160 fF with R_u and C_u
+# at ss_hot, is the same in every cell. The binary cells' loads cannot be brought down to the
+# unary cells'. bi2 and bq2 stay above their share: wider lines add more load than they save.
+set load_ff {u0 8.9 u1 8.9 u2 8.6 u3 8.4 u4 8.2 u5 7.7 bi4 11.6 bi2 17.1 bi1 14.0 bq4 11.1 bq2 16.2 bq1 13.1}
 set delay_ohm 26.5      ;# R*S of a route with no load
-set widest {u0 8.0 u1 8.0 u2 8.0 u3 8.0 u4 8.0 u5 8.0 bi4 3.0 bi2 1.2 bi1 1.2 bq4 3.0 bq2 1.2 bq1 1.2}
+set widest {u0 8.0 u1 8.0 u2 8.0 u3 8.0 u4 8.0 u5 8.0 bi4 3.0 bi2 1.2 bi1 1.2 bq4 3.0 bq2 1.2 bq1 1.2}   ;# the lines of a column stay apart
 
 set last_row [expr {[llength $placement] - 1}]
 set last_col [expr {[llength [lindex $placement 0]] - 1}]

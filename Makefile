@@ -8,12 +8,13 @@ CELLS_SPICE ?= $(STDCELL)/spice/sg13g2_stdcell.spice
 
 YOSYS ?= yosys
 PYTHON ?= python3
+SIGNOFF ?= signoff
 
 LOGIC := $(BUILD)/logic
 
-.PHONY: all logic schematic layout codes sim test crossings plots clean
+.PHONY: all logic schematic layout extracted codes sim test crossings plots clean
 
-all: logic schematic layout codes
+all: logic schematic layout extracted codes
 
 # code logic
 
@@ -56,6 +57,19 @@ $(LAYOUT)/%.gds: layout/%.tcl
 		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$<: no $@ written" >&2; exit 1; }
 
+# the switch row's extraction, with each cell's parallel fingers and slices merged into one
+# device with m, so the whole-circuit benches simulate about 100 devices in place of 1240.
+# The floating nets that Magic reports there are the rsil bodies, whose substrate capacitance
+# the kit's rsil model already carries; left in, they halve the transient's speed.
+
+EXTRACTED := $(BUILD)/extracted
+
+extracted: $(EXTRACTED)/swrow_merged.spice
+
+$(EXTRACTED)/swrow_merged.spice: $(LAYOUT)/swrow.gds $(SCHEMATIC)/crsw.spice spice/swrow.spice flow/merge_parallel.py
+	$(SIGNOFF) extract signoff/swrow.toml swrow
+	$(PYTHON) flow/merge_parallel.py $(EXTRACTED)/swrow.spice $@
+
 # testbench code sources
 
 BENCHES := $(BUILD)/benches
@@ -68,7 +82,6 @@ $(BENCHES)/%_codes.spice: dubscpa/stimulus.py dubscpa/measure.py
 
 # simulation and sign-off
 
-SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 sim: all

@@ -41,7 +41,7 @@ def device_key(fields):
 def merge(lines):
     devices = OrderedDict()
     capacitors = OrderedDict()
-    resistors = []
+    floating = set()
     head, tail = [], []
     for line in lines:
         fields = line.split()
@@ -57,9 +57,9 @@ def merge(lines):
                 raise MergeError(f"capacitor line not understood: {line.strip()}")
             pair = tuple(sorted(fields[1:3]))
             capacitors[pair] = capacitors.get(pair, 0.0) + parse_value(fields[3])
-        elif kind == "R" and len(fields) == 4:
+        elif kind == "R" and len(fields) == 4 and parse_value(fields[3]) >= 1e12:
             # the extractor ties each floating net to ground through a huge resistor
-            resistors.append(line)
+            floating.add(fields[1])
         elif fields[0].lower() == ".ends":
             tail.append(line)
         elif fields[0].lower() == ".subckt":
@@ -67,20 +67,23 @@ def merge(lines):
         else:
             raise MergeError(f"line not understood: {line.strip()}")
 
-    out = list(head) + resistors
+    out = list(head)
     for number, ((nodes, model, params), multiplier) in enumerate(devices.items()):
         text = " ".join(f"{name}={value}" for name, value in params)
         count = f" m={multiplier:g}" if multiplier != 1 else ""
         out.append(f"X{number} {' '.join(nodes)} {model} {text}{count}".rstrip())
+    if floating & {node for nodes, _, _ in devices for node in nodes}:
+        raise MergeError("a floating net reaches a device")
     for number, ((first, second), value) in enumerate(capacitors.items()):
-        if first != second:
+        if first != second and first not in floating and second not in floating:
             out.append(f"C{number} {first} {second} {value * 1e15:.6g}f")
     return out + [line for line in tail if line.strip()]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="merge parallel devices of an extracted netlist into one device with m")
+        description="merge parallel devices of an extracted netlist into one device with m, "
+                    "and drop floating nets with their capacitors")
     parser.add_argument("netlist")
     parser.add_argument("output")
     options = parser.parse_args(argv)

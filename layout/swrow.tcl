@@ -153,18 +153,21 @@ set dp_top [expr {$dp_bar + $bar_h}]
 
 # rails, painted before the vias that land on them
 # strips no wider than 30 um need no slits (Slt.c), and TopMetal2 strips that wide keep 5 um apart
-proc strips {layer y1 y2 gap} {
+# only the strips that the taps reach are painted: a strip over the resistors would float and
+# couple to every plate and drain below it
+proc strips {layer y1 y2 gap {used 0}} {
     upvar #0 row_w row_w
     set count [expr {int(ceil(($y2 - $y1 + $gap) / (30.0 + $gap)))}]
     set width [expr {($y2 - $y1 - ($count - 1) * $gap) / $count}]
+    if {$used > 0} { set count [expr {min($count, $used)}] }
     for {set i 0} {$i < $count} {incr i} {
         set y [expr {$y1 + $i * ($width + $gap)}]
         rect $layer 0 $y $row_w [expr {$y + $width}]
     }
 }
 strips metal6 0 [expr {$split - 0.82}] 1.64
-strips metal6 [expr {$split + 0.82}] $rail_top 1.64
-strips metal7 0 $rail_top 5.0
+strips metal6 [expr {$split + 0.82}] $rail_top 1.64 1
+strips metal7 0 $rail_top 5.0 1
 rect nwell 0 [expr {$yp + $pby1 + 0.06}] $row_w $well_top
 
 set x_cell 0.0

@@ -1,12 +1,12 @@
 # unit slice, as in the crsw schematic
-set pmos_w 35.1
+set pmos_w 39.0
 set pmos_ng 12
-set nmos_w 17.55
+set nmos_w 19.5
 set nmos_ng 6
 set mos_l 0.13
 set rsil_w 2.0
-set rsilp_l 41.5
-set rsiln_l 48.0
+set rsilp_l 37.6
+set rsiln_l 43.9
 
 # wiring
 set gate_bus_h 4.0

@@ -84,14 +84,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 150 50 2 0 {name=l5 sig_type=std_logic lab=a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=p2
 l=0.13u
-w=2.43u
+w=2.7u
 ng=2
 m=\{S\}
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=n2
 l=0.13u
-w=1.26u
+w=1.4u
 ng=2
 m=\{S\}
 model=sg13_lv_nmos
@@ -99,14 +99,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 450 50 2 0 {name=l6 sig_type=std_logic lab=b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=p3
 l=0.13u
-w=12.24u
+w=13.6u
 ng=4
 m=\{S\}
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=n3
 l=0.13u
-w=6.12u
+w=6.8u
 ng=2
 m=\{S\}
 model=sg13_lv_nmos

@@ -1,44 +1,75 @@
 Design notes
 ============
 
-These notes keep the design point, every design failure met so far with its cause and fix,
-and the measured power budget. Figures name the run that made them. Runs called *cell bench*
-or *quick AM-PM bench* are scratch decks run by hand (no logic, codes applied straight to the
-selectors, 8-period holds), and are not part of the project. Every other figure comes from the
-project's own testbenches through ``signoff sim`` or ``signoff run`` on the schematic with its
-estimated wire loads. No block is drawn yet, so no figure here is extracted.
+These notes keep the design point, every design failure met so far with its cause and fix, and
+the measured power budget. Figures name the run that made them. *Scratch decks* are copies of a
+testbench's own deck, made by ``signoff sim`` and changed by hand (a corner, a size, a probe) and
+run in ngspice outside the project; they are not part of it. *Extracted* means the whole circuit
+with carray and swrow simulated from their drawn layouts, extracted with capacitance only, as
+``signoff/dubscpa.toml`` sets it; *schematic* means the leaf-cell schematics with estimated wire
+loads.
 
 Design point
 ------------
 
-The array is 62 units of 145 fF (9 pF), driven through a constant-resistance switch of about
-210 ohm a unit (3.4 ohm for the whole array) into an off-chip L-match of 6.07 nH (Q = 15,
-2.33 ohm) and 9.25 pF, centred on 1.05 C_tot for about 8.5 ohm at the array. The drivers
-stretch each 25% LO pulse to about 40% of the period at tt.
+The array is 62 units of 145 fF (9.1 pF drawn, 9.13 pF extracted at tt), driven through a
+constant-resistance switch of about 214 ohm a unit at tt, wiring included, into an off-chip
+L-match of 6.07 nH (Q = 15, 2.33 ohm) and 9.25 pF, centred on 1.05 C_tot for about 8.5 ohm at
+the array. At ss_hot the unit is about 318 ohm (5.1 ohm for the array) and w R_u C_u is about
+17 degrees. The drivers stretch each 25% LO pulse to about 40% of the period at tt.
 
 Every device in psel, drv and crsw is a unit device with ``m={S}``, so a cell of S units is S
-parallel unit slices and its delay and RC product do not depend on S. The estimated gate-strap,
-bottom-plate and supply-tap resistances in pa_core and swrow follow the same rule (16/S, 4/S and
-1.6/S ohm).
+parallel unit slices and its delay and RC product do not depend on S. The drawn gate buses, taps
+and routes keep resistance times S close to equal in every cell (Wiring resistance, below).
+
+Each cell's axis is fixed. A magnitude needs at most three unary cells, so u0 to u2 only ever
+serve I and u3 to u5 only ever serve Q. The code logic registers the 12 enables and one sign for
+each axis (14 flip-flops), and pa_core ties each selector's axq and wires its sign from its
+axis's register. The selector is still the 4:1 gate of the first circuit.
 
 Switch sizing
 -------------
 
 The switch was sized from DC sweeps at ss, 1.08 V, -40 C with worst-case rsil, as the plan's
-review asked. In each side the rsil takes about four fifths (pull-down) and two thirds
-(pull-up) of the unit resistance, so the transistor keeps a small drain voltage and stays in
-triode over the 10% to 90% swing.
+review asked. The transistors take about a fifth (NMOS) and a third (PMOS) of the unit, so they
+keep a small drain voltage and stay in triode over the 10% to 90% swing. The rsil is 20 ohm a
+unit shorter than in the first circuit, because the drawn wiring adds about that much in series
+(Wiring resistance).
 
 =========  =======  ========  ==========  ==========  ============  ===========
 Side       MOS      rsil      g ratio tt  ss_cold     ss, bcs rsil  R tt, ohm
 =========  =======  ========  ==========  ==========  ============  ===========
-pull-up    39 um    43.3 um   1.08        1.25        1.39          213
-pull-down  19.5 um  49.6 um   1.05        1.21        1.39          214
+pull-up    39 um    37.6 um   1.11        1.32        1.47          194
+pull-down  19.5 um  43.9 um   1.06        1.25        1.45          194
 =========  =======  ========  ==========  ==========  ============  ===========
 
-Figures from the scratch DC sweep of one unit switch (rsil 2 um wide, output 10% to 90% of
-VDD). switch_dc prints the project's figure, the worst over all four cell sizes and both
-states, and gives the same ratios.
+Figures from a scratch DC sweep of one crsw unit (rsil 2 um wide, output 10% to 90% of VDD),
+without the wiring. switch_dc prints the project's figure, the worst over all four cell sizes
+and both states. It also prints the ratio of the incremental conductance dI/dV, which is 1.38 at
+tt and 2.85 at ss_cold (pending item g_ratio_incremental, review of the changed plan R4).
+
+Supply split at tt
+------------------
+
+A scratch copy of the first circuit's fullcode deck at tt, with 0 V sources around each device of
+u0's switch and each stage of its driver, gave the split below for that 8-unit cell, scaled to
+the 62 units. The crowbar current is the overlap of the pull-up and pull-down currents.
+
+=====================================================  ==============
+Term                                                   mW (62 units)
+=====================================================  ==============
+switch drain nodes dp (junction, gate-drain overlap)   6.0
+switch drain nodes dn                                  3.4
+crowbar through both sides of the switch               0.04
+driver last stage, with the switch gates               9.6
+driver second stage                                    3.3
+selectors                                              2.0
+driver first stage                                     0.8
+=====================================================  ==============
+
+So about 19 mW of the 38 mW scale with the switch width, and the crowbar is negligible because
+each side's rsil limits it. The rest of the switch supply is the match, the switch conduction and
+the charge sharing between the I and Q halves.
 
 Failures and fixes
 ------------------
@@ -125,58 +156,172 @@ power row. In ``signoff run`` it gives 1.70, 1.75, 2.55 and 0.76 degrees at tt, 
 ss_cold and ff_cold, 38.2 mW at tt, and 12.2% efficiency at ss_hot, where the margin is now
 thinnest. The rest of its figures are in the README.
 
+Efficiency attempts
+-------------------
+
+The first circuit met 12.2% at ss_hot on the schematic, with 3 fF of route a unit. Three
+attempts traded the switch and its drive for efficiency. AM-PM at ss_cold bounds all of them.
+Efficiency and power are from fullcode, AM-PM from ampm, all on the schematic with carray's first
+estimate, in scratch decks at the corner named unless marked ``signoff sim``.
+
+=  =====================================================  =========  ==========  ==============
+#  Change                                                 ss_hot     tt          AM-PM ss_cold
+=  =====================================================  =========  ==========  ==============
+0  first circuit, 14 flip-flops, 8-period holds           12.2%      14.3%       2.78
+1  switch and last two driver stages 10% narrower         12.6%      14.7%       3.30
+   (35.1 and 17.55 um, rsil 41.5 and 48 um)               5.49 dBm   36.3 mW
+2  1 with a 2:1 selector on each cell's LO pair (a         12.8%      15.4%       3.80
+   reviewed change of architecture)                        5.48 dBm   35.8 mW
+3  2 with a faster or narrower driver edge: second-stage  12.4% to   .           3.05 to 3.82
+   NMOS twice as wide, first-stage pull-up 0.7 to 1.2 um, 12.8%,
+   stronger selector output, last stage 1.3 times wider   or 4.8 dBm
+=  =====================================================  =========  ==========  ==============
+
+Separate runs split the AM-PM cost. At the first sizes the 2:1 selector gave 3.23 degrees
+against 2.78 for the 4:1 one, the narrower switch cost about 0.3 degree and the narrower driver
+about 0.3. The cause of the selector's share was not found: neither a stronger output stage, a
+buffer after it, nor ideal sign inputs brought it back. Attempt 3's narrower first-stage
+pull-up lowered AM-PM but shortened the ss_hot pulse from 51% to 34% and cost 0.7 dB there
+(4.76 dBm). A match at 9 ohm in place of 8.5 gave 0.15 point more at ss_hot and was not taken,
+because the specification sets about 8 ohm. The first sizes and the 4:1 selector were kept
+(row 0), with the rsil shortened for the drawn wiring.
+
+On the extracted core this design gives «EFFSH» at ss_hot and «PDCTT» at tt (``signoff run``,
+CI), where the specification asks at least 12% and at most 40 mW. Both rows stand in
+``signoff/pending`` with these three attempts.
+
+Bench timing
+------------
+
+Each code is held 8 LO periods and the last one is measured (the clock is f_LO/8). One more
+settling period, from 7 to 8, moves the figures by at most the amounts below. The first two come
+from fullcode's ring-up from zero to full code, the worst step, in scratch copies with a
+10-period clock; the function codes run small first, so no step is larger than 1.9 times the code
+that it lands on.
+
+=========================  ==========  ===========  ===============
+Corner, design              Pout, dB   Phase, deg   Efficiency, pt
+=========================  ==========  ===========  ===============
+tt, first circuit           0.003      0.003        0.008
+ss_cold, first circuit      0.005      0.019        0.017
+ss_cold, attempt 2          0.008      0.026        0.013
+ff_cold, attempt 2          0.001      0.040        0.001
+=========================  ==========  ===========  ===============
+
+All are inside 0.02 dB, 0.05 degree and 0.05 point. The first circuit's design measured under
+both timings (ampm at ss_cold, ``signoff sim`` in a copy of that commit) gave 2.55 and 2.53
+degrees, so the shorter hold does not move AM-PM.
+
+With a one-period window the phasor's last samples lie against the next clock edge. The test of
+the function post script had every code take over exactly at its clock edge, which leaked 0.2%
+of the next code into the window. The circuit takes over a register delay later, and the test's
+waveform now does the same (0.3 ns).
+
+Logic and netlisting
+--------------------
+
+code_logic has 14 flip-flops (12 enables, one sign for each axis) in place of 30. At tt a
+whole-circuit period cost 8.7 CPU seconds in place of 13.7 (fullcode, ``signoff sim``), with
+every figure the same to the last printed digit. The synthesised logic is netlisted from Yosys's
+JSON netlist (flow/json_to_spice.py). On the 30 flip-flop logic it gave the same connections as
+the previous Verilog parser.
+
+Drawn core
+----------
+
+carray
+   ``layout/carray.tcl`` draws 62 units of the kit's 9.8 um cap_cmim on a 12 um pitch, a core of
+   16 columns by 4 rows inside a ring of 36 dummies, with 2 more dummies in the core, 215 um by
+   129.5 um. Each unary cell fills one column and its mirror, with its plates joined on Metal5,
+   so that none of its routes passes under another cell's plate. A Metal3 line leaves each
+   column's southmost plate for a TopMetal1 bus under the ring, and a TopMetal2 stub joins each
+   bus to its pin on the south edge. Every cell's centroid is at the centre except bi1's and
+   bq1's, which are a mirrored pair 8.5 um from it. The dummies have both plates on VSS and LVS
+   drops them. The first drawing ran one Metal4 line a unit under the other cells' plates and
+   loaded each unit with 27 fF, which cost about 1 mW and 0.12 dB at tt. The present one loads
+   the unary units with 7.7 to 8.9 fF and the binary ones with 11.3 to 17.0 fF
+   (``signoff sim signoff/carray.toml weights``), 0.59 pF in all against 1.64 pF. Each cell's
+   capacitance to top is within 0.18% of S/62 of the total at tt, ss_hot and ff_cold, and within
+   0.29% over ten mismatch seeds (``signoff run signoff/carray.toml``).
+
+swrow
+   ``layout/swrow.tcl`` draws 62 identical unit slices in one row at a 7.54 um pitch, the cells
+   west to east as u0 to u5, bi4, bi2, bi1, bq4, bq2 and bq1, each cell's pins at its centre
+   (in_k south, bp_k north), 467 um by about 72 um. The drain bars join the slices of a cell,
+   as ``m=S`` does in crsw, so LVS compares the row with crsw itself. VDD is a TopMetal1 strip of
+   24.6 um over the PMOS. VSS is a TopMetal1 band of 11.6 um over the NMOS, joined in every slice
+   to a TopMetal2 strip of 29.5 um. Every slice has its own tap stacks, so the tap resistance is
+   1.12/S ohm (VDD) and 1.31/S ohm (VSS) in every cell. The first drawing painted two more rail
+   strips over the resistors that no tap reached: they floated, coupled to every plate below
+   them and doubled the transient's CPU time, and are no longer drawn.
+
+Current density
+   At the ff_cold full-code current (19.7 mA average, 150 mA peak for the row) against the
+   SG13G2 Process Specification's limits, section Maximum Current Densities, halved for 125 C,
+   the worst average density is 82% in the NMOS generator's own Metal1 finger stripe, 35% at the
+   rsil contacts, and at most 15% elsewhere; the rails reach 5% (39% at the peak). The layout
+   scripts print the figures that these come from.
+
+Wiring resistance
+-----------------
+
+The extraction keeps only capacitance, so pa_core carries the wiring resistance as the kit's
+Rparasitic, computed from the drawn geometry with the kit's typical sheet and via resistance
+(Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq; Via1 to Via4
+9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a cut; from the kit's interconnect technology file and
+Magic extraction rules). Each layout script prints its own figures.
+
+======  =============  ===========  ==========  =====================
+Cell    carray route   swrow gate   swrow tap   total in pa_core
+        R times S      R times S    up, down    plate, gate (ohm)
+======  =============  ===========  ==========  =====================
+u0..u5  14.2 to 15.9   3.16         1.12, 1.31  3.02 to 3.24, 0.65
+bi4     10.5           2.92         1.12, 1.31  5.14, 1.23
+bi2     8.3            2.86         1.12, 1.31  9.14, 2.43
+bi1     7.2            2.84         1.12, 1.31  17.19, 4.84
+bq4     11.3           2.92         1.12, 1.31  5.32, 1.23
+bq2     8.4            2.86         1.12, 1.31  9.22, 2.43
+bq1     8.5            2.84         1.12, 1.31  18.49, 4.84
+======  =============  ===========  ==========  =====================
+
+The plate resistance in pa_core is carray's route, 4/S ohm for the route from swrow to carray
+(not drawn; TopMetal1 sized for equal R times S, with 3 fF a unit) and 6/S ohm for the wiring
+inside swrow's slices. A resistance extraction of swrow at tt, run once outside CI, put that
+wiring at 4.0 to 5.6 ohm a unit on the pull-up side and 6.4 to 8.0 ohm on the pull-down side,
+and its up-to-down difference moves the worst r_diff from 0.2% to 1.3%. The gate resistance is
+swrow's gate bus and 2/S ohm for the route from the driver (not drawn). carray sets each route's
+R times S from its load, so that load times 220 ohm plus R times S times 160 fF agrees within
+0.12 ps in every cell but bi2 and bq2 (0.7 to 0.9 ps more).
+
+Extraction in the whole circuit
+-------------------------------
+
+Magic extracts swrow finger by finger: 1116 transistors and 124 rsil. Simulated as they are, a
+fullcode run at tt took 452 s against 67 s for the schematic. flow/merge_parallel.py merges the
+devices that share all their nodes and parameters into one with ``m`` (96 devices), and drops
+the floating nets that Magic reports on the rsil bodies, whose substrate capacitance the kit's
+rsil model already carries (39% of the extracted capacitance, so the netlist keeps more than half
+of it, as signoff asks). Those floating nets alone halved the transient's speed. The merged
+netlist is swrow's ``extracted`` netlist in signoff/dubscpa.toml, and signoff checks it against
+the schematic.
+
+The drawn core costs efficiency. At tt, fullcode gave 15.4% on the schematic of attempt 2,
+14.6% with carray's first drawing extracted and 13.9% with swrow's too (``signoff sim``). The
+extracted swrow adds about 2.5 pF of wiring on the switching nets: 0.70 pF on dp (mostly to VDD,
+between the generator's source and drain stripes), 0.74 pF on dn, 0.66 pF on the gate buses and
+0.40 pF on the outputs, where the schematic estimated 0.25 pF for all of them.
+
+Mismatch
+--------
+
+«MISMATCH»
+
 Crossings
 ---------
 
-``make crossings`` runs switch_dc and fullcode at the crossings that the specification's ranges
-allow beyond the four locked corners. It was run once on the final design, outside CI
-(``signoff sim flow/crossings.toml``, schematic). Every figure holds its row.
-
-==============================  ========  =========  =========  ==========  =========
-Corner                          g ratio   r diff, %  Pout, dBm  Efficiency  Pulse, %
-==============================  ========  =========  =========  ==========  =========
-ss MOS, bcs passives, 1.08 V,   1.39      10.3       6.60       15.3%       43.9
--40 C
-ff MOS, wcs passives, 1.32 V,   1.04      6.0        8.06       13.4%       34.6
--40 C
-ff MOS, bcs passives, 1.08 V,   1.05      7.8        6.04       12.8%       41.7
-125 C
-==============================  ========  =========  =========  ==========  =========
-
-The ss MOS with best-case rsil crossing is the worst for the switch, as the plan's review
-expected, with the pull-up and pull-down unit resistances 10.3% apart against a 12% budget.
-
-Power budget at tt
-------------------
-
-fullcode measures each supply at full code (``signoff run``, tt, schematic). The plan's
-budget, whose terms are grouped here by the supply that pays them, is beside it.
-
-==============================================  ===========  ===========
-Supply                                          Plan, mW     Measured, mW
-==============================================  ===========  ===========
-VDD_SW: match, conduction, sharing, drains       19.1         22.5
-VDD_DRV and VDD_DIG: selectors, drivers, logic  16.5         15.7
-Total                                           36           38.2
-==============================================  ===========  ===========
-
-The switch supply can be split further only by calculation. Into the match go 5.5 mW to the
-load and 2.1 mW to the coil's loss. The switch conduction loss is about 3.0 mW
-(42 mA through 3.4 ohm). Charge sharing is about 5.9 mW by C_tot VDD^2 f (0.5 + 0.25
-exp(-d / tau)) with d large, so about 6 mW is left for the bottom-plate junctions, the rsil's
-own capacitance and the crowbar current during the edges, against 3.5 mW in the plan. The logic
-draws 0.05 mW at a steady code.
+«CROSSINGS»
 
 CPU time
 --------
 
-The whole circuit (about 1,800 transistors, more than half of them in the logic) cost about 14
-CPU seconds for each LO period at tt: 164 s for the 12-period fullcode run of the first whole
-circuit, on one thread. The bench lengths were fixed from this figure. At ss_cold each Newton
-iteration of the transistor models costs about twice as much as at tt, so function (113
-periods), the longest run, took 24 minutes at tt and 45 minutes at ss_cold in the CI run of
-the final design. The whole sign-off needed about 170 CPU minutes there, and CI took 48 minutes
-on 8 cores. On 2 cores it would take about 90 minutes, inside the 120-minute limit but not well
-inside it (pending item ci_time). Looser time-step control (reltol 2e-3 or trtol 12) saved about a
-fifth of the iterations but moved the absolute phase by 0.6 to 0.7 degree, and LO sources with
-smooth edges in place of breakpoints saved nothing, so neither is used.
+«CPU»

@@ -6,7 +6,8 @@ specification and the plan. Each finding below is a failing case worked by hand 
 plan, its severity, what was changed, and the testbench or run that now covers it. A second
 review of the plan added findings 12 to 14, which were also worked by hand and not simulated
 by the reviewers. Where a finding is not covered yet, the table says so, and the open item
-stands in ``signoff/pending``.
+stands in ``signoff/pending``. Two later reviews follow the first table: one of the first whole
+circuit, and one of the changes that it led to.
 
 .. list-table::
    :header-rows: 1
@@ -55,23 +56,27 @@ stands in ``signoff/pending``.
      - Capacitance-only extraction hides wiring resistance. A thin gate strap on an S = 8 switch
        adds several ps against under 0.2 ps for S = 1, and a long rail adds 0.3 ohm at 125 C.
      - high
-     - pa_core carries the kit's Rparasitic for each gate strap and bottom-plate route, and
-       swrow for each supply tap, as estimates until the core is drawn.
-     - ampm and pout rows on the schematic with these estimates. Not covered on extracted
-       wiring yet, because the core is not drawn (pending item layout_core).
+     - carray and swrow are drawn and extracted with capacitance only. The resistance of their
+       routes, gate buses, taps and slice wiring is computed from the drawn geometry with the
+       kit's typical sheet and via resistance, and stands in pa_core as the kit's Rparasitic.
+     - ampm and pout rows on the extracted core at every corner. The routes between swrow,
+       carray and the drivers are not drawn yet and stay estimates (pending item top_route).
    * - 6
      - No transistor bench sees cell weights. With bi1's controls wired to the 4-unit cell,
        code (+1, 0) gives 4 units and every row still passes.
      - high
      - function adds (+1, -2), (-4, +8) and (+16, -24) and takes the vector error against
        each code's own magnitude after one fitted gain.
-     - function_tt and function rows.
+     - function_tt and function rows. A copy with bi1's and bi4's enables swapped gave 134% at
+       (+1, -2) at tt on the present code set (run once outside CI).
    * - 7
      - Q+ on LO90 gives Re{(I - jQ) exp(jwt)}, the conjugate constellation, and no row would
        notice.
      - high
      - Q+ selects LO270 and Q- LO90, and the ideal phasor is I + jQ against LO0.
-     - function rows; the measurement's tests of phase sign and of a conjugated code.
+     - function rows; the measurement's tests of phase sign and of a conjugated code. A copy with
+       LO90 and LO270 exchanged at every selector gave 917% at (-31, -31) at tt (run once
+       outside CI).
    * - 8
      - Register latency ignored, so each window measures ring-up or the previous code.
      - high
@@ -94,21 +99,21 @@ stands in ``signoff/pending``.
      - CPU time: a whole-circuit run costs several seconds for each LO period, past the
        30-minute aim.
      - high
-     - 30 output flip-flops only, codes held 10 periods, and the circuit fault aimed at
-       switch_dc. The whole circuit cost about 14 CPU seconds a period at tt, measured before the
-       bench lengths were fixed. The finding still stands in part: at ss_cold a period costs about
-       twice as much, and the whole sign-off needs about 170 CPU minutes.
-     - CI wall time recorded in the README. On a 2-core machine CI would not finish well inside
-       its limit (pending item ci_time).
+     - The first circuit had 30 output flip-flops and held codes 10 periods, and the whole
+       sign-off needed about 170 CPU minutes. It now has 14 flip-flops, holds each code 8
+       periods and measures one, and simulates the switch row's extraction with its parallel
+       fingers merged (review of the first circuit, C3).
+     - CI wall time and CPU time recorded in the README.
    * - 12
      - A binary cell with its sign taken from the other axis passes every function code,
        because its error stays under 10% at magnitude 31. bq1 on the I sign sends (-1, +1)
        as (-1, -1).
      - high
-     - function adds (-3, +3), (+3, -3) and (+4, -4), where a wrong sign on any small cell
-       gives an error well above 10%.
-     - function rows. A copy with bq1's sign taken from bi1 gave 44.4% at (-3, +3) at tt
-       (``signoff sim``, run once outside CI).
+     - function added (-3, +3), (+3, -3) and (+4, -4). They are now replaced by (-7, +3) and
+       (+7, -5), where a binary cell with the other axis's sign is also well above 10%
+       (review of the changed plan, R1 and R2).
+     - function rows. A copy with bq1's sign taken from the I axis gave 22.4% at (-7, +3) at tt on the
+       present code set (``signoff sim`` run, then the same deck patched, run once outside CI).
    * - 13
      - A third-period pulse keeps efficiency near 11% at ss_hot for any R_sw, C_tot or R_opt.
        A wider pulse adds no gate or sharing power.
@@ -124,5 +129,133 @@ stands in ``signoff/pending``.
      - Each cell's gate strap, bottom-plate route and supply tap has a resistance inversely
        proportional to S, so resistance times capacitance is the same in every cell. The
        schematic estimates follow this rule, and the drawn core must keep it.
-     - function prints the delay spread on the schematic (at most 1.86 ps, at ss_cold). Not covered on the drawn core yet
-       (pending item layout_core).
+     - function prints the delay spread on the extracted core («DS»). The drawn R times S is
+       listed for every cell in the design notes. The gate buses and taps keep it within 11%;
+       carray sets each route's R times S from its load so that the route's delay matches.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed by running its CI in a fresh clone and reading its
+netlists and full-code waveforms. Its findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Efficiency at ss_hot is 12.2% on the schematic, before drawn wiring adds any load. About
+       6 mW of the switch supply is not accounted for.
+     - high
+     - The switch supply was split by simulation: the switch transistors' drain nodes (junction
+       and gate-drain overlap) take about 9 mW at tt and the crowbar current under 0.05 mW. Three
+       attempts traded switch width, driver and selector for efficiency, and each raised AM-PM at
+       ss_cold past the 3 degree row or past the pulse that ss_hot needs (design notes). The drawn
+       core adds about 2 mW. Efficiency at ss_hot on the extracted core is «EFF» against 12%.
+     - efficiency and pdc rows (fullcode); the attempts in the design notes; pending items for
+       the rows still missed.
+   * - C2
+     - The switch's linearity headroom is not spent: the conductance ratio is 1.25 at ss_cold and
+       1.39 at the worst crossing, and the switch gates cost about 40% of the supply power.
+     - medium
+     - A switch 10% narrower (ratio 1.48 at the crossing) raised AM-PM at ss_cold by about
+       0.3 degree, so the width was kept. The rsil is 20 ohm a unit shorter to leave room for the
+       drawn wiring, which puts the ratio of the switch alone at 1.32 at ss_cold and 1.47 at the
+       crossing.
+     - switch_g_ratio row; ``make crossings``.
+   * - C3
+     - CI took 48 to 55 minutes and about 170 CPU minutes. function at ss_cold alone took 45
+       minutes, and the extracted core, the model and the flow are still to come.
+     - high
+     - 14 flip-flops in place of 30 (a period costs 37% less), codes held 8 periods with one
+       measured, 10 function codes, and the switch row simulated from its extraction with parallel
+       fingers merged (1240 devices would make each period 6.7 times slower).
+     - README, CI wall and CPU time.
+   * - C4
+     - The synthesised logic is netlisted by a hand-written Verilog parser, a quarter of the
+       project's code.
+     - low
+     - flow/json_to_spice.py maps Yosys's JSON netlist onto the kit's subcircuit pin order. On the
+       30 flip-flop logic it gave the same connections as the parser.
+     - every whole-circuit testbench.
+   * - C5
+     - No transistor-level mismatch run, and the m={S} devices share one draw a cell.
+     - medium
+     - A fixed-seed run of 10 samples of switch_dc and ampm at tt, recorded in the design notes.
+       The merged switch row and the m={S} selectors and drivers still share one draw a cell, so
+       the run overstates their mismatch. carray's units are drawn one by one.
+     - design notes, Mismatch; carray's own mismatch row (signoff/carray.toml).
+
+Review of the changed plan
+--------------------------
+
+The changes that followed (fixed axis a cell with 14 flip-flops, a 2:1 selector on its axis's
+LO pair, a switch 10% narrower, 8-period holds and a new function code set) were reviewed by one
+reviewer who had only the specification and the changed plan. The reviewer ran DC sweeps of one
+unit, a script over about 170 wiring slips and a hand calculation of the match's ring-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With (-7, +7) in place of (-3, +3), (+3, -3) and (+4, -4), Q's binary field is only ever
+       111, 000 or 010, so bq1 and bq4 with their enables swapped give 0.0% error.
+     - high
+     - (-7, +3) and (+7, -5) replace (-7, +7), giving 10 codes.
+     - function rows. A copy with bq1's and bq4's enables swapped gave 41.8% at (-7, +3) at
+       tt (run once outside CI).
+   * - R2
+     - In the reduced set, one LO pin of a binary cell on the wrong phase gives only 2.7% to 12.8%,
+       and bq1 on the I sign 18.2%.
+     - medium
+     - The same two codes (16% to 89% for those slips, in the reviewer's script).
+     - function rows; the run of finding 12.
+   * - R3
+     - The plan's budget still uses R_sw of 2.2 ohm at tt, 3.5 ohm at ss_hot and 6.6 mm of
+       switch. The unit is 213 ohm at tt (3.44 ohm for the array) and 318 ohm at ss_hot, so
+       w R_u C_u is about 17 degrees there and an active-to-idle difference should stay within 8%.
+     - medium
+     - The design notes state the design point from the measured unit. At ss_hot the pull-up and
+       pull-down differ by 0.6%.
+     - switch_dc (r_diff_pct); swrow's own row.
+   * - R4
+     - The ratio row can be read as incremental conductance (dI/dV), as the reference paper's
+       model defines output conductance. Read so, the switch gives 2.55 to 2.85 at ss_cold, and
+       even one twice as wide stays above 2.
+     - medium
+     - switch_dc judges the chord conductance, current over the voltage across the unit, which
+       sets the source's amplitude at each point of the swing. It prints the incremental ratio
+       beside it, and the reading is listed as open (pending item g_ratio_incremental).
+     - switch_dc (g_inc_ratio).
+   * - R5
+     - The hold was set on the step from zero to full code only, and not at ff_cold. After
+       (+31, 0) the step to (+1, -2) leaves 13 times that residue.
+     - low
+     - The function codes run small first, so no step is more than 1.9 times the code it lands
+       on. At ff_cold one more settling period moves the phase by 0.040 degree.
+     - design notes, Bench timing.
+   * - R6
+     - Supply power averaged over one LO period misses the flip-flops' clock energy.
+     - low
+     - None needed: the logic's supply is averaged over a whole clock period from half an LO
+       period after its register edge, and the selectors and drivers do not see the clock.
+     - the post script's test with a settling logic current.
+   * - R7
+     - The specification describes a selector that gates one of four phases by axis, enable and
+       sign, and unary cells shared between the axes. The 2:1 selector has no axis input.
+     - low
+     - The 4:1 selector is kept, with each cell's axq tied, because the 2:1 selector cost about
+       0.45 degree of AM-PM at ss_cold (design notes, Efficiency attempts).
+     - function rows.
+

@@ -9,11 +9,14 @@ set rsilp_l 37.6
 set rsiln_l 43.9
 
 # wiring
-set gate_bus_h 4.0
-set out_bus_h 6.0
-set bar_h 1.2
-set riser_w 1.4
-set link_w 1.6
+# gate bus width by cell size, so that the bus's share of R*S stays near 1 ohm in every cell
+array set gate_bus_w {8 3.0 4 1.0 2 0.6 1 0.6}
+set gate_bus_h 3.0
+set out_bus_h 4.0
+set bar_h 0.7
+set tap_h 1.2
+set riser_w 0.8
+set link_w 1.0
 set feed_w 0.6
 
 # cells from west to east: name, units S, index k
@@ -104,8 +107,9 @@ set n_last [expr {$xn - [lindex $ng(d0) 0]}]
 set n_mid [expr {$yn + [lindex $ng(d0) 1]}]
 set n_top [expr {$n_mid + $nwf / 2.0}]
 set dn_bar [expr {$n_top + 0.25}]
-set ptap_y [expr {$dn_bar + $bar_h + 0.3}]
-set ptap_top [expr {$ptap_y + 0.6}]
+set dn_top [expr {$dn_bar + $bar_h}]
+set ptap_top [expr {$dn_top + $tap_h}]
+set ptap_y [expr {$ptap_top - 0.6}]
 
 # pmos row, in its own n-well above the substrate tie
 set yp [expr {$ptap_top + 1.2 - $pby1}]
@@ -115,18 +119,21 @@ set p_mid [expr {$yp + [lindex $pg(d0) 1]}]
 set p_top [expr {$p_mid + $pwf / 2.0}]
 set p_gate [expr {$yp + $pg(gate)}]
 set dp_bar [expr {$p_top + 0.25}]
-set ntap_y [expr {$dp_bar + $bar_h + 0.3}]
-set ntap_top [expr {$ntap_y + 0.6}]
+set dp_top [expr {$dp_bar + $bar_h}]
+set ntap_top [expr {$dp_top + $tap_h}]
+set ntap_y [expr {$ntap_top - 0.6}]
 set well_top [expr {$ntap_top + 0.4}]
 
 # the pmos gate feed climbs between the nmos and the nmos drain riser
-set feed_x1 [expr {$xn + $nbx2 + 0.3}]
-set feed_x2 [expr {$xrn - $half - 0.35}]
-set stack_x2 [expr {$xrn - $half - 0.4}]
+set feed_x1 [expr {$xn + $nbx2 + 0.45}]
+set feed_x2 [expr {$feed_x1 + $feed_w}]
 
-# the nmos drain riser, widened east up to the next slice
-set riser_x1 [expr {$xrn - $half}]
-set riser_x2 [expr {$pitch + $n_first - 0.5}]
+# the nmos drain riser climbs over the pmos drain stripe next to the last source stripe,
+# clear of the Metal2 source stripes on either side
+set riser_x [expr {$p_last - $pg(pitch)}]
+set riser_x1 [expr {$riser_x - $half}]
+set riser_x2 [expr {$riser_x + $half}]
+set stack_x2 [expr {$riser_x1 - 0.4}]
 set link [expr {$link_w / 2.0}]
 set head [expr {$rsil_w / 2.0 - 0.07}]
 
@@ -137,7 +144,8 @@ set yrp [expr {$r_top - [lindex $rpg(bbox) 3]}]
 set out_y [expr {$yrn + $rng(top)}]
 set rp_contact [expr {$yrp + $rpg(bottom)}]
 set rn_contact [expr {$yrn + $rng(bottom)}]
-set out_bus [expr {$r_top + 1.0}]
+set out_bus [expr {$out_y + 0.2}]
+set out_x [expr {($xrp + $xrn) / 2.0}]
 set row_top [expr {$out_bus + $out_bus_h}]
 
 # supply split: VSS on TopMetal1 below it, VDD on TopMetal1 above it, VSS on TopMetal2 over both
@@ -148,8 +156,6 @@ set units_all 0
 foreach {name units k} $cells { incr units_all $units }
 set row_w [expr {$units_all * $pitch}]
 set n_gate [expr {$yn + $ng(gate)}]
-set dn_top [expr {$dn_bar + $bar_h}]
-set dp_top [expr {$dp_bar + $bar_h}]
 
 # rails, painted before the vias that land on them
 # strips no wider than 30 um need no slits (Slt.c), and TopMetal2 strips that wide keep 5 um apart
@@ -165,7 +171,7 @@ proc strips {layer y1 y2 gap {used 0}} {
         rect $layer 0 $y $row_w [expr {$y + $width}]
     }
 }
-strips metal6 0 [expr {$split - 0.82}] 1.64
+strips metal6 [expr {$gate_bus_h + 0.5}] [expr {$split - 0.82}] 1.64
 strips metal6 [expr {$split + 0.82}] $rail_top 1.64 1
 strips metal7 0 $rail_top 5.0 1
 rect nwell 0 [expr {$yp + $pby1 + 0.06}] $row_w $well_top
@@ -174,6 +180,8 @@ set x_cell 0.0
 foreach {name units k} $cells {
     set x_end [expr {$x_cell + $units * $pitch}]
     set x_mid [expr {($x_cell + $x_end) / 2.0}]
+    set bus_w $gate_bus_w($units)
+    set bus_y [expr {$gate_bus_h - $bus_w}]
     for {set s 0} {$s < $units} {incr s} {
         set x0 [expr {$x_cell + $s * $pitch}]
         place $pcell [expr {$x0 + $xp}] $yp
@@ -182,7 +190,8 @@ foreach {name units k} $cells {
         place $rncell [expr {$x0 + $xrn}] $yrn
 
         # nmos gate onto the gate bus
-        rect metal1 [expr {$x0 + $n_first}] [expr {$gate_bus_h - 0.1}] [expr {$x0 + $n_last}] $n_gate
+        rect metal1 [expr {$x0 + $n_first}] [expr {$gate_bus_h - 0.6}] [expr {$x0 + $n_last}] $n_gate
+        rect via1 [expr {$x0 + $n_first}] [expr {$gate_bus_h - 0.6}] [expr {$x0 + $n_last}] $gate_bus_h
 
         # nmos combs
         for {set j 0} {$j <= $nmos_ng} {incr j} {
@@ -193,7 +202,7 @@ foreach {name units k} $cells {
                 rect metal2 [expr {$x - 0.1}] $n_mid [expr {$x + 0.1}] $ptap_top
             }
         }
-        rect metal2 [expr {$x0 + $n_first - 0.1}] $dn_bar [expr {$x0 + $n_last + 0.1}] $ptap_top
+        rect metal2 [expr {$x0 + $n_first - 0.1}] $dn_top [expr {$x0 + $n_last + 0.1}] $ptap_top
 
         # substrate tie and VSS tap
         rect ptap [expr {$x0 + $n_first - 0.15}] $ptap_y [expr {$x0 + $n_last + 0.15}] $ptap_top
@@ -201,27 +210,27 @@ foreach {name units k} $cells {
             rect $layer [expr {$x0 + $n_first - 0.08}] [expr {$ptap_y + 0.07}] [expr {$x0 + $n_last + 0.08}] [expr {$ptap_top - 0.07}]
         }
         foreach layer {via2 via3 via4 via5} {
-            rect $layer [expr {$x0 + $n_first - 0.1}] $dn_bar [expr {$x0 + $n_last + 0.1}] $ptap_top
+            rect $layer [expr {$x0 + $n_first - 0.1}] $dn_top [expr {$x0 + $n_last + 0.1}] $ptap_top
         }
-        rect via6 [expr {$x0 + 0.5}] 0.5 [expr {$x0 + $pitch - 0.5}] [expr {$split - 1.32}]
+        rect via6 [expr {$x0 + 0.5}] [expr {$gate_bus_h + 1.0}] [expr {$x0 + $pitch - 0.5}] [expr {$split - 1.32}]
 
         # nmos drain up to its resistor on Metal3, with vias kept clear of the resistor head's own
         foreach layer {metal1 via1 via2} {
             rect $layer [expr {$x0 + $riser_x1}] $dn_bar [expr {$x0 + $riser_x2}] $ptap_top
         }
         rect metal3 [expr {$x0 + $riser_x1}] $dn_bar [expr {$x0 + $riser_x2}] [expr {$rn_contact - 0.45}]
-        set pad_x1 [expr {$x0 + $xrp + $link + 0.4}]
+        set pad_y [expr {max($ntap_top + 0.35, $rn_contact - 1.65)}]
         foreach layer {metal1 metal2} {
-            rect $layer $pad_x1 [expr {$ntap_top + 0.35}] [expr {$x0 + $riser_x2}] [expr {$rn_contact + 0.1}]
+            rect $layer [expr {$x0 + $riser_x1}] $pad_y [expr {$x0 + $riser_x2}] [expr {$rn_contact + 0.1}]
         }
         foreach layer {via1 via2} {
-            rect $layer $pad_x1 [expr {$ntap_top + 0.35}] [expr {$x0 + $riser_x2}] [expr {$rn_contact - 0.45}]
+            rect $layer [expr {$x0 + $riser_x1}] $pad_y [expr {$x0 + $riser_x2}] [expr {$rn_contact - 0.45}]
         }
 
         # pmos gate strap, fed from the gate bus past the nmos
-        rect metal1 [expr {$x0 + $p_first}] [expr {$p_gate - 0.5}] [expr {$x0 + $p_last}] [expr {$p_gate + 0.08}]
-        rect via1 [expr {$x0 + $p_first}] [expr {$p_gate - 0.5}] [expr {$x0 + $p_last}] [expr {$p_gate - 0.04}]
-        rect metal2 [expr {$x0 + $feed_x1}] [expr {$gate_bus_h - 0.1}] [expr {$x0 + $feed_x2}] [expr {$p_gate - 0.04}]
+        rect metal1 [expr {$x0 + $p_first}] [expr {$p_gate - 0.2}] [expr {$x0 + $p_last}] [expr {$p_gate + 0.08}]
+        rect via1 [expr {$x0 + $feed_x1}] [expr {$p_gate - 0.6}] [expr {$x0 + $feed_x2}] [expr {$p_gate - 0.04}]
+        rect metal2 [expr {$x0 + $feed_x1}] $bus_y [expr {$x0 + $feed_x2}] [expr {$p_gate - 0.04}]
 
         # pmos combs
         for {set j 0} {$j <= $pmos_ng} {incr j} {
@@ -232,7 +241,7 @@ foreach {name units k} $cells {
                 rect metal2 [expr {$x - 0.1}] $p_mid [expr {$x + 0.1}] $ntap_top
             }
         }
-        rect metal2 [expr {$x0 + $p_first - 0.1}] $dp_bar [expr {$x0 + $p_last + 0.1}] $ntap_top
+        rect metal2 [expr {$x0 + $p_first - 0.1}] $dp_top [expr {$x0 + $p_last + 0.1}] $ntap_top
 
         # n-well tie and VDD tap
         rect ntap [expr {$x0 + $xrp + $link + 0.4}] $ntap_y [expr {$x0 + $p_last + 0.15}] $ntap_top
@@ -240,15 +249,17 @@ foreach {name units k} $cells {
             rect $layer [expr {$x0 + $xrp + $link + 0.47}] [expr {$ntap_y + 0.07}] [expr {$x0 + $p_last + 0.08}] [expr {$ntap_top - 0.07}]
         }
         foreach layer {via2 via3 via4 via5} {
-            rect $layer [expr {$x0 + $p_first - 0.1}] $dp_bar [expr {$x0 + $stack_x2}] $ntap_top
+            rect $layer [expr {$x0 + $p_first - 0.1}] $dp_top [expr {$x0 + $stack_x2}] $ntap_top
         }
 
         # pmos drain to its resistor
         rect metal1 [expr {$x0 + $xrp - $link}] $dp_bar [expr {$x0 + $xrp + $link}] [expr {$rp_contact + 0.1}]
 
-        # output strap from both resistor heads up to the output bus
-        rect metal1 [expr {$x0 + $xrp - $head}] [expr {$out_y - 0.1}] [expr {$x0 + $xrn + $head}] [expr {$out_bus + 0.1}]
-        rect metal2 [expr {$x0 + $xrp - $head}] $out_y [expr {$x0 + $xrn + $head}] [expr {$out_bus + 0.1}]
+        # output strap across both resistor heads, with a stack up to the output bus
+        rect metal1 [expr {$x0 + $xrp - $head}] [expr {$out_y - 0.1}] [expr {$x0 + $xrn + $head}] [expr {$out_y + 0.7}]
+        foreach layer {via1 via2 via3 via4 via5} {
+            rect $layer [expr {$x0 + $out_x - 1.5}] [expr {$out_y + 0.7}] [expr {$x0 + $out_x + 1.5}] [expr {$out_y + 2.3}]
+        }
     }
 
     # drain bars, gate bus and output bus of the cell
@@ -256,12 +267,14 @@ foreach {name units k} $cells {
     set x_last [expr {$x_end - $pitch}]
     rect metal1 [expr {$x_cell + $n_first - 0.13}] $dn_bar [expr {$x_last + $riser_x2}] $dn_top
     rect metal1 [expr {$x_cell + $p_first - 0.13}] $dp_bar [expr {$x_last + $p_last + 0.13}] $dp_top
-    foreach layer {via1 via2} {
-        rect $layer [expr {$x_cell + 0.15}] 0 [expr {$x_end - 0.15}] $gate_bus_h
+    rect via2 [expr {$x_cell + 0.15}] $bus_y [expr {$x_end - 0.15}] $gate_bus_h
+    rect metal2 [expr {$x_mid - 0.5}] 0 [expr {$x_mid + 0.5}] $gate_bus_h
+    rect metal6 [expr {$x_cell + 0.85}] $out_bus [expr {$x_end - 0.85}] $row_top
+    # TopVia1 wants 0.42 um of TopMetal1 around it, so the stack stops short of the edge
+    foreach layer {via3 via4} {
+        rect $layer [expr {$x_mid - 1.2}] [expr {$row_top - 2.6}] [expr {$x_mid + 1.2}] $row_top
     }
-    foreach layer {via1 via2 via3 via4} {
-        rect $layer [expr {$x_cell + 0.15}] $out_bus [expr {$x_end - 0.15}] $row_top
-    }
+    rect via5 [expr {$x_mid - 1.2}] [expr {$row_top - 2.6}] [expr {$x_mid + 1.2}] [expr {$row_top - 0.6}]
     pin in_$k metal2 [expr {$x_mid - 0.5}] 0 [expr {$x_mid + 0.5}] 0.5
     pin bp_$k metal3 [expr {$x_mid - 0.5}] [expr {$row_top - 0.5}] [expr {$x_mid + 0.5}] $row_top
     puts [format "cell %s: x %.2f to %.2f, in_%d and bp_%d at x %.2f" $name $x_cell $x_end $k $k $x_mid]

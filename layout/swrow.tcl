@@ -270,11 +270,13 @@ foreach {name units k} $cells {
     rect via2 [expr {$x_cell + 0.15}] $bus_y [expr {$x_end - 0.15}] $gate_bus_h
     rect metal2 [expr {$x_mid - 0.5}] 0 [expr {$x_mid + 0.5}] $gate_bus_h
     rect metal6 [expr {$x_cell + 0.85}] $out_bus [expr {$x_end - 0.85}] $row_top
-    # TopVia1 wants 0.42 um of TopMetal1 around it, so the stack stops short of the edge
+    # the pin's stack down to Metal3 grows with the cell, so its resistance scales as 1/S;
+    # TopVia1 wants 0.42 um of TopMetal1 around it, so that layer stops short of the edge
+    set pin_half [expr {1.2 * $units}]
     foreach layer {via3 via4} {
-        rect $layer [expr {$x_mid - 1.2}] [expr {$row_top - 2.6}] [expr {$x_mid + 1.2}] $row_top
+        rect $layer [expr {$x_mid - $pin_half}] [expr {$row_top - 2.6}] [expr {$x_mid + $pin_half}] $row_top
     }
-    rect via5 [expr {$x_mid - 1.2}] [expr {$row_top - 2.6}] [expr {$x_mid + 1.2}] [expr {$row_top - 0.6}]
+    rect via5 [expr {$x_mid - $pin_half}] [expr {$row_top - 2.6}] [expr {$x_mid + $pin_half}] [expr {$row_top - 0.6}]
     pin in_$k metal2 [expr {$x_mid - 0.5}] 0 [expr {$x_mid + 0.5}] 0.5
     pin bp_$k metal3 [expr {$x_mid - 0.5}] [expr {$row_top - 0.5}] [expr {$x_mid + 0.5}] $row_top
     puts [format "cell %s: x %.2f to %.2f, in_%d and bp_%d at x %.2f" $name $x_cell $x_end $k $k $x_mid]

@@ -18,6 +18,7 @@ set tap_h 1.2
 set riser_w 0.8
 set link_w 1.0
 set feed_w 0.6
+set source_via_h 0.85
 
 # cells from west to east: name, units S, index k
 set cells {u0 8 0 u1 8 1 u2 8 2 u3 8 3 u4 8 4 u5 8 5 bi4 4 6 bi2 2 7 bi1 1 8 bq4 4 9 bq2 2 10 bq1 1 11}
@@ -66,11 +67,13 @@ proc geometry {cell} {
 }
 
 # devices
-# even stripes (outer ones included) are sources with Metal2, odd ones drains on Metal1 only,
-# so the drain is the ng/2 inner stripes that the model assumes for even ng
+# even stripes (outer ones included) are sources, odd ones drains, so the drain is the ng/2
+# inner stripes that the model assumes for even ng. The generator's own Metal2 over the
+# source stripes is left out: along the whole finger it couples every source to both drain
+# neighbours, so the sources take Metal2 only over the top of the finger.
 set pwf [expr {$pmos_w / $pmos_ng}]
 set nwf [expr {$nmos_w / $nmos_ng}]
-set fet_options {conn_gates 1 botc 1 topc 0 viasrc 0 viagate 0 m 1}
+set fet_options {conn_gates 1 botc 1 topc 0 viasrc 0 viadrn 0 viagate 0 m 1}
 set pcell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pwf l $mos_l nf $pmos_ng {*}$fet_options]
 set ncell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $nwf l $mos_l nf $nmos_ng {*}$fet_options]
 # no guard ring on the resistors: their body is the substrate, tied to VSS in every slice
@@ -199,7 +202,8 @@ foreach {name units k} $cells {
             if {$j % 2} {
                 rect metal1 [expr {$x - 0.13}] $n_mid [expr {$x + 0.13}] $dn_top
             } else {
-                rect metal2 [expr {$x - 0.1}] $n_mid [expr {$x + 0.1}] $ptap_top
+                rect metal2 [expr {$x - 0.1}] [expr {$n_top - $source_via_h}] [expr {$x + 0.1}] $ptap_top
+                rect via1 [expr {$x - 0.11}] [expr {$n_top - $source_via_h}] [expr {$x + 0.11}] [expr {$n_top - 0.07}]
             }
         }
         rect metal2 [expr {$x0 + $n_first - 0.1}] $dn_top [expr {$x0 + $n_last + 0.1}] $ptap_top
@@ -238,7 +242,8 @@ foreach {name units k} $cells {
             if {$j % 2} {
                 rect metal1 [expr {$x - 0.13}] $p_mid [expr {$x + 0.13}] $dp_top
             } else {
-                rect metal2 [expr {$x - 0.1}] $p_mid [expr {$x + 0.1}] $ntap_top
+                rect metal2 [expr {$x - 0.1}] [expr {$p_top - $source_via_h}] [expr {$x + 0.1}] $ntap_top
+                rect via1 [expr {$x - 0.11}] [expr {$p_top - $source_via_h}] [expr {$x + 0.11}] [expr {$p_top - 0.07}]
             }
         }
         rect metal2 [expr {$x0 + $p_first - 0.1}] $dp_top [expr {$x0 + $p_last + 0.1}] $ntap_top

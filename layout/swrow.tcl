@@ -174,7 +174,8 @@ proc strips {layer y1 y2 gap {used 0}} {
         rect $layer 0 $y $row_w [expr {$y + $width}]
     }
 }
-strips metal6 [expr {$gate_bus_h + 0.5}] [expr {$split - 0.82}] 1.64
+# the VSS band stays 2.5 um clear of the gate bus: its edge field would load every in_k
+strips metal6 [expr {$gate_bus_h + 2.5}] [expr {$split - 0.82}] 1.64
 strips metal6 [expr {$split + 0.82}] $rail_top 1.64 1
 strips metal7 0 $rail_top 5.0 1
 rect nwell 0 [expr {$yp + $pby1 + 0.06}] $row_w $well_top
@@ -216,7 +217,7 @@ foreach {name units k} $cells {
         foreach layer {via2 via3 via4 via5} {
             rect $layer [expr {$x0 + $n_first - 0.1}] $dn_top [expr {$x0 + $n_last + 0.1}] $ptap_top
         }
-        rect via6 [expr {$x0 + 0.5}] [expr {$gate_bus_h + 1.0}] [expr {$x0 + $pitch - 0.5}] [expr {$split - 1.32}]
+        rect via6 [expr {$x0 + 0.5}] [expr {$gate_bus_h + 3.0}] [expr {$x0 + $pitch - 0.5}] [expr {$split - 1.32}]
 
         # nmos drain up to its resistor on Metal3, with vias kept clear of the resistor head's own
         foreach layer {metal1 via1 via2} {

@@ -16,6 +16,7 @@ set out_bus_h 4.0
 set bar_h 0.7
 set tap_h 1.2
 set riser_w 0.8
+set foot_w 1.2
 set link_w 1.0
 set feed_w 0.6
 set source_via_h 0.85
@@ -220,21 +221,22 @@ foreach {name units k} $cells {
         rect via6 [expr {$x0 + 0.5}] [expr {$gate_bus_h + 3.0}] [expr {$x0 + $pitch - 0.5}] [expr {$split - 1.32}]
 
         # nmos drain up to its resistor on Metal3, with vias kept clear of the resistor head's own
+        # the riser's foot and pad reach west for more vias, so the pull-down keeps its wiring resistance
         foreach layer {metal1 via1 via2} {
-            rect $layer [expr {$x0 + $riser_x1}] $dn_bar [expr {$x0 + $riser_x2}] $ptap_top
+            rect $layer [expr {$x0 + $riser_x2 - $foot_w}] $dn_bar [expr {$x0 + $riser_x2}] $ptap_top
         }
         rect metal3 [expr {$x0 + $riser_x1}] $dn_bar [expr {$x0 + $riser_x2}] [expr {$rn_contact - 0.45}]
-        set pad_y [expr {max($ntap_top + 0.35, $rn_contact - 1.65)}]
+        set pad_y [expr {$ntap_top + 0.6}]
         foreach layer {metal1 metal2} {
-            rect $layer [expr {$x0 + $riser_x1}] $pad_y [expr {$x0 + $riser_x2}] [expr {$rn_contact + 0.1}]
+            rect $layer [expr {$x0 + $riser_x2 - $foot_w}] $pad_y [expr {$x0 + $riser_x2}] [expr {$rn_contact + 0.1}]
         }
         foreach layer {via1 via2} {
-            rect $layer [expr {$x0 + $riser_x1}] $pad_y [expr {$x0 + $riser_x2}] [expr {$rn_contact - 0.45}]
+            rect $layer [expr {$x0 + $riser_x2 - $foot_w}] $pad_y [expr {$x0 + $riser_x2}] [expr {$rn_contact - 0.45}]
         }
 
         # pmos gate strap, fed from the gate bus past the nmos
         rect metal1 [expr {$x0 + $p_first}] [expr {$p_gate - 0.2}] [expr {$x0 + $p_last}] [expr {$p_gate + 0.08}]
-        rect via1 [expr {$x0 + $feed_x1}] [expr {$p_gate - 0.6}] [expr {$x0 + $feed_x2}] [expr {$p_gate - 0.04}]
+        rect via1 [expr {$x0 + $feed_x1 - 1.0}] [expr {$p_gate - 0.6}] [expr {$x0 + $feed_x2 + 1.0}] [expr {$p_gate - 0.04}]
         rect metal2 [expr {$x0 + $feed_x1}] $bus_y [expr {$x0 + $feed_x2}] [expr {$p_gate - 0.04}]
 
         # pmos combs

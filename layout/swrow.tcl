@@ -12,8 +12,9 @@ set rsiln_l 43.9
 # gate bus width by cell size, so that the bus's share of R*S stays near 1 ohm in every cell
 array set gate_bus_w {8 3.0 4 1.0 2 0.6 1 0.6}
 set gate_bus_h 3.0
-set out_bus_h 4.0
-set bar_h 0.7
+set out_bus_h 3.0
+set dn_bar_h 0.7
+set dp_bar_h 0.6
 set tap_h 1.2
 set riser_w 0.8
 set foot_w 1.2
@@ -111,7 +112,7 @@ set n_last [expr {$xn - [lindex $ng(d0) 0]}]
 set n_mid [expr {$yn + [lindex $ng(d0) 1]}]
 set n_top [expr {$n_mid + $nwf / 2.0}]
 set dn_bar [expr {$n_top + 0.25}]
-set dn_top [expr {$dn_bar + $bar_h}]
+set dn_top [expr {$dn_bar + $dn_bar_h}]
 set ptap_top [expr {$dn_top + $tap_h}]
 set ptap_y [expr {$ptap_top - 0.6}]
 
@@ -123,7 +124,7 @@ set p_mid [expr {$yp + [lindex $pg(d0) 1]}]
 set p_top [expr {$p_mid + $pwf / 2.0}]
 set p_gate [expr {$yp + $pg(gate)}]
 set dp_bar [expr {$p_top + 0.25}]
-set dp_top [expr {$dp_bar + $bar_h}]
+set dp_top [expr {$dp_bar + $dp_bar_h}]
 set ntap_top [expr {$dp_top + $tap_h}]
 set ntap_y [expr {$ntap_top - 0.6}]
 set well_top [expr {$ntap_top + 0.4}]
@@ -148,7 +149,7 @@ set yrp [expr {$r_top - [lindex $rpg(bbox) 3]}]
 set out_y [expr {$yrn + $rng(top)}]
 set rp_contact [expr {$yrp + $rpg(bottom)}]
 set rn_contact [expr {$yrn + $rng(bottom)}]
-set out_bus [expr {$out_y + 0.2}]
+set out_bus [expr {$out_y - 0.1}]
 set out_x [expr {($xrp + $xrn) / 2.0}]
 set row_top [expr {$out_bus + $out_bus_h}]
 
@@ -264,9 +265,9 @@ foreach {name units k} $cells {
         rect metal1 [expr {$x0 + $xrp - $link}] $dp_bar [expr {$x0 + $xrp + $link}] [expr {$rp_contact + 0.1}]
 
         # output strap across both resistor heads, with a stack up to the output bus
-        rect metal1 [expr {$x0 + $xrp - $head}] [expr {$out_y - 0.1}] [expr {$x0 + $xrn + $head}] [expr {$out_y + 0.7}]
+        rect metal1 [expr {$x0 + $xrp - $head}] [expr {$out_y - 0.1}] [expr {$x0 + $xrn + $head}] [expr {$out_y + 0.4}]
         foreach layer {via1 via2 via3 via4 via5} {
-            rect $layer [expr {$x0 + $out_x - 1.5}] [expr {$out_y + 0.7}] [expr {$x0 + $out_x + 1.5}] [expr {$out_y + 2.3}]
+            rect $layer [expr {$x0 + $out_x - 1.5}] [expr {$out_y + 0.4}] [expr {$x0 + $out_x + 1.5}] [expr {$out_y + 2.0}]
         }
     }
 

@@ -9,7 +9,7 @@ set rsilp_l 37.6
 set rsiln_l 43.9
 
 # wiring
-# gate bus width by cell size, so that the bus's share of R*S stays near 1 ohm in every cell
+# gate bus width by cell size, which keeps the bus's share of R*S under 2 ohm in every cell
 array set gate_bus_w {8 3.0 4 1.0 2 0.6 1 0.6}
 set gate_bus_h 3.0
 set out_bus_h 3.0
@@ -222,7 +222,7 @@ foreach {name units k} $cells {
         rect via6 [expr {$x0 + 0.5}] [expr {$gate_bus_h + 3.0}] [expr {$x0 + $pitch - 0.5}] [expr {$split - 1.32}]
 
         # nmos drain up to its resistor on Metal3, with vias kept clear of the resistor head's own
-        # the riser's foot and pad reach west for more vias, so the pull-down keeps its wiring resistance
+        # foot and pad wider than the riser, for more vias
         foreach layer {metal1 via1 via2} {
             rect $layer [expr {$x0 + $riser_x2 - $foot_w}] $dn_bar [expr {$x0 + $riser_x2}] $ptap_top
         }

@@ -44,43 +44,44 @@ xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
 * wiring resistance, which the capacitance-only extraction leaves out:
 * gate: the drawn gate bus of swrow plus 2/S ohm of driver route, not drawn yet;
 * plate: the drawn route inside carray, 4/S ohm of top-level route on TopMetal1 (not drawn yet,
-* with its 3 fF a unit), and 6/S ohm of the drawn wiring inside swrow's slices
+* with its 3 fF a unit), and 10.5/S ohm of the drawn wiring inside swrow's slices (the mean of
+* its pull-up and pull-down sides, 8.2 and 12.9 ohm a unit)
 
-xrg_u0 gd_0 g_0 Rparasitic R=0.645
-xrb_u0 bs_0 bp_0 Rparasitic R=3.03
+xrg_u0 gd_0 g_0 Rparasitic R=0.79
+xrb_u0 bs_0 bp_0 Rparasitic R=3.593
 xcb_u0 bp_0 VSS cparasitic C=24f
-xrg_u1 gd_1 g_1 Rparasitic R=0.645
-xrb_u1 bs_1 bp_1 Rparasitic R=3.02
+xrg_u1 gd_1 g_1 Rparasitic R=0.79
+xrb_u1 bs_1 bp_1 Rparasitic R=3.583
 xcb_u1 bp_1 VSS cparasitic C=24f
-xrg_u2 gd_2 g_2 Rparasitic R=0.645
-xrb_u2 bs_2 bp_2 Rparasitic R=3.08
+xrg_u2 gd_2 g_2 Rparasitic R=0.79
+xrb_u2 bs_2 bp_2 Rparasitic R=3.643
 xcb_u2 bp_2 VSS cparasitic C=24f
-xrg_u3 gd_3 g_3 Rparasitic R=0.645
-xrb_u3 bs_3 bp_3 Rparasitic R=3.09
+xrg_u3 gd_3 g_3 Rparasitic R=0.79
+xrb_u3 bs_3 bp_3 Rparasitic R=3.652
 xcb_u3 bp_3 VSS cparasitic C=24f
-xrg_u4 gd_4 g_4 Rparasitic R=0.645
-xrb_u4 bs_4 bp_4 Rparasitic R=3.13
+xrg_u4 gd_4 g_4 Rparasitic R=0.79
+xrb_u4 bs_4 bp_4 Rparasitic R=3.692
 xcb_u4 bp_4 VSS cparasitic C=24f
-xrg_u5 gd_5 g_5 Rparasitic R=0.645
-xrb_u5 bs_5 bp_5 Rparasitic R=3.24
+xrg_u5 gd_5 g_5 Rparasitic R=0.79
+xrb_u5 bs_5 bp_5 Rparasitic R=3.803
 xcb_u5 bp_5 VSS cparasitic C=24f
-xrg_bi4 gd_6 g_6 Rparasitic R=1.231
-xrb_bi4 bs_6 bp_6 Rparasitic R=5.14
+xrg_bi4 gd_6 g_6 Rparasitic R=1.47
+xrb_bi4 bs_6 bp_6 Rparasitic R=6.265
 xcb_bi4 bp_6 VSS cparasitic C=12f
-xrg_bi2 gd_7 g_7 Rparasitic R=2.432
-xrb_bi2 bs_7 bp_7 Rparasitic R=9.14
+xrg_bi2 gd_7 g_7 Rparasitic R=2.55
+xrb_bi2 bs_7 bp_7 Rparasitic R=11.39
 xcb_bi2 bp_7 VSS cparasitic C=6f
-xrg_bi1 gd_8 g_8 Rparasitic R=4.835
-xrb_bi1 bs_8 bp_8 Rparasitic R=17.19
+xrg_bi1 gd_8 g_8 Rparasitic R=4.71
+xrb_bi1 bs_8 bp_8 Rparasitic R=21.69
 xcb_bi1 bp_8 VSS cparasitic C=3f
-xrg_bq4 gd_9 g_9 Rparasitic R=1.231
-xrb_bq4 bs_9 bp_9 Rparasitic R=5.32
+xrg_bq4 gd_9 g_9 Rparasitic R=1.47
+xrb_bq4 bs_9 bp_9 Rparasitic R=6.445
 xcb_bq4 bp_9 VSS cparasitic C=12f
-xrg_bq2 gd_10 g_10 Rparasitic R=2.432
-xrb_bq2 bs_10 bp_10 Rparasitic R=9.22
+xrg_bq2 gd_10 g_10 Rparasitic R=2.55
+xrb_bq2 bs_10 bp_10 Rparasitic R=11.47
 xcb_bq2 bp_10 VSS cparasitic C=6f
-xrg_bq1 gd_11 g_11 Rparasitic R=4.835
-xrb_bq1 bs_11 bp_11 Rparasitic R=18.49
+xrg_bq1 gd_11 g_11 Rparasitic R=4.71
+xrb_bq1 bs_11 bp_11 Rparasitic R=22.99
 xcb_bq1 bp_11 VSS cparasitic C=3f
 
 * switch row and array

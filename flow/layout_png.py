@@ -1,6 +1,7 @@
 """Draw one cell of a GDS file to a small PNG with the KLayout module.
 
 usage: $PYTHON_EXE flow/layout_png.py LAYOUT.gds CELL OUT.png [--width PIXELS]
+       [--window X1,Y1,X2,Y2] [--omit LAYER ...]
 """
 
 import argparse
@@ -13,6 +14,7 @@ LAYERS = [
     ((31, 0), "NWell", 0xe8e8c0, 0),
     ((1, 0), "Activ", 0x60c060, 0),
     ((5, 0), "GatPoly", 0xd03030, 0),
+    ((128, 0), "PolyRes", 0xe07050, 0),
     ((67, 0), "Metal5", 0xf0c8a0, 0),
     ((8, 0), "Metal1", 0x3050c0, 2),
     ((10, 0), "Metal2", 0xc8a000, 0),
@@ -29,6 +31,8 @@ def main():
     parser.add_argument("cell")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("--window", help="part of the cell to draw, x1,y1,x2,y2 in um")
+    parser.add_argument("--omit", nargs="*", default=[], help="layer names to leave out")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -44,6 +48,8 @@ def main():
 
     view.clear_layers()
     for (number, datatype), name, color, pattern in LAYERS:
+        if name in args.omit:
+            continue
         props = lay.LayerPropertiesNode()
         props.source = f"{number}/{datatype}@{index + 1}"
         props.name = name
@@ -53,10 +59,11 @@ def main():
         view.insert_layer(view.end_layers(), props)
 
     view.max_hier()
-    view.zoom_fit()
     box = cell.dbbox()
+    if args.window:
+        box = db.DBox(*(float(value) for value in args.window.split(",")))
     height = max(1, round(args.width * box.height() / box.width()))
-    view.save_image_with_options(args.png, args.width, height, 0, 1, 0, db.DBox(), False)
+    view.save_image_with_options(args.png, args.width, height, 0, 1, 0, box, False)
 
 
 if __name__ == "__main__":

@@ -314,7 +314,26 @@ between the generator's source and drain stripes), 0.74 pF on dn, 0.66 pF on the
 Mismatch
 --------
 
-«MISMATCH»
+``signoff sim signoff/dubscpa.toml switch_dc ampm --corner tt --samples 10`` ran ten
+fixed-seed mismatch samples of the extracted core at tt, outside CI, before swrow's last redraw
+(which changed only its wiring).
+
+====================================  =========  ======  =======  ==========
+Figure                                Nominal    Mean    Worst    Sigma
+====================================  =========  ======  =======  ==========
+AM-PM, codes 3 to 31, degrees         1.81       1.86    2.71     0.58
+phase of code 31, degrees             -160.24    -160.2  -159.8   0.35
+amplitude of code 31, V               0.739      0.740   0.735    0.0035
+switch conductance ratio (switch_dc)  1.105      1.112   1.116    0.0034
+pull-up against pull-down, %          0.04       0.72    1.33     0.35
+====================================  =========  ======  =======  ==========
+
+Every sample holds the 3 degree row at tt. The draw overstates the mismatch of the switches,
+drivers and selectors: each cell of psel and drv is S copies made with ``m={S}``, and the merged
+swrow extraction is one device a cell's side, so each cell gets one draw where the silicon has
+S times 12 or 6 independent fingers (about a factor sqrt(S ng), 3 to 14). carray's units are
+drawn one by one, so its draw is the kit's own (``signoff run signoff/carray.toml`` holds each
+cell's weight within 0.29% over ten seeds).
 
 Crossings
 ---------

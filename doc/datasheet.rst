@@ -33,8 +33,9 @@ rising clock edge, and the testbenches change them on the falling edge.
 Operating conditions
 --------------------
 
-Supply 1.08 to 1.32 V, temperature -40 to 125 C. The match is 6.07 nH with a coil Q of 15 in
-series from ``top``, then 9.25 pF to ground and the 50 ohm load.
+Supply 1.08 to 1.32 V, temperature -40 to 125 C. The match is 6.15 nH with a coil Q of 15 in
+series from ``top``, then 8.89 pF to ground and the 50 ohm load, which presents about 9 ohm to
+the array.
 
 Performance
 -----------

@@ -12,11 +12,12 @@ loads.
 Design point
 ------------
 
-The array is 62 units of 145 fF (9.1 pF drawn, 9.13 pF extracted at tt), driven through a
-constant-resistance switch of about 214 ohm a unit at tt, wiring included, into an off-chip
-L-match of 6.07 nH (Q = 15, 2.33 ohm) and 9.25 pF, centred on 1.05 C_tot for about 8.5 ohm at
-the array. At ss_hot the unit is about 318 ohm (5.1 ohm for the array) and w R_u C_u is about
-17 degrees. The drivers stretch each 25% LO pulse to about 40% of the period at tt.
+The array is 62 units of 145 fF (9.13 pF extracted at tt), driven through a constant-resistance
+switch of about 214 ohm a unit at tt, wiring included, into an off-chip L-match of 6.15 nH
+(Q = 15, 2.36 ohm) and 8.89 pF, centred on 1.05 C_tot for about 9 ohm at the array (8.5 ohm in
+the first circuit, Efficiency attempts). At ss_hot the unit is about 318 ohm (5.1 ohm for the
+array) and w R_u C_u is about 17 degrees. The drivers stretch each 25% LO pulse to about 40% of
+the period at tt.
 
 Every device in psel, drv and crsw is a unit device with ``m={S}``, so a cell of S units is S
 parallel unit slices and its delay and RC product do not depend on S. The drawn gate buses, taps
@@ -32,21 +33,22 @@ Switch sizing
 
 The switch was sized from DC sweeps at ss, 1.08 V, -40 C with worst-case rsil, as the plan's
 review asked. The transistors take about a fifth (NMOS) and a third (PMOS) of the unit, so they
-keep a small drain voltage and stay in triode over the 10% to 90% swing. The rsil is 20 ohm a
-unit shorter than in the first circuit, because the drawn wiring adds about that much in series
-(Wiring resistance).
+keep a small drain voltage and stay in triode over the 10% to 90% swing. The rsil is about 20
+ohm a unit shorter than the first circuit's, because the drawn wiring adds about that much in
+series (Wiring resistance), and the transistors are 5% narrower (Efficiency attempts).
 
-=========  =======  ========  ==========  ==========  ============  ===========
-Side       MOS      rsil      g ratio tt  ss_cold     ss, bcs rsil  R tt, ohm
-=========  =======  ========  ==========  ==========  ============  ===========
-pull-up    39 um    37.6 um   1.11        1.32        1.47          194
-pull-down  19.5 um  43.9 um   1.06        1.25        1.45          194
-=========  =======  ========  ==========  ==========  ============  ===========
+=========  ========  ========  ==========  ==========  ============  ===========
+Side       MOS       rsil      g ratio tt  ss_cold     ss, bcs rsil  R tt, ohm
+=========  ========  ========  ==========  ==========  ============  ===========
+pull-up    37.08 um  36.6 um   1.12        1.36        1.52          194
+pull-down  18.54 um  42.6 um   1.08        1.31        1.52          192
+=========  ========  ========  ==========  ==========  ============  ===========
 
 Figures from a scratch DC sweep of one crsw unit (rsil 2 um wide, output 10% to 90% of VDD),
-without the wiring. switch_dc prints the project's figure, the worst over all four cell sizes
-and both states. It also prints the ratio of the incremental conductance dI/dV, which is 1.38 at
-tt and 2.85 at ss_cold (pending item g_ratio_incremental, review of the changed plan R4).
+without the wiring, which is linear and lowers the ratio of the whole cell. switch_dc prints the
+project's figure, the worst over all four cell sizes and both states, and the ratio of the
+incremental conductance dI/dV beside it (1.45 at tt and 3.21 at ss_cold, pending item
+g_ratio_incremental, review of the changed plan R4).
 
 Supply split at tt
 ------------------

@@ -1,12 +1,12 @@
 # unit slice, as in the crsw schematic
-set pmos_w 39.0
+set pmos_w 37.08
 set pmos_ng 12
-set nmos_w 19.5
+set nmos_w 18.54
 set nmos_ng 6
 set mos_l 0.13
 set rsil_w 2.0
-set rsilp_l 37.6
-set rsiln_l 43.9
+set rsilp_l 36.6
+set rsiln_l 42.6
 
 # wiring
 # gate bus width by cell size, which keeps the bus's share of R*S under 2 ohm in every cell

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {pmos 39u: under a third of the 214 ohm unit,} 140 -40 0 0 0.25 0.25 {}
-T {so it stays in triode at 90% swing at ss_cold} 140 -15 0 0 0.25 0.25 {}
-T {rsil 37.6u and 43.9u: the rest of each side, less the} 140 80 0 0 0.25 0.25 {}
+T {pmos 37.08u: a third of the 214 ohm unit, so it} 140 -40 0 0 0.25 0.25 {}
+T {stays in triode at 90% swing at ss_cold} 140 -15 0 0 0.25 0.25 {}
+T {rsil 36.6u and 42.6u: the rest of each side, less the} 140 80 0 0 0.25 0.25 {}
 T {20 ohm of drawn wiring, so up and down match at tt} 140 105 0 0 0.25 0.25 {}
-T {nmos 19.5u: a fifth of the unit} 140 370 0 0 0.25 0.25 {}
+T {nmos 18.54u: a fifth of the unit} 140 370 0 0 0.25 0.25 {}
 T {m=S: every cell is S unit devices, so delay and RC match} -200 510 0 0 0.25 0.25 {}
 N 20 -30 20 -80 {}
 N 20 0 30 0 {}
@@ -40,21 +40,21 @@ C {devices/iopin.sym} -380 20 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -380 50 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=mp
 l=0.13u
-w=39u
+w=37.08u
 ng=12
 m=\{S\}
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=mn
 l=0.13u
-w=19.5u
+w=18.54u
 ng=6
 m=\{S\}
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 20 110 0 0 {name=rp
 w=2u
-l=37.6u
+l=36.6u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -62,7 +62,7 @@ b=0
 m=\{S\}}
 C {sg13g2_pr/rsil.sym} 20 270 0 0 {name=rn
 w=2u
-l=43.9u
+l=42.6u
 model=rsil
 body=VSS
 spiceprefix=X

@@ -162,35 +162,52 @@ Efficiency attempts
 -------------------
 
 The first circuit met 12.2% at ss_hot on the schematic, with 3 fF of route a unit. Three
-attempts traded the switch and its drive for efficiency. AM-PM at ss_cold bounds all of them.
-Efficiency and power are from fullcode, AM-PM from ampm, all on the schematic with carray's first
-estimate, in scratch decks at the corner named unless marked ``signoff sim``.
+attempts on the schematic traded the switch and its drive for efficiency. AM-PM at ss_cold bounds
+all of them. Efficiency and power are from fullcode, AM-PM from ampm, in scratch decks at the
+corner named, with carray's first estimate.
 
-=  =====================================================  =========  ==========  ==============
-#  Change                                                 ss_hot     tt          AM-PM ss_cold
-=  =====================================================  =========  ==========  ==============
-0  first circuit, 14 flip-flops, 8-period holds           12.2%      14.3%       2.78
-1  switch and last two driver stages 10% narrower         12.6%      14.7%       3.30
-   (35.1 and 17.55 um, rsil 41.5 and 48 um)               5.49 dBm   36.3 mW
-2  1 with a 2:1 selector on each cell's LO pair (a         12.8%      15.4%       3.80
-   reviewed change of architecture)                        5.48 dBm   35.8 mW
-3  2 with a faster or narrower driver edge: second-stage  12.4% to   .           3.05 to 3.82
-   NMOS twice as wide, first-stage pull-up 0.7 to 1.2 um, 12.8%,
-   stronger selector output, last stage 1.3 times wider   or 4.8 dBm
-=  =====================================================  =========  ==========  ==============
+=  =====================================================  ==========  ==========  ==============
+#  Change (schematic)                                     ss_hot      tt          AM-PM ss_cold
+=  =====================================================  ==========  ==========  ==============
+0  first circuit; with 14 flip-flops and 8-period holds   12.2%       14.3%       2.55; 2.78
+1  switch and last two driver stages 10% narrower          12.6%       14.7%       3.30
+   (35.1 and 17.55 um, rsil 41.5 and 48 um)               5.49 dBm    36.3 mW
+2  1 with a 2:1 selector on each cell's LO pair (a         12.8%       15.4%       3.80
+   reviewed change of architecture)                       5.48 dBm    35.8 mW
+3  2 with a faster or narrower driver edge: second-stage  12.4% to    .           3.05 to 3.82
+   NMOS twice as wide, first-stage pull-up 0.7 to 1.2 um, 12.8%, or
+   stronger selector output, last stage 1.3 times wider   4.8 dBm
+=  =====================================================  ==========  ==========  ==============
 
 Separate runs split the AM-PM cost. At the first sizes the 2:1 selector gave 3.23 degrees
 against 2.78 for the 4:1 one, the narrower switch cost about 0.3 degree and the narrower driver
 about 0.3. The cause of the selector's share was not found: neither a stronger output stage, a
-buffer after it, nor ideal sign inputs brought it back. Attempt 3's narrower first-stage
-pull-up lowered AM-PM but shortened the ss_hot pulse from 51% to 34% and cost 0.7 dB there
-(4.76 dBm). A match at 9 ohm in place of 8.5 gave 0.15 point more at ss_hot and was not taken,
-because the specification sets about 8 ohm. The first sizes and the 4:1 selector were kept
-(row 0), with the rsil shortened for the drawn wiring.
+buffer after it, nor ideal sign inputs brought it back. Attempt 3's narrower first-stage pull-up
+lowered AM-PM but shortened the ss_hot pulse from 51% to 34% and cost 0.7 dB there (4.76 dBm).
+The 4:1 selector and the first sizes were kept.
 
-On the extracted core this design gives «EFFSH» at ss_hot and «PDCTT» at tt (``signoff run``,
-CI), where the specification asks at least 12% and at most 40 mW. Both rows stand in
-``signoff/pending`` with these three attempts.
+On the extracted core (``signoff sim``, carray and swrow as drawn) the first sizes with the rsil
+shortened for the wiring gave 11.7% at ss_hot and 40.2 mW at tt, and 11.8% and 39.2 mW after
+swrow's wiring was cut (Drawn core). The last steps were taken there:
+
+=  =====================================================  ==========  ==========  ==============
+#  Change (extracted core)                                ss_hot      tt, mW      AM-PM ss_cold
+=  =====================================================  ==========  ==========  ==============
+4  first sizes, rsil shortened                            11.83%      39.2        2.61
+5  4 with the switch 5% narrower                          12.00%      .           2.77
+6  4 with the switch 10% narrower                         12.08%      38.0        2.98
+7  4 with the switch and the driver 5% narrower           12.03%      38.3        2.91
+8  4 with the match at 9 ohm                              11.96%      .           .
+9  5 with the match at 9 ohm (chosen)                     12.13%      38.2        2.69
+=  =====================================================  ==========  ==========  ==============
+
+A match that presents more resistance raises the output network's efficiency R_t / (R_opt +
+R_sw) and, at ss_hot, where R_sw is about 5 ohm, moves the output power toward its maximum
+(R_opt = 2 R_L + R_sw, about 9.8 ohm), so it costs nothing there and 0.07 dB at tt. It also
+lowers the array's current, and with it AM-PM. 9 ohm stays close to the specification's "about
+8 ohms". The targets that this work set itself beyond the specification (13% at ss_hot, 38 mW at
+tt, 2.5 degrees of AM-PM, a switch ratio within 1.5 at every crossing) are not all met; the
+figures of the chosen design are in the README.
 
 Bench timing
 ------------
@@ -249,20 +266,26 @@ carray
 swrow
    ``layout/swrow.tcl`` draws 62 identical unit slices in one row at a 7.54 um pitch, the cells
    west to east as u0 to u5, bi4, bi2, bi1, bq4, bq2 and bq1, each cell's pins at its centre
-   (in_k south, bp_k north), 467 um by about 72 um. The drain bars join the slices of a cell,
-   as ``m=S`` does in crsw, so LVS compares the row with crsw itself. VDD is a TopMetal1 strip of
-   24.6 um over the PMOS. VSS is a TopMetal1 band of 11.6 um over the NMOS, joined in every slice
-   to a TopMetal2 strip of 29.5 um. Every slice has its own tap stacks, so the tap resistance is
-   1.12/S ohm (VDD) and 1.31/S ohm (VSS) in every cell. The first drawing painted two more rail
+   (in_k south, bp_k north), 467 um by 64 um. The drain bars join the slices of a cell, as
+   ``m=S`` does in crsw, so LVS compares the row with crsw itself. VDD is a TopMetal1 strip of
+   22.4 um over the PMOS. VSS is a TopMetal1 band over the NMOS, joined in every slice to a
+   TopMetal2 strip of 27 um. Every slice has its own tap stacks, so the tap resistance is
+   exactly proportional to 1/S. The supply bars and tap stacks sit beside the drain bars, not
+   over them, and the sources take Metal2 only over the top of each finger (the generator's
+   ``viadrn 0``), because Metal2 along a finger couples each source stripe to both of its drain
+   neighbours. The switching nets carry 1.60 pF of wiring (dp 0.61, dn 0.46, gates 0.46,
+   outputs 0.17 pF), against 2.27 pF in the first drawing, and about 0.75 pF of it is inside the
+   device generators' own Metal1 stripes and gates. The first drawing also painted two rail
    strips over the resistors that no tap reached: they floated, coupled to every plate below
-   them and doubled the transient's CPU time, and are no longer drawn.
+   them and slowed the transient, and are no longer drawn.
 
 Current density
    At the ff_cold full-code current (19.7 mA average, 150 mA peak for the row) against the
    SG13G2 Process Specification's limits, section Maximum Current Densities, halved for 125 C,
-   the worst average density is 82% in the NMOS generator's own Metal1 finger stripe, 35% at the
-   rsil contacts, and at most 15% elsewhere; the rails reach 5% (39% at the peak). The layout
-   scripts print the figures that these come from.
+   every bar, rail and via of swrow stays within the limit on the average current, the worst
+   being the NMOS source Metal1 stripe of the generator (70%) and the dn bar (90%). The rails
+   and the output bus also stay within it at the peak (TopMetal1 at 6.7 of 7.5 mA/um); some
+   Metal1 and Via1 parts inside the slice exceed the halved limit only at the peak of each edge.
 
 Wiring resistance
 -----------------
@@ -273,24 +296,26 @@ Rparasitic, computed from the drawn geometry with the kit's typical sheet and vi
 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a cut; from the kit's interconnect technology file and
 Magic extraction rules). Each layout script prints its own figures.
 
-======  =============  ===========  ==========  =====================
-Cell    carray route   swrow gate   swrow tap   total in pa_core
-        R times S      R times S    up, down    plate, gate (ohm)
-======  =============  ===========  ==========  =====================
-u0..u5  14.2 to 15.9   3.16         1.12, 1.31  3.02 to 3.24, 0.65
-bi4     10.5           2.92         1.12, 1.31  5.14, 1.23
-bi2     8.3            2.86         1.12, 1.31  9.14, 2.43
-bi1     7.2            2.84         1.12, 1.31  17.19, 4.84
-bq4     11.3           2.92         1.12, 1.31  5.32, 1.23
-bq2     8.4            2.86         1.12, 1.31  9.22, 2.43
-bq1     8.5            2.84         1.12, 1.31  18.49, 4.84
-======  =============  ===========  ==========  =====================
+======  =============  ===========  ===========  =====================
+Cell    carray route   swrow gate   swrow taps   total in pa_core
+        R times S      R times S    up, down     plate, gate (ohm)
+======  =============  ===========  ===========  =====================
+u0..u5  14.2 to 15.9   4.33         1.76, 2.98   3.58 to 3.80, 0.79
+bi4     10.5           3.87         1.76, 2.98   6.27, 1.47
+bi2     8.3            3.10         1.76, 2.98   11.39, 2.55
+bi1     7.2            2.71         1.76, 2.98   21.69, 4.71
+bq4     11.3           3.87         1.76, 2.98   6.45, 1.47
+bq2     8.4            3.10         1.76, 2.98   11.47, 2.55
+bq1     8.5            2.71         1.76, 2.98   22.99, 4.71
+======  =============  ===========  ===========  =====================
 
 The plate resistance in pa_core is carray's route, 4/S ohm for the route from swrow to carray
-(not drawn; TopMetal1 sized for equal R times S, with 3 fF a unit) and 6/S ohm for the wiring
-inside swrow's slices. A resistance extraction of swrow at tt, run once outside CI, put that
-wiring at 4.0 to 5.6 ohm a unit on the pull-up side and 6.4 to 8.0 ohm on the pull-down side,
-and its up-to-down difference moves the worst r_diff from 0.2% to 1.3%. The gate resistance is
+(not drawn; TopMetal1 sized for equal R times S, with 3 fF a unit) and 10.5/S ohm for the wiring
+inside swrow's slices. A resistance extraction of swrow's first drawing at tt, run once outside
+CI, put that wiring at 4.0 to 5.6 ohm a unit on the pull-up side and 6.4 to 8.0 ohm on the
+pull-down side; the redraw added about 1.0 and 3.3 ohm and 2.4 ohm to both, from the drawn
+geometry, so the sides are about 8.2 and 12.9 ohm. pa_core carries their mean, so the whole
+circuit does not see the 4.7 ohm between the sides, about 2% of the unit. The gate resistance is
 swrow's gate bus and 2/S ohm for the route from the driver (not drawn). carray sets each route's
 R times S from its load, so that load times 220 ohm plus R times S times 160 fF agrees within
 0.12 ps in every cell but bi2 and bq2 (0.7 to 0.9 ps more).
@@ -308,10 +333,11 @@ netlist is swrow's ``extracted`` netlist in signoff/dubscpa.toml, and signoff ch
 the schematic.
 
 The drawn core costs efficiency. At tt, fullcode gave 15.4% on the schematic of attempt 2,
-14.6% with carray's first drawing extracted and 13.9% with swrow's too (``signoff sim``). The
-extracted swrow adds about 2.5 pF of wiring on the switching nets: 0.70 pF on dp (mostly to VDD,
-between the generator's source and drain stripes), 0.74 pF on dn, 0.66 pF on the gate buses and
-0.40 pF on the outputs, where the schematic estimated 0.25 pF for all of them.
+14.6% with carray's first drawing extracted and 13.9% with swrow's first drawing too
+(``signoff sim``). That swrow added 2.3 pF of wiring on the switching nets (0.73 pF on dp,
+mostly to VDD between the generator's source and drain stripes, 0.76 pF on dn, 0.65 pF on the
+gates, 0.31 pF on the outputs), where the schematic had estimated 0.25 pF for all of them. The
+redrawn carray and swrow bring the extracted core back by about 1.5 mW at tt.
 
 Mismatch
 --------
@@ -340,7 +366,26 @@ cell's weight within 0.29% over ten seeds).
 Crossings
 ---------
 
-«CROSSINGS»
+``make crossings`` runs switch_dc and fullcode at the crossings that the specification's ranges
+allow beyond the four locked corners. It was run once on the final design with the extracted
+core, outside CI (``signoff sim flow/crossings.toml``). Every figure holds its row; the switch's
+ratio at the ss MOS, best-case rsil crossing is 1.52 for crsw alone, within the 1.6 row but past
+the 1.5 that this work aimed at.
+
+==============================  ========  =========  =========  ==========  =========
+Corner                          g ratio   r diff, %  Pout, dBm  Efficiency  Pulse, %
+==============================  ========  =========  =========  ==========  =========
+ss MOS, bcs passives, 1.08 V,   1.52      11.9       6.54       14.9%       43.9
+-40 C
+ff MOS, wcs passives, 1.32 V,   1.06      5.8        7.99       13.3%       34.5
+-40 C
+ff MOS, bcs passives, 1.08 V,   1.08      8.0        5.99       12.6%       41.6
+125 C
+==============================  ========  =========  =========  ==========  =========
+
+The ss MOS with best-case rsil crossing is still the worst for the switch, with the pull-up and
+pull-down unit resistances 11.9% apart for crsw alone against the plan's 12% budget; the drawn
+wiring adds about 4.7 ohm to the pull-down side, which brings the whole cell to about 9%.
 
 CPU time
 --------

@@ -5,9 +5,11 @@ dubscpa is a signed 6-bit quadrature switched-capacitor power amplifier for a 91
 transmitter on IHP SG13G2. A code (I, Q), each a sign and a magnitude from 0 to 31, sets the
 phasor I + jQ of the output against LO0. Full code is I = Q = 31.
 
-Every figure on this sheet is labelled by its source. *Schematic* means the transistor-level
-schematic with estimated wire loads, simulated in ngspice by the project's testbenches; no figure
-is from an extracted layout or from the model yet, because neither exists.
+Every figure on this sheet is labelled by its source. *Extracted core* means the whole circuit
+in ngspice with carray and swrow simulated from their drawn layouts (extracted with capacitance
+only, their wiring resistance computed from the drawn geometry) and the selectors, drivers and
+logic as transistor-level schematics with estimated wire loads. *Schematic* means the leaf-cell
+schematics alone. No figure comes from the model yet, because it does not exist.
 
 Ports
 -----
@@ -40,34 +42,41 @@ the array.
 Performance
 -----------
 
-Schematic, full code (I = Q = 31) unless stated, from ``signoff run signoff/dubscpa.toml``
-in the CI run of this design on 2026-12-20. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C,
-worst-case passives), ss_cold (1.08 V, -40 C, worst-case passives), ff_cold (1.32 V, -40 C,
-best-case passives).
+«PERF»
 
-==========================================  ==============  ======  ======  =======  =======
-Parameter                                   Limit           tt      ss_hot  ss_cold  ff_cold
-==========================================  ==============  ======  ======  =======  =======
-Output power into 50 ohm, dBm               at least 5      7.37    5.56    6.45     8.24
-Efficiency, drivers and match included, %   at least 12     14.3    12.2    14.7     14.4
-Supply power, mW                            at most 40, tt  38.2    29.4    30.0     46.3
-Switch supply (VDD_SW), mW                                  22.5    17.5    18.0     26.1
-Selectors and drivers (VDD_DRV), mW                         15.6    11.9    12.0     20.1
-Logic (VDD_DIG), mW                                         0.05    0.05    0.05     0.07
-AM-PM, codes 3 to 31 on the diagonal, deg   at most 3       1.70    1.75    2.55     0.76
-Vector error of the function codes, %       at most 10      2.85    3.93    6.46     1.16
-Switch conductance ratio                    at most 1.6     1.08    1.10    1.25     1.06
-Bottom-plate pulse width, % of period                       40.0    48.4    43.9     34.7
-==========================================  ==============  ======  ======  =======  =======
-
-INL, the model's ACLR and the model's agreement with the transistors are not yet measured,
+INL, the model's ACLR and the model's agreement with the transistors are not measured yet,
 because the model does not exist yet.
 
 .. figure:: fullcode_tt.png
 
-   Full code at tt over the three measured LO periods: LO0, the bottom plate of u0 and the load
-   voltage (schematic).
+   Full code at tt over the measured LO period and the two before it: LO0, the bottom plate of u0
+   and the load voltage (extracted core).
 
 .. figure:: ampm.png
 
-   Output amplitude and phase of the diagonal codes at the four corners (schematic).
+   Output amplitude and phase of the diagonal codes at the four corners (extracted core).
+
+Drawn core
+----------
+
+=======  ==================  ==========================================================
+Block    Size                Contents
+=======  ==================  ==========================================================
+carray   215 um x 129.5 um   62 cap_cmim units of 9.8 um in common centroid, 38 dummies
+swrow    467 um x 64 um      62 switch slices, TopMetal rails, a tap stack in each slice
+=======  ==================  ==========================================================
+
+Both pass the kit's KLayout DRC and signoff's LVS (``signoff run signoff/carray.toml`` and
+``signoff run signoff/swrow.toml``). carray holds each cell's capacitance to within 0.18% of its
+weight at three corners and 0.29% over ten mismatch seeds; swrow holds its pull-up and pull-down
+within 12% at tt, ss_cold and ff_cold. The routes between the blocks are not drawn yet.
+
+.. figure:: carray.png
+
+   carray: the plates (Metal5), the Metal3 lines and TopMetal1 buses of the bottom-plate routes,
+   and the TopMetal2 pins and top-plate strap.
+
+.. figure:: swrow.png
+
+   The west end of swrow, rails left out: u0's eight slices, each an NMOS and a PMOS below its
+   two rsil.

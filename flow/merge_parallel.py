@@ -49,7 +49,7 @@ def merge(lines):
             (tail if devices or capacitors else head).append(line)
             continue
         kind = fields[0][0].upper()
-        if kind == "X" and not fields[0].startswith(".") and len(fields) > 3:
+        if kind == "X" and len(fields) > 3:
             key, multiplier = device_key(fields)
             devices[key] = devices.get(key, 0) + multiplier
         elif kind == "C":

@@ -1,0 +1,110 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+
+import json_to_spice  # noqa: E402
+import merge_parallel  # noqa: E402
+
+CELLS = {
+    "sg13g2_and2_1": ["X", "A", "B", "VDD", "VSS"],
+    "sg13g2_dfrbpq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"],
+}
+
+
+def module(cells, ports):
+    return {"modules": {"top": {"ports": ports, "cells": cells, "netnames": {}}}}
+
+
+def and_cell(a, b, x):
+    return {"type": "sg13g2_and2_1", "connections": {"A": [a], "B": [b], "X": [x]},
+            "port_directions": {"A": "input", "B": "input", "X": "output"}}
+
+
+PORTS = {
+    "a": {"direction": "input", "bits": [2, 3]},
+    "y": {"direction": "output", "bits": [4]},
+}
+
+
+def test_json_cell_pins_follow_the_kit_order():
+    text = json_to_spice.convert(module({"g": and_cell(3, 2, 4)}, PORTS), "top", CELLS, "top.sv")
+    lines = text.splitlines()
+    # a [1:0] port is listed from its high bit down
+    assert ".subckt top VDD VSS a_1 a_0 y" in lines
+    assert "X1 y a_1 a_0 VDD VSS sg13g2_and2_1" in lines
+    assert lines[-1] == ".ends top"
+
+
+def test_json_unconnected_output_gets_its_own_net_and_input_fails():
+    cell = and_cell(2, 3, 4)
+    del cell["connections"]["X"]
+    text = json_to_spice.convert(module({"g": cell}, PORTS), "top", CELLS, "top.sv")
+    assert "X1 nc_X1_X a_0 a_1 VDD VSS sg13g2_and2_1" in text.splitlines()
+
+    del cell["connections"]["A"]
+    with pytest.raises(json_to_spice.NetlistError, match="input pin A"):
+        json_to_spice.convert(module({"g": cell}, PORTS), "top", CELLS, "top.sv")
+
+
+@pytest.mark.parametrize("cells, ports, message", [
+    ({"g": and_cell(2, "1", 4)}, PORTS, "constant"),
+    ({"g": {"type": "sg13g2_nand9_1", "connections": {}}}, PORTS, "not in the kit"),
+    ({}, {"a": {"direction": "input", "bits": [2]}, "y": {"direction": "output", "bits": [2]}},
+     "one net"),
+])
+def test_json_refuses_what_a_subcircuit_cannot_hold(cells, ports, message):
+    with pytest.raises(json_to_spice.NetlistError, match=message):
+        json_to_spice.convert(module(cells, ports), "top", CELLS, "top.sv")
+
+
+def test_json_garbled_file_fails(tmp_path):
+    path = tmp_path / "logic.json"
+    path.write_text(json.dumps(module({}, PORTS))[:-20])
+    with pytest.raises(SystemExit, match="json_to_spice"):
+        json_to_spice.main([str(path), str(tmp_path / "out.spice"), "--cells", str(path)])
+
+
+EXTRACTED = """* row, extracted
+.subckt row a b VDD VSS
+X0 VDD a b VDD sg13_lv_pmos ad=0.5p pd=3u as=0.5p ps=3u w=3u l=0.13u
+X1 b a VDD VDD sg13_lv_pmos ad=0.5p pd=3u as=0.5p ps=3u w=3u l=0.13u
+X2 b a VDD VDD sg13_lv_pmos ad=0.4p pd=3u as=0.5p ps=3u w=3u l=0.13u
+X3 b a VSS rsil l=40u w=2u
+X4 b a VSS rsil l=40u w=2u m=2
+C0 a VSS 1.5f
+C1 VSS a 0.5f
+C2 b float 3f
+Rfloat0 float 0 1e15
+.ends
+"""
+
+
+def test_merge_joins_parallel_devices_and_capacitors():
+    lines = merge_parallel.merge(EXTRACTED.splitlines())
+    devices = [line for line in lines if line.startswith("X")]
+    capacitors = [line for line in lines if line.startswith("C")]
+
+    # the two fingers with equal sides merge whichever way round they were drawn;
+    # the one with another drain area stays apart, and m adds up
+    assert len(devices) == 3
+    assert any("sg13_lv_pmos" in line and line.endswith("m=2") and "ad=0.5p" in line
+               for line in devices)
+    assert any("sg13_lv_pmos" in line and "ad=0.4p" in line and "m=" not in line
+               for line in devices)
+    assert any("rsil" in line and line.endswith("m=3") for line in devices)
+
+    # capacitors between the same nets add up, and the floating net goes with its own
+    assert capacitors == ["C0 VSS a 2f"]
+    assert lines[1] == ".subckt row a b VDD VSS" and lines[-1] == ".ends"
+
+
+def test_merge_refuses_unknown_lines_and_floating_devices():
+    with pytest.raises(merge_parallel.MergeError, match="not understood"):
+        merge_parallel.merge(EXTRACTED.replace("C1 VSS a 0.5f", "L1 VSS a 1n").splitlines())
+    with pytest.raises(merge_parallel.MergeError, match="floating"):
+        merge_parallel.merge(EXTRACTED.replace("X3 b a VSS", "X3 b float VSS").splitlines())

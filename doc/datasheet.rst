@@ -42,7 +42,31 @@ the array.
 Performance
 -----------
 
-«PERF»
+Extracted core (carray and swrow from their drawn layouts, the selectors, drivers and logic as
+schematics), full code (I = Q = 31) unless stated, from ``signoff run signoff/dubscpa.toml`` in the
+CI run of this design on 2026-12-21. The switch ratio is crsw's schematic. Corners: tt (1.2 V,
+27 C), ss_hot (1.08 V, 125 C, worst-case passives), ss_cold (1.08 V, -40 C, worst-case passives),
+ff_cold (1.32 V, -40 C, best-case passives).
+
+==========================================  ==============  ======  ======  =======  =======
+Parameter                                   Limit           tt      ss_hot  ss_cold  ff_cold
+==========================================  ==============  ======  ======  =======  =======
+Output power into 50 ohm, dBm               at least 5      7.30    5.55    6.40     8.18
+Efficiency, drivers and match included, %   at least 12     14.1    12.1    14.5     14.2
+Supply power, mW                            at most 40, tt  38.2    29.6    30.2     46.2
+Switch supply (VDD_SW), mW                                  23.3    18.1    18.6     27.2
+Selectors and drivers (VDD_DRV), mW                         14.9    11.5    11.6     18.9
+Logic (VDD_DIG), mW                                         0.03    0.03    0.03     0.04
+AM-PM, codes 3 to 31 on the diagonal, deg   at most 3       1.61    1.85    2.69     0.83
+Vector error of the function codes, %       at most 10      2.76    4.11    6.17     1.71
+Switch conductance ratio (schematic)        at most 1.6     1.12    1.15    1.36     1.10
+Bottom-plate pulse width, % of period                       39.9    48.4    43.9     34.6
+Delay spread between cell sizes, ps                         0.16    0.42    1.15     0.10
+==========================================  ==============  ======  ======  =======  =======
+
+A ten-sample fixed-seed mismatch run at tt (outside CI) gave AM-PM from 1.05 to 2.71 degrees,
+1.86 on average, with the selectors', drivers' and switches' mismatch overstated (design notes,
+Mismatch).
 
 INL, the model's ACLR and the model's agreement with the transistors are not measured yet,
 because the model does not exist yet.

@@ -158,6 +158,25 @@ power row. In ``signoff run`` it gives 1.70, 1.75, 2.55 and 0.76 degrees at tt, 
 ss_cold and ff_cold, 38.2 mW at tt, and 12.2% efficiency at ss_hot, where the margin is now
 thinnest. The rest of its figures are in the README.
 
+Failures in the drawn core's round
+----------------------------------
+
+Clock still at f_LO/10
+   The first ampm run with 8-period holds stopped before its last window: the code file moved
+   the codes every 8 periods while the harness's clock still ticked every 10. The harness now
+   takes the clock period from a parameter that the code file writes.
+
+crsw's wire loads refused by LVS
+   swrow's LVS could not compare the drawn row with crsw, whose estimated wire loads are ideal
+   capacitors, so the first drawing carried a copy of crsw without them. The row is drawn now,
+   so crsw has lost its estimated wire loads and the row is compared with crsw itself.
+
+Weaker edge for the pulse start
+   To save driver power on the edge that AM-PM hardly sees, the second stage's PMOS and the last
+   stage's NMOS were made a third narrower (scratch deck, extracted core). The pulse fell to 32% at
+   tt and 35% at ss_hot and the output power by 0.9 dB, because that edge also sets where the
+   stretched pulse starts. It was not kept.
+
 Efficiency attempts
 -------------------
 
@@ -390,4 +409,9 @@ wiring adds about 4.7 ohm to the pull-down side, which brings the whole cell to 
 CPU time
 --------
 
-«CPU»
+A whole-circuit period cost 13.7 CPU seconds at tt in the first circuit and 8.7 with 14
+flip-flops (schematic). With carray and swrow extracted and swrow merged it costs about 7.5 to
+12.5 s, least at ss_hot and most at ff_cold. The benches are now 10.6 periods (fullcode), 34.6
+(ampm) and 82.6 (function) long. The CI run of 2026-12-21 took 1162 s on 8 cores and 88 CPU minutes in all, the
+longest single run being function at ff_cold (16 minutes); a 2-core machine would need about
+45 minutes.

@@ -31,7 +31,31 @@ cell serves one axis only and its selector's axis input is tied.
 
 ## Results
 
-«RESULTS»
+Figures are from the extracted core: carray and swrow simulated from their drawn layouts
+(capacitance extracted, wiring resistance computed from the drawn geometry), with the selectors,
+drivers and logic as transistor-level schematics. The switch ratio is crsw's schematic, where the
+specification sets that row. The run is `signoff run signoff/dubscpa.toml` in the CI run of this
+design on 2026-12-21 (fresh clone, SIGNOFF OPEN, open items in `signoff/pending`); signoff's
+report calls these rows "on the schematic" because the selectors and drivers are not drawn.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Switch conductance ratio, 10% to 90% swing (schematic) | at most 1.6 | 1.12 | 1.15 | 1.36 | 1.10 |
+| Full-code output power into 50 ohm, dBm | at least 5 | 7.30 | 5.55 | 6.40 | 8.18 |
+| Full-code efficiency, drivers and match included | at least 12% | 14.1% | 12.1% | 14.5% | 14.2% |
+| Full-code supply power, mW | at most 40 at tt | 38.2 | 29.6 | 30.2 | 46.2 |
+| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 | 1.61 | 1.85 | 2.69 | 0.83 |
+| Worst vector error of the function codes | at most 10% | 2.76% | 4.11% | 6.17% | 1.71% |
+| Bottom-plate pulse width (plan's budget) | 33% to 50% | 39.9% | 48.4% | 43.9% | 34.6% |
+| Delay spread between cell sizes, ps (budget) | 2 | 0.16 | 0.42 | 1.15 | 0.10 |
+| Pull-up against pull-down unit resistance, crsw alone (budget) | within 12% | 1.1% | 0.4% | 8.2% | 3.4% |
+
+Efficiency at ss_hot is met with 0.13 point to spare. The AM-PM stretch goal of 1 degree at tt
+is missed (1.61). The crossings of process, passives, supply and temperature beyond the four
+corners, and a ten-sample mismatch run at tt, were run outside CI and are in the design notes.
+The drawn core is in `signoff/carray.toml` and `signoff/swrow.toml`, both SIGNOFF PASS in the same
+CI run. The model, the INL row, the logic's own bench and flow, and the routes between the drawn
+blocks are not built yet, and stand in `signoff/pending`.
 
 ## Set-up and use
 
@@ -51,7 +75,9 @@ swrow) from its Magic scripts, swrow's extraction with parallel devices merged, 
 testbenches' code sources. `make crossings` runs switch_dc and fullcode at the corners beyond the locked ones
 (transistors against passives, fast and hot at low supply), outside CI, and `make plots` (which
 needs matplotlib) redraws the datasheet figures from the last sign-off run. `.ci/run` installs
-what CI needs and calls `make test`. «CITIME»
+what CI needs and calls `make test`. It took 19 minutes (1162 s) on 8
+cores in a fresh clone with an empty HOME, and 88 CPU minutes in all (the `times` line that it
+prints), so a 2-core machine would need about 45 minutes.
 
 ## Layout of the repository
 

@@ -164,6 +164,21 @@ set n_gate [expr {$yn + $ng(gate)}]
 
 # rails, painted before the vias that land on them
 # strips no wider than 30 um need no slits (Slt.c), and TopMetal2 strips that wide keep 5 um apart
+# a transistor's stripes: odd ones are drains, run down to the drain bar on Metal1; even ones are
+# sources, taken to the tap bar on Metal2 from the top of the finger only
+proc combs {first ng pitch mid top drain_top tap_top} {
+    upvar #0 source_via_h source_via_h
+    for {set j 0} {$j <= $ng} {incr j} {
+        set x [expr {$first + $j * $pitch}]
+        if {$j % 2} {
+            rect metal1 [expr {$x - 0.13}] $mid [expr {$x + 0.13}] $drain_top
+        } else {
+            rect metal2 [expr {$x - 0.1}] [expr {$top - $source_via_h}] [expr {$x + 0.1}] $tap_top
+            rect via1 [expr {$x - 0.11}] [expr {$top - $source_via_h}] [expr {$x + 0.11}] [expr {$top - 0.07}]
+        }
+    }
+}
+
 # only the strips that the taps reach are painted: a strip over the resistors would float and
 # couple to every plate and drain below it
 proc strips {layer y1 y2 gap {used 0}} {
@@ -200,15 +215,7 @@ foreach {name units k} $cells {
         rect via1 [expr {$x0 + $n_first}] [expr {$gate_bus_h - 0.6}] [expr {$x0 + $n_last}] $gate_bus_h
 
         # nmos combs
-        for {set j 0} {$j <= $nmos_ng} {incr j} {
-            set x [expr {$x0 + $n_first + $j * $ng(pitch)}]
-            if {$j % 2} {
-                rect metal1 [expr {$x - 0.13}] $n_mid [expr {$x + 0.13}] $dn_top
-            } else {
-                rect metal2 [expr {$x - 0.1}] [expr {$n_top - $source_via_h}] [expr {$x + 0.1}] $ptap_top
-                rect via1 [expr {$x - 0.11}] [expr {$n_top - $source_via_h}] [expr {$x + 0.11}] [expr {$n_top - 0.07}]
-            }
-        }
+        combs [expr {$x0 + $n_first}] $nmos_ng $ng(pitch) $n_mid $n_top $dn_top $ptap_top
         rect metal2 [expr {$x0 + $n_first - 0.1}] $dn_top [expr {$x0 + $n_last + 0.1}] $ptap_top
 
         # substrate tie and VSS tap
@@ -241,15 +248,7 @@ foreach {name units k} $cells {
         rect metal2 [expr {$x0 + $feed_x1}] $bus_y [expr {$x0 + $feed_x2}] [expr {$p_gate - 0.04}]
 
         # pmos combs
-        for {set j 0} {$j <= $pmos_ng} {incr j} {
-            set x [expr {$x0 + $p_first + $j * $pg(pitch)}]
-            if {$j % 2} {
-                rect metal1 [expr {$x - 0.13}] $p_mid [expr {$x + 0.13}] $dp_top
-            } else {
-                rect metal2 [expr {$x - 0.1}] [expr {$p_top - $source_via_h}] [expr {$x + 0.1}] $ntap_top
-                rect via1 [expr {$x - 0.11}] [expr {$p_top - $source_via_h}] [expr {$x + 0.11}] [expr {$p_top - 0.07}]
-            }
-        }
+        combs [expr {$x0 + $p_first}] $pmos_ng $pg(pitch) $p_mid $p_top $dp_top $ntap_top
         rect metal2 [expr {$x0 + $p_first - 0.1}] $dp_top [expr {$x0 + $p_last + 0.1}] $ntap_top
 
         # n-well tie and VDD tap

@@ -25,8 +25,9 @@ circuit, and one of the changes that it led to.
        rsil crossing is worse.
      - high
      - The switch is sized from DC sweeps at ss_cold with worst-case rsil. The transistor takes
-       a fifth (NMOS, 19.5 um) and a third (PMOS, 39 um) of a 210 ohm unit, so it stays in
-       triode over the swing at ss_cold (ratio 1.25) and at the crossing (1.39).
+       a fifth (NMOS, 18.54 um) and a third (PMOS, 37.08 um) of a 214 ohm unit, wiring included,
+       so the ratio stays under 1.6 at ss_cold (1.36 in the CI run of 2026-12-21) and at the
+       crossing (1.52, run outside CI).
      - switch_g_ratio row at every corner (switch_dc). The crossings are run outside CI and
        recorded in the design notes.
    * - 2
@@ -121,7 +122,9 @@ circuit, and one of the changes that it led to.
      - The pulse is set to about 40% at tt and allowed 33% to 50% over corners. R_sw was first
        set near 2.8 ohm (174 ohm a unit) as suggested, and later raised to 3.4 ohm (210 ohm a
        unit) so that faster drivers fit within the 40 mW row (design notes, AM-PM attempts).
-     - fullcode prints pulse_pct at every corner (40.0% at tt, 34.7% to 48.4% over corners).
+       With the drawn wiring the unit is now about 214 ohm.
+     - fullcode prints pulse_pct at every corner (39.9% at tt, 34.6% to 48.4% over corners in
+       the CI run of 2026-12-21).
    * - 14
      - Strap and route resistance held independent of S gives large cells more delay, because
        the capacitance they drive grows with S (5.8 ps of spread against a 2 ps budget).

@@ -412,6 +412,6 @@ CPU time
 A whole-circuit period cost 13.7 CPU seconds at tt in the first circuit and 8.7 with 14
 flip-flops (schematic). With carray and swrow extracted and swrow merged it costs about 7.5 to
 12.5 s, least at ss_hot and most at ff_cold. The benches are now 10.6 periods (fullcode), 34.6
-(ampm) and 82.6 (function) long. The CI run of 2026-12-21 took 1162 s on 8 cores and 88 CPU minutes in all, the
+(ampm) and 82.6 (function) long. The CI runs of 2026-12-21 took 1162 s and 1131 s on 8 cores and 88 and 84 CPU minutes in all, the
 longest single run being function at ff_cold (16 minutes); a 2-core machine would need about
 45 minutes.

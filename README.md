@@ -75,9 +75,10 @@ swrow) from its Magic scripts, swrow's extraction with parallel devices merged, 
 testbenches' code sources. `make crossings` runs switch_dc and fullcode at the corners beyond the locked ones
 (transistors against passives, fast and hot at low supply), outside CI, and `make plots` (which
 needs matplotlib) redraws the datasheet figures from the last sign-off run. `.ci/run` installs
-what CI needs and calls `make test`. It took 19 minutes (1162 s) on 8
-cores in a fresh clone with an empty HOME, and 88 CPU minutes in all (the `times` line that it
-prints), so a 2-core machine would need about 45 minutes.
+what CI needs and calls `make test`. Its last run, on commit f4c2814
+(2026-12-21), took 19 minutes (1131 s) on 8 cores in a fresh clone with an empty HOME, and 84 CPU
+minutes in all (the `times` line that it prints), so a 2-core machine would need about 45
+minutes. It reproduced every figure of the table above.
 
 ## Layout of the repository
 

@@ -1,0 +1,21 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dubscpa import blocks, measure, model  # noqa: E402
+
+
+def main():
+    run = blocks.Run()
+    pa = blocks.build_model(run)
+    codes, amplitudes = model.axis_amplitudes(pa)
+    inl = model.inl_lsb(codes, amplitudes)
+    worst = int(abs(inl).argmax())
+    print("inl: I axis with Q at 0, against the end-point line through codes -31 and +31")
+    measure.report({"inl_lsb": float(abs(inl[worst])), "inl_code": int(codes[worst])})
+
+
+if __name__ == "__main__":
+    sys.exit(blocks.run_command(main))

@@ -1,0 +1,476 @@
+import math
+import re
+import warnings
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from .measure import LO_FREQ
+
+SAMPLE_FREQ = LO_FREQ / 10
+FULL_SCALE = 31
+
+
+class ModelError(ValueError):
+    pass
+
+
+# cells in enable-bit order, as pa_core numbers them
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    units: int
+    axis: str
+
+
+CELLS = (
+    Cell("u0", 8, "I"), Cell("u1", 8, "I"), Cell("u2", 8, "I"),
+    Cell("u3", 8, "Q"), Cell("u4", 8, "Q"), Cell("u5", 8, "Q"),
+    Cell("bi4", 4, "I"), Cell("bi2", 2, "I"), Cell("bi1", 1, "I"),
+    Cell("bq4", 4, "Q"), Cell("bq2", 2, "Q"), Cell("bq1", 1, "Q"),
+)
+COUNT = len(CELLS)
+UNARY = {"I": (0, 1, 2), "Q": (5, 4, 3)}
+BINARY = {"I": (6, 7, 8), "Q": (9, 10, 11)}
+
+
+def cell_signs(i, q):
+    """Sign (+1, -1) of every cell that code (i, q) enables, 0 for an idle cell.
+
+    Each axis fills its own unary cells from the outside in (I from u0 up, Q from u5
+    down) with magnitude // 8, and its binary cells of 4, 2 and 1 units with the rest.
+    """
+    signs = np.zeros(COUNT)
+    for axis, code in (("I", i), ("Q", q)):
+        if int(code) != code or abs(code) > FULL_SCALE:
+            raise ModelError(f"code {code} on {axis} is outside -31..31")
+        magnitude, sign = abs(int(code)), (1 if code > 0 else -1)
+        for index in UNARY[axis][:magnitude >> 3]:
+            signs[index] = sign
+        for bit, index in zip((4, 2, 1), BINARY[axis]):
+            if magnitude & bit:
+                signs[index] = sign
+    return signs
+
+
+# block figures
+
+@dataclass
+class Switches:
+    """DC sweeps of every cell switch: voltage is the forced output, pull_up the
+    current that the on pull-up delivers into it, pull_down the current that the
+    on pull-down sinks from it (cells by rows)."""
+    voltage: np.ndarray
+    pull_up: np.ndarray
+    pull_down: np.ndarray
+    vdd: float
+
+    def __post_init__(self):
+        points = self.voltage.size
+        if points < 5 or np.any(np.diff(self.voltage) <= 0):
+            raise ModelError("switch sweep needs at least 5 rising voltage points")
+        for name in ("pull_up", "pull_down"):
+            table = getattr(self, name)
+            if table.shape != (COUNT, points):
+                raise ModelError(f"switch sweep {name} has shape {table.shape}, "
+                                 f"expected {(COUNT, points)}")
+            if not np.all(np.isfinite(table)):
+                raise ModelError(f"switch sweep {name} holds a non-finite current")
+        if self.voltage[0] > 0.05 * self.vdd or self.voltage[-1] < 0.95 * self.vdd:
+            raise ModelError("switch sweep must span the output from 0 to vdd")
+
+    def on_resistance(self, swing=0.2):
+        """Each cell's pull-up and pull-down resistance near its own rail.
+
+        An on switch carries the load current with only a small drop across it,
+        so its resistance is the chord over the first `swing` of vdd from the rail
+        it connects to, fitted through zero current at the rail.
+        """
+        drop = swing * self.vdd
+        up = self.voltage >= self.vdd - drop
+        down = self.voltage <= drop
+        r_up = _chord(self.vdd - self.voltage[up], self.pull_up[:, up], "pull-up")
+        r_down = _chord(self.voltage[down], self.pull_down[:, down], "pull-down")
+        return r_up, r_down
+
+
+def _chord(drop, current, name):
+    # least-squares slope of current against drop, held through the origin
+    conductance = (current @ drop) / (drop @ drop)
+    if np.any(conductance <= 0):
+        index = int(np.argmin(conductance))
+        raise ModelError(f"{name} of {CELLS[index].name} conducts no current")
+    return 1.0 / conductance
+
+
+@dataclass
+class Drive:
+    """Each cell's open-circuit output with positive sign: the fundamental phasor
+    against LO0 and the fraction of the period it spends high (duty)."""
+    phasor: np.ndarray
+    duty: np.ndarray
+
+    def __post_init__(self):
+        if self.phasor.shape != (COUNT,) or self.duty.shape != (COUNT,):
+            raise ModelError("drive needs a phasor and a duty for every cell")
+        if np.any(np.abs(self.phasor) == 0) or np.any((self.duty <= 0) | (self.duty >= 1)):
+            raise ModelError("a cell's output does not switch")
+
+
+@dataclass
+class Array:
+    """Short-circuit admittance of the capacitor array at the LO frequency, nodes
+    bp_0 to bp_11 then top, all against VSS."""
+    admittance: np.ndarray
+
+    def __post_init__(self):
+        if self.admittance.shape != (COUNT + 1, COUNT + 1):
+            raise ModelError(f"array admittance has shape {self.admittance.shape}")
+        if not np.all(np.isfinite(self.admittance)):
+            raise ModelError("array admittance holds a non-finite value")
+        if np.any(np.diag(self.admittance).imag <= 0):
+            raise ModelError("a node of the array shows no capacitance: was it driven?")
+
+    def coupling(self):
+        # capacitance from each bottom plate to top
+        return -self.admittance[:COUNT, COUNT].imag / (2 * math.pi * LO_FREQ)
+
+    def scaled(self, factors):
+        """The array with each cell's plate-to-top coupling scaled by its factor."""
+        admittance = self.admittance.copy()
+        for k, factor in enumerate(factors):
+            extra = (factor - 1) * -self.admittance[k, COUNT]
+            admittance[k, COUNT] -= extra
+            admittance[COUNT, k] -= extra
+            admittance[k, k] += extra
+            admittance[COUNT, COUNT] += extra
+        return Array(admittance)
+
+
+@dataclass
+class Wiring:
+    """Wiring that pa_core adds between switch and plate: each cell's route
+    resistance and plate capacitance, and the top plate's capacitance."""
+    route_ohms: np.ndarray
+    plate_farads: np.ndarray
+    top_farads: float
+
+
+@dataclass
+class Match:
+    coil_henry: float
+    coil_ohms: float
+    shunt_farads: float
+    load_ohms: float
+
+
+# the model
+
+@dataclass
+class Model:
+    switches: Switches
+    drive: Drive
+    array: Array
+    wiring: Wiring
+    match: Match
+    freq: float = LO_FREQ
+
+    def source_resistance(self, active):
+        """Thevenin resistance of each cell: an active cell spends its duty on the
+        pull-up and the rest on the pull-down, an idle cell stays on the pull-down."""
+        r_up, r_down = self.switches.on_resistance()
+        duty = self.drive.duty
+        return np.where(active, duty * r_up + (1 - duty) * r_down, r_down)
+
+    def admittance(self, active):
+        """Nodal admittance of bp_0..bp_11, top, the coil's inner node and the load."""
+        w = 2 * math.pi * self.freq
+        size = COUNT + 3
+        top, inner, load = COUNT, COUNT + 1, COUNT + 2
+        y = np.zeros((size, size), dtype=complex)
+        y[:COUNT + 1, :COUNT + 1] += self.array.admittance
+        branch = 1.0 / (self.source_resistance(active) + self.wiring.route_ohms)
+        y[range(COUNT), range(COUNT)] += branch + 1j * w * self.wiring.plate_farads
+        y[top, top] += 1j * w * self.wiring.top_farads
+        _stamp(y, top, inner, 1.0 / (1j * w * self.match.coil_henry))
+        _stamp(y, inner, load, 1.0 / self.match.coil_ohms)
+        y[load, load] += 1j * w * self.match.shunt_farads + 1.0 / self.match.load_ohms
+        return y, branch
+
+    def output(self, i, q):
+        """Load voltage phasor against LO0 for code (i, q).
+
+        Every cell is its open-circuit source E_k behind its resistance, so the
+        array is linear at the fundamental: Y V = sum_k E_k / R_k at node bp_k.
+        """
+        signs = cell_signs(i, q)
+        y, branch = self.admittance(signs != 0)
+        current = np.zeros(COUNT + 3, dtype=complex)
+        current[:COUNT] = signs * self.drive.phasor * branch
+        return np.linalg.solve(y, current)[-1]
+
+    def outputs(self, codes):
+        return np.array([self.output(i, q) for i, q in codes])
+
+    def with_capacitor_mismatch(self, sigma_unit, seed):
+        """A copy whose cells carry a normal draw of independent unit errors:
+        a cell of S units has relative sigma sigma_unit / sqrt(S)."""
+        rng = np.random.default_rng(seed)
+        units = np.array([cell.units for cell in CELLS])
+        factors = 1 + sigma_unit * rng.standard_normal(COUNT) / np.sqrt(units)
+        return replace(self, array=self.array.scaled(factors))
+
+
+def _stamp(y, a, b, admittance):
+    y[a, a] += admittance
+    y[b, b] += admittance
+    y[a, b] -= admittance
+    y[b, a] -= admittance
+
+
+# integral nonlinearity
+
+def axis_amplitudes(model):
+    """Signed amplitude of the 63 codes of the I axis at Q = 0: each output's
+    projection on the direction of code +31."""
+    codes = np.arange(-FULL_SCALE, FULL_SCALE + 1)
+    outputs = model.outputs([(int(c), 0) for c in codes])
+    direction = outputs[-1] / abs(outputs[-1])
+    return codes, (outputs * np.conj(direction)).real
+
+
+def inl_lsb(codes, amplitudes):
+    """INL in LSB against the end-point line through codes -31 and +31."""
+    codes = np.asarray(codes, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if codes.shape != amplitudes.shape or codes.size < 3:
+        raise ModelError("INL needs an amplitude for every code")
+    lsb = (amplitudes[-1] - amplitudes[0]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise ModelError("amplitude does not rise with code")
+    line = amplitudes[0] + (codes - codes[0]) * lsb
+    return (amplitudes - line) / lsb
+
+
+# QPSK through the model
+
+@dataclass(frozen=True)
+class Qpsk:
+    symbol_rate: float = 1e6
+    rolloff: float = 0.35
+    span: int = 32
+    symbols: int = 4096
+    seed: int = 1
+    channel: float = 1.35e6
+    offset: float = 2e6
+
+    def describe(self):
+        return (f"QPSK at {self.symbol_rate / 1e6:g} Msymbol/s, root-raised-cosine pulse "
+                f"roll-off {self.rolloff:g} over {self.span} symbols, {self.symbols} symbols "
+                f"of seed {self.seed}, sampled at f_LO/10; ACLR in {self.channel / 1e6:g} MHz "
+                f"channels at +-{self.offset / 1e6:g} MHz")
+
+
+def root_raised_cosine(t, rolloff):
+    """Unit-energy root-raised-cosine pulse, t in symbol periods."""
+    t = np.asarray(t, dtype=float)
+    b = rolloff
+    pulse = np.empty_like(t)
+    centre = np.isclose(t, 0.0)
+    edge = np.isclose(np.abs(t), 1 / (4 * b))
+    other = ~(centre | edge)
+    x = t[other]
+    pulse[other] = ((np.sin(math.pi * x * (1 - b)) + 4 * b * x * np.cos(math.pi * x * (1 + b)))
+                    / (math.pi * x * (1 - (4 * b * x) ** 2)))
+    pulse[centre] = 1 - b + 4 * b / math.pi
+    pulse[edge] = (b / math.sqrt(2)) * ((1 + 2 / math.pi) * math.sin(math.pi / (4 * b))
+                                        + (1 - 2 / math.pi) * math.cos(math.pi / (4 * b)))
+    return pulse
+
+
+def qpsk_baseband(signal, sample_freq=SAMPLE_FREQ):
+    """The shaped QPSK envelope on the sample clock's grid, peak |I| or |Q| of 1."""
+    rng = np.random.default_rng(signal.seed)
+    bits = rng.integers(0, 2, size=(signal.symbols, 2))
+    symbols = (1 - 2 * bits[:, 0]) + 1j * (1 - 2 * bits[:, 1])
+
+    samples_per_symbol = sample_freq / signal.symbol_rate
+    count = int(signal.symbols * samples_per_symbol)
+    time = np.arange(count) / samples_per_symbol
+    envelope = np.zeros(count, dtype=complex)
+    half = signal.span // 2
+    for index, symbol in enumerate(symbols):
+        first = max(0, int(math.ceil((index - half) * samples_per_symbol)))
+        last = min(count, int((index + half) * samples_per_symbol) + 1)
+        envelope[first:last] += symbol * root_raised_cosine(time[first:last] - index,
+                                                            signal.rolloff)
+
+    # drop the ramps at both ends, where the filter has not filled
+    trim = int(signal.span * samples_per_symbol)
+    envelope = envelope[trim:-trim]
+    return envelope / max(np.max(np.abs(envelope.real)), np.max(np.abs(envelope.imag)))
+
+
+def quantize(envelope, full_scale=FULL_SCALE):
+    """6-bit sign-magnitude codes of each sample, rounded to the nearest level."""
+    codes_i = np.clip(np.rint(envelope.real * full_scale), -full_scale, full_scale)
+    codes_q = np.clip(np.rint(envelope.imag * full_scale), -full_scale, full_scale)
+    return codes_i.astype(int), codes_q.astype(int)
+
+
+def code_table(model):
+    """Output phasor of every code pair, indexed [i + 31, q + 31]."""
+    levels = range(-FULL_SCALE, FULL_SCALE + 1)
+    return np.array([[model.output(i, q) for q in levels] for i in levels])
+
+
+def power_spectrum(envelope, sample_freq=SAMPLE_FREQ, segment=8192):
+    """Welch power spectrum (Hann window, half overlap), frequencies centred on 0."""
+    envelope = np.asarray(envelope, dtype=complex)
+    if envelope.size < 2 * segment:
+        raise ModelError(f"{envelope.size} samples is too short for {segment}-point segments")
+    window = np.hanning(segment)
+    step = segment // 2
+    starts = range(0, envelope.size - segment + 1, step)
+    spectrum = np.zeros(segment)
+    for start in starts:
+        chunk = envelope[start:start + segment]
+        spectrum += np.abs(np.fft.fft((chunk - 0) * window)) ** 2
+    spectrum /= len(starts) * sample_freq * np.sum(window ** 2)
+    freq = np.fft.fftfreq(segment, 1 / sample_freq)
+    order = np.argsort(freq)
+    return freq[order], spectrum[order]
+
+
+def aclr_db(envelope, signal, sample_freq=SAMPLE_FREQ):
+    """Channel power over the worse adjacent channel's, in dB."""
+    freq, spectrum = power_spectrum(envelope, sample_freq)
+
+    def band(centre):
+        inside = np.abs(freq - centre) <= signal.channel / 2
+        return np.sum(spectrum[inside])
+
+    main = band(0.0)
+    adjacent = max(band(-signal.offset), band(signal.offset))
+    if adjacent <= 0 or main <= 0:
+        raise ModelError("a channel holds no power")
+    return 10 * math.log10(main / adjacent)
+
+
+def qpsk_output(model, signal):
+    """The model's output envelope for the quantized QPSK signal, and its codes."""
+    codes_i, codes_q = quantize(qpsk_baseband(signal))
+    table = code_table(model)
+    return table[codes_i + FULL_SCALE, codes_q + FULL_SCALE], (codes_i, codes_q)
+
+
+# reading the block simulations
+
+def read_columns(path, scale):
+    """A wrdata table (one header line, then numbers) as a dict of columns."""
+    path = Path(path)
+    try:
+        with open(path, errors="replace") as handle:
+            header = handle.readline().split()
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                table = np.loadtxt(handle, dtype=float, ndmin=2)
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    except ValueError as error:
+        raise ModelError(f"{path}: garbled data ({error})") from None
+    names = [name.lower() for name in header]
+    if not names or names[0] != scale:
+        raise ModelError(f"{path}: first column must be {scale!r}, found {names[:1]}")
+    if table.shape[0] < 1 or table.shape[1] != len(names):
+        raise ModelError(f"{path}: {len(names)} names over {table.shape[1]} columns "
+                         f"and {table.shape[0]} rows")
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: non-finite value")
+    return names, table
+
+
+def read_sweep(pull_up_path, pull_down_path, vdd):
+    """Switches from the pull-up and pull-down sweeps, one current column a cell."""
+    tables = []
+    for path in (pull_up_path, pull_down_path):
+        names, table = read_columns(path, "v-sweep")
+        wanted = [f"i(vsense_{k})" for k in range(COUNT)]
+        missing = [name for name in wanted if name not in names]
+        if missing:
+            raise ModelError(f"{path}: missing columns {', '.join(missing)}")
+        tables.append((table[:, 0], np.array([table[:, names.index(n)] for n in wanted])))
+    (voltage, up), (voltage_down, down) = tables
+    if voltage.shape != voltage_down.shape or not np.allclose(voltage, voltage_down):
+        raise ModelError("pull-up and pull-down sweeps differ in their points")
+
+    # the sense sources report current from the switch into the forced output
+    return Switches(voltage * vdd, up, -down, vdd)
+
+
+def read_array(paths):
+    """Array admittance from one AC run for each driven node (bp_0..bp_11, top):
+    column j is minus the source currents with node j at 1 V."""
+    if len(paths) != COUNT + 1:
+        raise ModelError(f"array needs {COUNT + 1} AC runs, got {len(paths)}")
+    admittance = np.zeros((COUNT + 1, COUNT + 1), dtype=complex)
+    nodes = [f"i(vn_{k})" for k in range(COUNT)] + ["i(vn_top)"]
+    for column, path in enumerate(paths):
+        names, table = read_columns(path, "frequency")
+        for row, node in enumerate(nodes):
+            at = [index for index, name in enumerate(names) if name == node]
+            if len(at) != 2:
+                raise ModelError(f"{path}: {node} needs a real and an imaginary column")
+            admittance[row, column] = -(table[0, at[0]] + 1j * table[0, at[1]])
+    return Array(admittance)
+
+
+_VALUE = re.compile(r"^([-+0-9.eE]+)(meg|[fpnumk]?)$", re.IGNORECASE)
+_SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6}
+
+
+def spice_value(text):
+    match = _VALUE.match(text.strip())
+    if not match:
+        raise ModelError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * _SCALE[match.group(2).lower()]
+
+
+def read_wiring(path):
+    """pa_core's route resistance and plate capacitance of every cell, from its
+    Rparasitic and cparasitic instances on the bs_k, bp_k and top nets."""
+    route = np.full(COUNT, np.nan)
+    plate = np.full(COUNT, np.nan)
+    top = None
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("x"):
+            continue
+        model, value = fields[3], fields[4] if len(fields) > 4 else ""
+        match = re.match(r"bs_(\d+)$", fields[1])
+        if model == "Rparasitic" and match and fields[2] == f"bp_{match.group(1)}":
+            route[int(match.group(1))] = spice_value(value.split("=", 1)[1])
+        match = re.match(r"bp_(\d+)$", fields[1])
+        if model == "cparasitic" and match and fields[2] == "VSS":
+            plate[int(match.group(1))] = spice_value(value.split("=", 1)[1])
+        if model == "cparasitic" and fields[1] == "top" and fields[2] == "VSS":
+            top = spice_value(value.split("=", 1)[1])
+    if np.any(np.isnan(route)) or np.any(np.isnan(plate)) or top is None:
+        raise ModelError(f"{path}: a cell's route or plate wiring is missing")
+    return Wiring(route, plate, top)
+
+
+def read_match(path):
+    """The off-chip L-match from the harness: lmatch, rcoil, cmatch and rload."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower() in ("lmatch", "rcoil", "cmatch", "rload"):
+            values[fields[0].lower()] = spice_value(fields[3])
+    missing = {"lmatch", "rcoil", "cmatch", "rload"} - set(values)
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(sorted(missing))}")
+    return Match(values["lmatch"], values["rcoil"], values["cmatch"], values["rload"])

@@ -102,3 +102,9 @@ crossings: all
 RUN_LABEL ?= signoff run
 plots:
 	$(PYTHON) -m dubscpa.plots $(BUILD)/signoff/dubscpa/spec "$(RUN_LABEL)"
+
+# code logic through the kit's stock OpenROAD flow, into build/flow
+
+.PHONY: flow
+flow:
+	bash flow/orfs/run.sh

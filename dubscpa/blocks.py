@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .model import (COUNT, Drive, Model, ModelError, read_array, read_match, read_sweep,
+from .model import (CELLS, COUNT, Drive, Model, ModelError, read_array, read_match, read_sweep,
                     read_wiring)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,33 +92,43 @@ def array_admittance(run):
     return read_array([run.folder / f"array_{node}.txt" for node in nodes])
 
 
-def drive_cells():
-    """pa_core's selectors, drivers, gate routes and switch row, for the drive deck."""
+def drive_cells(axes=("I", "Q")):
+    """pa_core's selectors, drivers, gate routes and switch row for the drive deck.
+    Cells of other axes are left out, with their switch gates held high (idle)."""
     keep = re.compile(r"^(xclo|xsel_|xdrv_|xrg_|xrow)", re.IGNORECASE)
     lines = [line for line in PA_CORE.read_text().splitlines() if keep.match(line)]
     if not any(line.startswith("xrow") for line in lines):
         raise ModelError(f"{PA_CORE}: no switch row instance")
+    for index, cell in enumerate(CELLS):
+        if cell.axis in axes:
+            continue
+        lines = [line for line in lines
+                 if not re.match(rf"^x(sel|drv|rg)_{cell.name}\s", line)]
+        lines.append(f"vidle_{cell.name} g_{index} 0 {{vdd}}")
     return lines
 
 
-def drive(run):
-    (run.folder / "drive_cells.spice").write_text("\n".join(drive_cells()) + "\n")
+def drive(run, axes=("I", "Q")):
+    (run.folder / "drive_cells.spice").write_text("\n".join(drive_cells(axes)) + "\n")
     run.simulate(run.deck(BENCHES / "model_drive.spice", "model_drive.sp"))
     data = measure.read_wrdata(run.folder / "drive.txt")
     time = measure.column(data, "time")
     start, stop = (edge / measure.LO_FREQ for edge in DRIVE_WINDOW)
     lo0 = measure.phasor(time, measure.column(data, "v(lo0)"), measure.LO_FREQ, start, 1)
-    phasors, duties = [], []
-    for k in range(COUNT):
+    phasors = np.full(COUNT, np.nan, dtype=complex)
+    duties = np.full(COUNT, np.nan)
+    for k, cell in enumerate(CELLS):
+        if cell.axis not in axes:
+            continue
         output = measure.column(data, f"v(bs_{k})")
         phasor = measure.phasor(time, output, measure.LO_FREQ, start, 1)
-        phasors.append(phasor * abs(lo0) / lo0)
-        duties.append(measure.window_mean(time, output, start, stop) / run.vdd)
-    return Drive(np.array(phasors), np.array(duties))
+        phasors[k] = phasor * abs(lo0) / lo0
+        duties[k] = measure.window_mean(time, output, start, stop) / run.vdd
+    return Drive(phasors, duties)
 
 
-def build_model(run):
-    return Model(switch_sweep(run), drive(run), array_admittance(run),
+def build_model(run, axes=("I", "Q")):
+    return Model(switch_sweep(run), drive(run, axes), array_admittance(run),
                  read_wiring(PA_CORE), read_match(HARNESS))
 
 

@@ -108,15 +108,25 @@ def _chord(drop, current, name):
 @dataclass
 class Drive:
     """Each cell's open-circuit output with positive sign: the fundamental phasor
-    against LO0 and the fraction of the period it spends high (duty)."""
+    against LO0 and the fraction of the period it spends high (duty). A cell whose
+    drive was not simulated holds nan and can only stay idle."""
     phasor: np.ndarray
     duty: np.ndarray
 
     def __post_init__(self):
         if self.phasor.shape != (COUNT,) or self.duty.shape != (COUNT,):
             raise ModelError("drive needs a phasor and a duty for every cell")
-        if np.any(np.abs(self.phasor) == 0) or np.any((self.duty <= 0) | (self.duty >= 1)):
+        driven = self.driven()
+        if not np.any(driven):
+            raise ModelError("no cell was driven")
+        if np.any(np.isnan(self.duty) != ~driven):
+            raise ModelError("a cell has a phasor without a duty, or the other way round")
+        if (np.any(np.abs(self.phasor[driven]) == 0)
+                or np.any((self.duty[driven] <= 0) | (self.duty[driven] >= 1))):
             raise ModelError("a cell's output does not switch")
+
+    def driven(self):
+        return np.isfinite(self.phasor)
 
 
 @dataclass
@@ -206,9 +216,13 @@ class Model:
         array is linear at the fundamental: Y V = sum_k E_k / R_k at node bp_k.
         """
         signs = cell_signs(i, q)
+        undriven = (signs != 0) & ~self.drive.driven()
+        if np.any(undriven):
+            names = ", ".join(CELLS[k].name for k in np.flatnonzero(undriven))
+            raise ModelError(f"code ({i}, {q}) enables {names}, whose drive was not simulated")
         y, branch = self.admittance(signs != 0)
         current = np.zeros(COUNT + 3, dtype=complex)
-        current[:COUNT] = signs * self.drive.phasor * branch
+        current[:COUNT] = np.where(signs != 0, signs * self.drive.phasor, 0) * branch
         return np.linalg.solve(y, current)[-1]
 
     def outputs(self, codes):

@@ -12,7 +12,7 @@ fail() {
     exit 1
 }
 
-for tool in verilator iverilog vvp awk timeout; do
+for tool in verilator iverilog vvp awk; do
     command -v "$tool" >/dev/null || fail "$tool is not on PATH"
 done
 for file in "$rtl" "$netlist" "$kit_verilog/sg13g2_stdcell.v" "$kit_verilog/sg13g2_udp.v"; do
@@ -30,11 +30,11 @@ cd "$work"
 
 # self-checking bench on the RTL
 # one translation unit at -O0 halves the compile time, and the run itself takes a second
-timeout 240 verilator --binary --timing --build-jobs 1 -Mdir verilator --top-module logic_tb -o logic_tb \
+verilator --binary --timing --build-jobs 1 -Mdir verilator --top-module logic_tb -o logic_tb \
     -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
     "$bench/code_model.sv" "$bench/logic_tb.sv" "$rtl" >verilator.log 2>&1 \
     || { tail -30 verilator.log; fail "verilator could not build the bench"; }
-timeout 120 ./verilator/logic_tb >logic_tb.log 2>&1 \
+./verilator/logic_tb >logic_tb.log 2>&1 \
     || { tail -30 logic_tb.log; fail "the bench did not finish"; }
 grep -v '^- ' logic_tb.log || true
 grep -Eq '^failures = [0-9]+$' logic_tb.log || fail "the bench printed no failure count"
@@ -66,10 +66,10 @@ for view in rtl gate; do
     else
         sources=("$netlist" cells/sg13g2_stdcell.v cells/sg13g2_udp.v)
     fi
-    timeout 120 iverilog -g2012 -o "reset_$view.vvp" "$bench/code_model.sv" "$bench/reset_tb.sv" \
+    iverilog -g2012 -o "reset_$view.vvp" "$bench/code_model.sv" "$bench/reset_tb.sv" \
         "${sources[@]}" >"iverilog_$view.log" 2>&1 \
         || { cat "iverilog_$view.log"; fail "iverilog could not compile the $view reset test"; }
-    timeout 120 vvp -n "reset_$view.vvp" >"reset_$view.log" 2>&1 \
+    vvp -n "reset_$view.vvp" >"reset_$view.log" 2>&1 \
         || { tail -30 "reset_$view.log"; fail "the $view reset test did not finish"; }
     count=$(sed -n 's/^reset test: \([0-9][0-9]*\) outputs unknown or wrong$/\1/p' "reset_$view.log")
     [[ -n $count ]] || { tail -30 "reset_$view.log"; fail "the $view reset test printed no count"; }

@@ -242,3 +242,14 @@ def test_wiring_without_a_cell_fails(tmp_path):
                                 if not line.startswith("xrb_bi2")))
     with pytest.raises(ModelError, match="missing"):
         model.read_wiring(broken)
+
+
+def test_code_on_a_cell_without_drive_fails():
+    pa = ideal_model()
+    phasor, duty = pa.drive.phasor.copy(), pa.drive.duty.copy()
+    q_cells = [k for k, cell in enumerate(CELLS) if cell.axis == "Q"]
+    phasor[q_cells], duty[q_cells] = np.nan, np.nan
+    i_only = model.Model(pa.switches, model.Drive(phasor, duty), pa.array, pa.wiring, pa.match)
+    assert np.isclose(i_only.output(-13, 0), pa.output(-13, 0))
+    with pytest.raises(ModelError, match="enables bq1"):
+        i_only.output(5, 1)

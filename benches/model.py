@@ -3,6 +3,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dubscpa import blocks, measure, model  # noqa: E402
@@ -23,6 +25,9 @@ def main():
     drawn = pa.with_capacitor_mismatch(UNIT_SIGMA, MISMATCH_SEED)
     envelope, _ = model.qpsk_output(drawn, signal)
     print(f"aclr: {signal.describe()}; unit capacitor mismatch seed {MISMATCH_SEED}")
+    freq, spectrum = model.power_spectrum(envelope)
+    np.savetxt(run.folder / "spectrum.txt", np.column_stack([freq, spectrum]),
+               header="freq_hz psd_v2_per_hz", comments="")
 
     measure.report({
         "agree_db": abs(20 * math.log10(predicted / simulated)),

@@ -15,6 +15,7 @@ BENCHES = ROOT / "benches"
 PA_CORE = ROOT / "spice" / "pa_core.spice"
 HARNESS = BENCHES / "harness.spice"
 
+# the third period, the first one that follows a whole pulse of every phase
 DRIVE_WINDOW = (2, 3)
 
 

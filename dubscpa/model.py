@@ -351,7 +351,7 @@ def power_spectrum(envelope, sample_freq=SAMPLE_FREQ, segment=8192):
     spectrum = np.zeros(segment)
     for start in starts:
         chunk = envelope[start:start + segment]
-        spectrum += np.abs(np.fft.fft((chunk - 0) * window)) ** 2
+        spectrum += np.abs(np.fft.fft(chunk * window)) ** 2
     spectrum /= len(starts) * sample_freq * np.sum(window ** 2)
     freq = np.fft.fftfreq(segment, 1 / sample_freq)
     order = np.argsort(freq)
@@ -360,11 +360,12 @@ def power_spectrum(envelope, sample_freq=SAMPLE_FREQ, segment=8192):
 
 def aclr_db(envelope, signal, sample_freq=SAMPLE_FREQ):
     """Channel power over the worse adjacent channel's, in dB."""
-    freq, spectrum = power_spectrum(envelope, sample_freq)
+    return spectrum_aclr_db(*power_spectrum(envelope, sample_freq), signal)
 
+
+def spectrum_aclr_db(freq, spectrum, signal):
     def band(centre):
-        inside = np.abs(freq - centre) <= signal.channel / 2
-        return np.sum(spectrum[inside])
+        return np.sum(spectrum[np.abs(freq - centre) <= signal.channel / 2])
 
     main = band(0.0)
     adjacent = max(band(-signal.offset), band(signal.offset))

@@ -7,7 +7,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import numpy as np  # noqa: E402
+
 from . import measure  # noqa: E402
+from .model import Qpsk, spectrum_aclr_db  # noqa: E402
 from .stimulus import CODES  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_hot": 1.08, "ss_cold": 1.08, "ff_cold": 1.32}
@@ -57,6 +60,43 @@ def ampm(folder, label, output):
     figure.savefig(output, dpi=90)
 
 
+def inl(folder, label, output):
+    runs = sorted((folder / "model_inl").glob("tt_sample_*/inl.txt"))
+    if not runs:
+        raise measure.MeasurementError(f"no INL runs under {folder / 'model_inl'}")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for path in runs:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        axis.plot(table[:, 0], table[:, 2], lw=0.8)
+    axis.set_xlabel("I code (Q = 0)")
+    axis.set_ylabel("INL, LSB")
+    axis.set_title(f"INL against the end-point line, {len(runs)} mismatch samples at tt "
+                   f"(model, {label})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def spectrum(folder, label, output):
+    path = folder / "model" / "tt" / "spectrum.txt"
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    signal = Qpsk()
+    freq, psd = table[:, 0], table[:, 1]
+    keep = np.abs(freq) <= 4 * signal.offset
+    level = 10 * np.log10(psd[keep] / np.max(psd))
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(freq[keep] / 1e6, level, lw=0.8)
+    for centre in (-signal.offset, 0, signal.offset):
+        for edge in (-1, 1):
+            axis.axvline((centre + edge * signal.channel / 2) / 1e6, color="grey", lw=0.5, ls=":")
+    axis.set_xlabel("offset from the carrier, MHz")
+    axis.set_ylabel("dB against the peak")
+    axis.set_title(f"QPSK {signal.symbol_rate / 1e6:g} Msymbol/s, ACLR "
+                   f"{spectrum_aclr_db(freq, psd, signal):.1f} dB at tt (model, {label})",
+                   fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the datasheet figures")
     parser.add_argument("folder", type=Path, help="spec folder of a sign-off run")
@@ -64,6 +104,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     fullcode(options.folder, options.label, Path("doc/fullcode_tt.png"))
     ampm(options.folder, options.label, Path("doc/ampm.png"))
+    inl(options.folder, options.label, Path("doc/inl.png"))
+    spectrum(options.folder, options.label, Path("doc/qpsk_spectrum.png"))
     return 0
 
 

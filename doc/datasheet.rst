@@ -5,11 +5,13 @@ dubscpa is a signed 6-bit quadrature switched-capacitor power amplifier for a 91
 transmitter on IHP SG13G2. A code (I, Q), each a sign and a magnitude from 0 to 31, sets the
 phasor I + jQ of the output against LO0. Full code is I = Q = 31.
 
-Every figure on this sheet is labelled by its source. *Extracted core* means the whole circuit
-in ngspice with carray and swrow simulated from their drawn layouts (extracted with capacitance
+Every figure on this sheet is labelled by its source. *Extracted* means the whole circuit in
+ngspice with carray and swrow simulated from their drawn layouts (extracted with capacitance
 only, their wiring resistance computed from the drawn geometry) and the selectors, drivers and
 logic as transistor-level schematics with estimated wire loads. *Schematic* means the leaf-cell
-schematics alone. No figure comes from the model yet, because it does not exist.
+schematics alone. *Model* means the Python model of the switched array (Model, below), built at
+each corner from simulations of the extracted blocks. *Logic* figures come from the RTL, its
+gate netlist or its routed layout.
 
 Ports
 -----
@@ -23,14 +25,36 @@ VDD_DIG                     supply     code logic, same supply
 VSS                         ground
 lo0, lo90, lo180, lo270     input      25%-duty LO phases, lo_k centred on k degrees
 clk                         input      sample clock, registers on its rising edge
-rst_n                       input      asynchronous reset, every cell idle
-i_s, i_m[4:0]               input      I sign and magnitude
-q_s, q_m[4:0]               input      Q sign and magnitude
+rst_n                       input      asynchronous reset, active low, every cell idle
+i_s, i_m[4:0]               input      I sign (1 is negative) and magnitude
+q_s, q_m[4:0]               input      Q sign (1 is negative) and magnitude
 top                         output     joined top plates, to the off-chip L-match
 ==========================  =========  ==============================================
 
-A code takes effect one clock edge after it is presented. The codes must be stable around the
-rising clock edge, and the testbenches change them on the falling edge.
+Code interface
+--------------
+
+The sample clock runs at f_LO/10 (91.5 MHz, 10.93 ns). The codes are registered on its rising
+edge and reach the cells one clock later. Each magnitude is split into unary cells of 8 units,
+filled from the outside of the row inwards, and binary cells of 4, 2 and 1 units.
+
+==========  ======================================  ===========================================
+Register    Cells                                   Content after the rising edge of clk
+==========  ======================================  ===========================================
+en[0..2]    u0 to u2, 8 units each                  u0 to u(n-1) on, n = i_m[4:3]
+en[3..5]    u3 to u5, 8 units each                  u5 down to u(6-n) on, n = q_m[4:3]
+en[6..8]    bi4, bi2, bi1                           i_m[2], i_m[1], i_m[0]
+en[9..11]   bq4, bq2, bq1                           q_m[2], q_m[1], q_m[0]
+i_sgn       every I cell                            i_s: LO0 when 0, LO180 when 1
+q_sgn       every Q cell                            q_s: LO270 when 0, LO90 when 1
+==========  ======================================  ===========================================
+
+An idle cell holds its bottom plate at ground and ignores its sign. Reset clears every register,
+so every cell is idle. The codes should change on the falling clock edge, as the testbenches
+do. Routed with the kit's stock OpenROAD flow and timed at an 8 ns clock with the codes arriving
+half a period after the rising edge, the logic has 3.209 ns of setup slack (slow, 1.08 V,
+125 C) and 0.275 ns of hold slack (fast, 1.32 V, -40 C), with a 5% derate on every delay
+(logic, flow bench).
 
 Operating conditions
 --------------------
@@ -42,43 +66,73 @@ the array.
 Performance
 -----------
 
-Extracted core (carray and swrow from their drawn layouts, the selectors, drivers and logic as
-schematics), full code (I = Q = 31) unless stated, from ``signoff run signoff/dubscpa.toml`` in the
-CI run of this design on 2026-12-21. The switch ratio is crsw's schematic. Corners: tt (1.2 V,
-27 C), ss_hot (1.08 V, 125 C, worst-case passives), ss_cold (1.08 V, -40 C, worst-case passives),
-ff_cold (1.32 V, -40 C, best-case passives).
+Full code (I = Q = 31) unless stated, from ``signoff run signoff/dubscpa.toml`` in the CI run of
+this design on 2026-12-21. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, worst-case
+passives), ss_cold (1.08 V, -40 C, worst-case passives), ff_cold (1.32 V, -40 C, best-case
+passives).
 
-==========================================  ==============  ======  ======  =======  =======
-Parameter                                   Limit           tt      ss_hot  ss_cold  ff_cold
-==========================================  ==============  ======  ======  =======  =======
-Output power into 50 ohm, dBm               at least 5      7.30    5.55    6.40     8.18
-Efficiency, drivers and match included, %   at least 12     14.1    12.1    14.5     14.2
-Supply power, mW                            at most 40, tt  38.2    29.6    30.2     46.2
-Switch supply (VDD_SW), mW                                  23.3    18.1    18.6     27.2
-Selectors and drivers (VDD_DRV), mW                         14.9    11.5    11.6     18.9
-Logic (VDD_DIG), mW                                         0.03    0.03    0.03     0.04
-AM-PM, codes 3 to 31 on the diagonal, deg   at most 3       1.61    1.85    2.69     0.83
-Vector error of the function codes, %       at most 10      2.76    4.11    6.17     1.71
-Switch conductance ratio (schematic)        at most 1.6     1.12    1.15    1.36     1.10
-Bottom-plate pulse width, % of period                       39.9    48.4    43.9     34.6
-Delay spread between cell sizes, ps                         0.16    0.42    1.15     0.10
-==========================================  ==============  ======  ======  =======  =======
+===============================================  =========  ==============  ======  ======  =======  =======
+Parameter                                        Source     Limit           tt      ss_hot  ss_cold  ff_cold
+===============================================  =========  ==============  ======  ======  =======  =======
+Output power into 50 ohm, dBm                    extracted  at least 5      7.30    5.55    6.40     8.18
+Efficiency, drivers and match included, %        extracted  at least 12     14.1    12.1    14.5     14.2
+Supply power, mW                                 extracted  at most 40, tt  38.2    29.6    30.2     46.2
+Switch supply (VDD_SW), mW                       extracted                  23.3    18.1    18.6     27.2
+Selectors and drivers (VDD_DRV), mW              extracted                  14.9    11.5    11.6     18.9
+Logic (VDD_DIG), mW                              extracted                  0.03    0.03    0.03     0.04
+AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       1.61    1.85    2.69     0.83
+Vector error of the function codes, %            extracted  at most 10      2.76    4.11    6.17     1.71
+Switch conductance ratio                         schematic  at most 1.6     1.12    1.15    1.36     1.10
+Bottom-plate pulse width, % of period            extracted                  39.9    48.4    43.9     34.6
+Delay spread between cell sizes, ps              extracted                  0.16    0.42    1.15     0.10
+Model against transistors, full-code power, dB   model      at most 0.5     0.14    0.38    0.42     0.05
+INL of the I axis, 10 mismatch samples, LSB      model      at most 0.5     0.066
+ACLR, 1 Msymbol/s QPSK, dB                       model                      53.4    53.3    53.4     53.3
+===============================================  =========  ==============  ======  ======  =======  =======
+
+The logic bench reports no failed check over all 4096 codes and 4000 random periods with resets,
+and no unknown output after reset in the RTL or the gate netlist. The routed logic has no DRC or
+antenna violation.
 
 A ten-sample fixed-seed mismatch run at tt (outside CI) gave AM-PM from 1.05 to 2.71 degrees,
 1.86 on average, with the selectors', drivers' and switches' mismatch overstated (design notes,
 Mismatch).
 
-INL, the model's ACLR and the model's agreement with the transistors are not measured yet,
-because the model does not exist yet.
-
 .. figure:: fullcode_tt.png
 
    Full code at tt over the measured LO period and the two before it: LO0, the bottom plate of u0
-   and the load voltage (extracted core).
+   and the load voltage (extracted).
 
 .. figure:: ampm.png
 
-   Output amplitude and phase of the diagonal codes at the four corners (extracted core).
+   AM-AM and AM-PM: output amplitude and phase of the diagonal codes at the four corners
+   (extracted).
+
+.. figure:: inl.png
+
+   INL of the 63 codes of the I axis at Q = 0 against the end-point line, ten mismatch samples
+   at tt (model).
+
+.. figure:: qpsk_spectrum.png
+
+   Output spectrum of the QPSK signal at tt, with the main and adjacent channels (model).
+
+Model
+-----
+
+The model takes each cell as its open-circuit output, a pulse of the LO frequency with the duty
+that its driver gives, behind the cell's switch resistance, and solves the switched array into
+the L-match at the fundamental for each code. At each corner it is built from three short
+simulations: DC sweeps of the extracted switch row in both states, an AC run of the extracted
+capacitor array, and one transient of the selectors, drivers and switch row with their outputs
+open. Under mismatch samples each run takes the kit's own draw. The model has no trim and no
+fitted term. It leaves out the switch while its gate moves, which is why it reads up to 0.42 dB
+high at the slow corners (design notes, Model).
+
+The ACLR is that of 4096 QPSK symbols (seed 1) at 1 Msymbol/s with a root-raised-cosine pulse of
+roll-off 0.35, sampled at f_LO/10 and quantized to the 6-bit codes, with a seeded draw (seed 1)
+of the capacitor units' mismatch at the kit's sigma. The channels are 1.35 MHz wide and the
+adjacent ones sit at +-2 MHz. Quantization noise sets the figure.
 
 Drawn core
 ----------

@@ -137,6 +137,14 @@ AM-PM at ss_cold
    that time, at the cost of driver power, which the 40 mW row at tt bounds. The attempts are
    recorded below.
 
+Model drive window
+   The model's driver transient was first cut to 2.8 ns with its window from 1.5 periods, which
+   matched the third period at tt. At ss_cold the Q cells' first pulse, on LO270 at 1.6 periods,
+   ends after 2.5 periods, so the window lost the tail that a steady period wraps round, and
+   the model's full-code output fell 0.88 dB (agree_db 0.46 in place of 0.42). The window is
+   back at the third period, which a 5.5 ns scratch run at ss_cold matched to 0.01% in
+   amplitude and 0.01 degree in phase for every later period.
+
 AM-PM attempts
 --------------
 
@@ -231,8 +239,22 @@ figures of the chosen design are in the README.
 Bench timing
 ------------
 
-Each code is held 8 LO periods and the last one is measured (the clock is f_LO/8). One more
-settling period, from 7 to 8, moves the figures by at most the amounts below. The first two come
+Each code is held 7 LO periods and the last one is measured (the benches' clock is f_LO/7).
+The hold was 8 periods until the model and the logic's flow joined CI and took it past 100 CPU
+minutes (CPU time, below). Measured one period earlier on the waveforms of that CI run, with the
+later codes' timing otherwise unchanged, the figures moved by at most:
+
+=========  =============  ================  ===============
+Corner     AM-PM, deg     Vector error, pt  Full code, dB
+=========  =============  ================  ===============
+tt         -0.009         -0.06             -0.008
+ss_hot     -0.016         -0.27             -0.008
+ss_cold    -0.029         -0.33             -0.013
+ff_cold    +0.065         +0.10             -0.002
+=========  =============  ================  ===============
+
+Before that, one more settling period, from 7 to 8, moved the figures by at most the amounts
+below. The first two come
 from fullcode's ring-up from zero to full code, the worst step, in scratch copies with a
 10-period clock; the function codes run small first, so no step is larger than 1.9 times the code
 that it lands on.
@@ -405,6 +427,98 @@ ff MOS, bcs passives, 1.08 V,   1.08      8.0        5.99       12.6%       41.6
 The ss MOS with best-case rsil crossing is still the worst for the switch, with the pull-up and
 pull-down unit resistances 11.9% apart for crsw alone against the plan's 12% budget; the drawn
 wiring adds about 4.7 ohm to the pull-down side, which brings the whole cell to about 9%.
+
+Model
+-----
+
+The model (dubscpa/model.py) treats every cell as its own open-circuit output E_k behind a
+resistance R_k, so the array is linear at the fundamental and each code's load phasor is one
+nodal solve, Y V = sum_k E_k / (R_k + R_route,k) at bp_k. Its inputs come from three short
+simulations at the corner, run by the bench itself: DC sweeps of the extracted switch row in
+both states (R_k is the chord over the first 20% of the swing from the cell's own rail, where an
+on switch works), an AC run of the extracted carray that gives its 13-node admittance at 915 MHz,
+and one 3.3 ns transient of the selectors, drivers and switch row with every cell enabled and
+the outputs open, whose third period gives each cell's E_k and duty D_k. An active cell's R_k is
+D_k R_up + (1 - D_k) R_down. pa_core's route resistances and plate capacitances and the
+harness's match are read from their netlists. Nothing is trimmed.
+
+Against the full-code transient that the same bench runs on the extracted core
+(``signoff sim signoff/dubscpa.toml model``, one corner each, 2026-12-21):
+
+=========  ===================  ========================  ==========
+Corner     Model Pout, dBm      Transistors Pout, dBm     agree_db
+=========  ===================  ========================  ==========
+tt         7.45                 7.30                      0.14
+ss_hot     5.94                 5.55                      0.38
+ss_cold    6.82                 6.40                      0.42
+ff_cold    8.12                 8.18                      0.05
+=========  ===================  ========================  ==========
+
+The model reads high where the switch is slowest. A scratch copy of the bench's full-code deck
+at ss_cold, saving more nodes, put the bottom plates of u0, u3, bi4 and bi1 within 1% of the
+model's amplitudes, but u0's phase 3.2 degrees earlier in the model than in the transistors,
+against 0.6 degree for u3, and the top plate 4.3% high. A scratch version of the model that
+solves 15 harmonics and iterates each switch to the resistance that dissipates the same power
+over its drop waveform, from DC sweeps widened to -30% and 130% of VDD, moved the four figures
+by at most 0.02 dB. The conductance's dependence on voltage is therefore not the cause. What the
+model leaves out is the switch while its gate moves, when the turning-on transistor is still in
+saturation, the same mechanism that sets the AM-PM (Failures and fixes, AM-PM at ss_cold). Its
+edges are slowest at the slow corners. The row is met with 0.08 dB to spare at ss_cold.
+
+INL runs the same model over the 63 codes of I at Q = 0, against the end-point line through
+-31 and +31. Nominal at tt it is 0.011 LSB; over the row's 10 fixed-seed samples at tt it is
+0.021 to 0.066 LSB (``signoff sim signoff/dubscpa.toml model_inl``). The samples take the kit's
+mismatch in the carray units, one by one, and in the merged switch row and the m={S} selectors
+and drivers, one draw a cell, which overstates theirs. model_inl simulates only the I cells'
+selectors and drivers, which halves its transient. Leaving the Q devices out of the netlist
+changes which random numbers each device draws, so the same seeds gave 0.014 to 0.051 LSB with
+every cell simulated.
+
+ACLR is that of a 1 Msymbol/s QPSK signal with a root-raised-cosine pulse (roll-off 0.35, 32
+symbols long, 4096 symbols of seed 1) sampled at f_LO/10, quantized to the 6-bit codes and sent
+through the model with a seeded draw of the units' capacitance (sigma 1% over the square root of
+the area in um^2, the kit's cap_cmim mismatch, seed 1), in 1.35 MHz channels at +-2 MHz. It is
+53.4 dB at every corner, the same as ideal quantization alone (53.4 dB in the pytest case), so
+quantization noise sets it. White quantization noise would give 54.9 dB. The rounding error of a
+signal oversampled 91 times is not white and stands about 1.5 dB higher next to the channel.
+
+Logic bench and flow
+--------------------
+
+The logic bench (benches/logic/) compares code_logic with a table-driven model of the mapping in
+Verilator, every half nanosecond over all 4096 codes and 4000 seeded random periods with 152
+asynchronous resets, and checks that the units on I's cells add up to i_m and those on Q's to
+q_m. An Icarus test starts the RTL and the synthesised gate netlist from unknown state and fails
+on any unknown output after reset. Both report 0 (``signoff sim signoff/dubscpa.toml logic``).
+One run takes about 25 CPU seconds, most of it compiling the Verilator model.
+
+The kit's stock OpenROAD flow places and routes code_logic on a 95 um square die with a 60 um
+core, the least that the stock power grid's TopMetal1 straps accept (PDN-0185 below it): 49
+standard cells, 14 of them flip-flops, and 678 fillers. The clock is constrained at 8 ns against
+the 10.93 ns sample period, the codes arrive half a period after the rising edge, the outputs
+have half a period, and every delay carries a 5% derate. On the routed layout with the flow's
+extracted parasitics the worst setup slack is 3.209 ns (slow, 1.08 V, 125 C) and the worst hold
+slack 0.275 ns (fast, 1.32 V, -40 C), with no detailed-route DRC or antenna violation
+(``make flow``, and the flow bench under ``signoff sim``). The flow and the final timing read
+the kit's Liberty, which is newer than the platform's copy, and the tracks follow the tech LEF's
+pitches. One run takes about 1.5 CPU minutes.
+
+Planted faults
+--------------
+
+====================================  ======================  ===================================
+Fault (tests/faults/)                 Row aimed at            Seen when planted (CI run)
+====================================  ======================  ===================================
+crsw_shorted_pulldown_resistor        switch_g_ratio          2.97 to 4.14 over the four corners
+carray_unit_on_neighbour_route        carray's LVS            netlists do not match
+carray_bi2_three_units                inl                     0.83 to 0.86 LSB over the 10 samples
+code_logic_q_unary_from_u0            logic_bench             280007 failed checks
+====================================  ======================  ===================================
+
+bi2 with three units is drawn in both the placement table and the schematic, so carray's LVS
+stays clean and only the weights show it. The logic fault's build makes only the gate netlist,
+because on that RTL u3 to u5 are constants that share one tie cell, which the SPICE netlister
+cannot express as separate ports.
 
 CPU time
 --------

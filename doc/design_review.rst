@@ -69,7 +69,9 @@ circuit, and one of the changes that it led to.
      - function adds (+1, -2), (-4, +8) and (+16, -24) and takes the vector error against
        each code's own magnitude after one fitted gain.
      - function_tt and function rows. A copy with bi1's and bi4's enables swapped gave 134% at
-       (+1, -2) at tt on the present code set (run once outside CI).
+       (+1, -2) at tt on the present code set (run once outside CI). A cell with a wrong weight
+       in the array is caught by the model's INL row (planted fault bi2_three_units), and a
+       wrong allocation in the logic by the logic bench (planted fault q_unary_from_u0).
    * - 7
      - Q+ on LO90 gives Re{(I - jQ) exp(jwt)}, the conjugate constellation, and no row would
        notice.
@@ -82,7 +84,9 @@ circuit, and one of the changes that it led to.
      - Register latency ignored, so each window measures ring-up or the previous code.
      - high
      - Codes change on the falling clock edge, the first code is presented during reset, and
-       each code is held 10 LO periods with the last 3 measured from its register edge.
+       each code's window is counted from its register edge. The plan held each code 10 LO
+       periods and measured the last 3; the benches now hold 7 and measure the last one
+       (design notes, Bench timing).
      - the measurement's window tests, including a truncated waveform, and every transient
        testbench.
    * - 9
@@ -101,9 +105,10 @@ circuit, and one of the changes that it led to.
        30-minute aim.
      - high
      - The first circuit had 30 output flip-flops and held codes 10 periods, and the whole
-       sign-off needed about 170 CPU minutes. It now has 14 flip-flops, holds each code 8
-       periods and measures one, and simulates the switch row's extraction with its parallel
-       fingers merged (review of the first circuit, C3).
+       sign-off needed about 170 CPU minutes. It now has 14 flip-flops, holds each code 7
+       periods and measures one, simulates the switch row's extraction with its parallel
+       fingers merged (review of the first circuit, C3), and solves with KLU. The circuit
+       faults are aimed at switch_dc and model_inl.
      - CI wall time and CPU time recorded in the README.
    * - 12
      - A binary cell with its sign taken from the other axis passes every function code,

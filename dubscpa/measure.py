@@ -10,7 +10,7 @@ import numpy as np
 # testbench timing
 LO_FREQ = 915e6
 LOAD_OHMS = 50.0
-SETTLE_PERIODS = 7
+SETTLE_PERIODS = 6
 WINDOW_PERIODS = 1
 
 MIN_POINTS_PER_PERIOD = 200

@@ -136,7 +136,8 @@ def test_code_windows_start_after_reset_release():
 
     starts = measure.code_window_starts(time, clock, reset_n, VDD / 2, count=3)
 
-    assert starts / PERIOD == pytest.approx([19.5, 29.5, 39.5], abs=1e-6)
+    edges = np.array([12.5, 22.5, 32.5])
+    assert starts / PERIOD == pytest.approx(edges + measure.SETTLE_PERIODS, abs=1e-6)
     with pytest.raises(MeasurementError, match="need 6"):
         measure.code_window_starts(time, clock, reset_n, VDD / 2, count=6)
 
@@ -294,7 +295,7 @@ def synthetic_run(codes):
     # that takes over a register delay after its clock edge, as in the circuit,
     # and holds until the next code does
     edges = code_edges(len(codes))
-    time = nonuniform_time(edges[-1] + (CLOCK_PERIODS + 1.5) * PERIOD, 3e-12, 9e-12, seed=7)
+    time = nonuniform_time(edges[-1] + (CLOCK_PERIODS + 1.5) * PERIOD, 2e-12, 6e-12, seed=7)
 
     output = 0.05 * np.cos(2 * np.pi * FREQ * time + 1.0)
     for edge, (amplitude, phase) in zip(edges, codes):
@@ -355,11 +356,14 @@ def test_post_fullcode(tmp_path):
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=0.01)
     assert figures["psw_mw"] == pytest.approx(9.6, rel=1e-3)
     assert figures["pdrv_mw"] == pytest.approx(3.6, rel=1e-3)
-    # the logic is averaged from half a period after its clock edge over eight
-    # periods: six at the settling level of twice its current, two at it
-    assert figures["pdig_mw"] == pytest.approx(2.1, rel=1e-3)
-    assert figures["pdc_mw"] == pytest.approx(15.3, rel=1e-3)
-    assert figures["eff_pct"] == pytest.approx(100 * pout / 15.3e-3, rel=3e-3)
+    # the logic is averaged over a clock period from half an LO period after its
+    # clock edge: all but the last two LO periods at the settling level of twice
+    # its current, the last two at it
+    settling = measure.SETTLE_PERIODS - 1
+    pdig = 1.2 * (2 * settling + (CLOCK_PERIODS - settling)) / CLOCK_PERIODS
+    assert figures["pdig_mw"] == pytest.approx(pdig, rel=1e-3)
+    assert figures["pdc_mw"] == pytest.approx(13.2 + pdig, rel=1e-3)
+    assert figures["eff_pct"] == pytest.approx(100 * pout / (13.2 + pdig) / 1e-3, rel=3e-3)
     assert figures["phase_deg"] == pytest.approx(-35.0, abs=0.05)
     assert figures["pulse_pct"] == pytest.approx(30.0, abs=0.05)
 

@@ -34,9 +34,11 @@ cell serves one axis only and its selector's axis input is tied.
 Figures are from the extracted core: carray and swrow simulated from their drawn layouts
 (capacitance extracted, wiring resistance computed from the drawn geometry), with the selectors,
 drivers and logic as transistor-level schematics. The switch ratio is crsw's schematic, where the
-specification sets that row. The run is `signoff run signoff/dubscpa.toml` in the CI run of this
-design on 2026-12-21 (fresh clone, SIGNOFF OPEN, open items in `signoff/pending`); signoff's
-report calls these rows "on the schematic" because the selectors and drivers are not drawn.
+specification sets that row, and the last three rows come from the model, built at each corner
+from simulations of the extracted blocks. The run is `signoff run signoff/dubscpa.toml` in the CI
+run of this design on 2026-12-21 (fresh clone, SIGNOFF OPEN, open items in `signoff/pending`);
+signoff's report calls these rows "on the schematic" because the selectors and drivers are not
+drawn.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -49,18 +51,30 @@ report calls these rows "on the schematic" because the selectors and drivers are
 | Bottom-plate pulse width (plan's budget) | 33% to 50% | 39.9% | 48.4% | 43.9% | 34.6% |
 | Delay spread between cell sizes, ps (budget) | 2 | 0.16 | 0.42 | 1.15 | 0.10 |
 | Pull-up against pull-down unit resistance, crsw alone (budget) | within 12% | 1.1% | 0.4% | 8.2% | 3.4% |
+| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.14 | 0.38 | 0.42 | 0.05 |
+| INL of the I axis, 10 mismatch samples, LSB (model) | at most 0.5 | 0.066 | | | |
+| ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.4 | 53.3 | 53.4 | 53.3 |
 
-Efficiency at ss_hot is met with 0.13 point to spare. The AM-PM stretch goal of 1 degree at tt
-is missed (1.61). The crossings of process, passives, supply and temperature beyond the four
-corners, and a ten-sample mismatch run at tt, were run outside CI and are in the design notes.
-The drawn core is in `signoff/carray.toml` and `signoff/swrow.toml`, both SIGNOFF PASS in the same
-CI run. The model, the INL row, the logic's own bench and flow, and the routes between the drawn
-blocks are not built yet, and stand in `signoff/pending`.
+The code logic passes its own bench (0 failed checks over all 4096 codes and 4000 random periods
+with resets, 0 unknown outputs after reset in the RTL and the gate netlist) and routes through
+the kit's stock OpenROAD flow with 3.209 ns of setup slack, 0.275 ns of hold slack (slow and fast
+corners, 5% derate) and no violation. All four planted faults are caught: a shorted pull-down
+rsil (switch ratio), a carray unit on its neighbour's route (carray's LVS), bi2 drawn with three
+units (INL) and Q's unary cells allocated from u0 (logic bench).
+
+Efficiency at ss_hot is met with 0.13 point to spare, and the model's agreement at ss_cold with
+0.08 dB. The AM-PM stretch goal of 1 degree at tt is missed (1.61). The crossings of process,
+passives, supply and temperature beyond the four corners, and a ten-sample mismatch run at tt,
+were run outside CI and are in the design notes. The drawn core is in `signoff/carray.toml` and
+`signoff/swrow.toml`, both SIGNOFF PASS in the same CI run. The routes between the drawn blocks
+are not drawn yet, and stand in `signoff/pending` with the incremental reading of the switch ratio
+and the AM-PM stretch goal.
 
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Yosys, Magic, netgen,
-KLayout, python3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of
+KLayout, Verilator, Icarus Verilog, OpenROAD with the kit's OpenROAD-flow-scripts platform under
+`FLOW_HOME`, python3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
@@ -73,8 +87,9 @@ Both build what they need first: the leaf-cell netlists from xschem, the code lo
 Yosys onto the kit's standard cells (simulated at transistor level), the drawn core (carray and
 swrow) from its Magic scripts, swrow's extraction with parallel devices merged, and the
 testbenches' code sources. `make crossings` runs switch_dc and fullcode at the corners beyond the locked ones
-(transistors against passives, fast and hot at low supply), outside CI, and `make plots` (which
-needs matplotlib) redraws the datasheet figures from the last sign-off run. `.ci/run` installs
+(transistors against passives, fast and hot at low supply), outside CI, `make flow` runs the code
+logic through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
+redraws the datasheet figures from the last sign-off run. `.ci/run` installs
 what CI needs and calls `make test`. Its last run, on commit f4c2814
 (2026-12-21), took 19 minutes (1131 s) on 8 cores in a fresh clone with an empty HOME, and 84 CPU
 minutes in all (the `times` line that it prints), so a 2-core machine would need about 45
@@ -88,9 +103,9 @@ minutes. It reproduced every figure of the table above.
 | layout/ | Magic scripts of the drawn core, carray and swrow |
 | spice/ | swrow, carray, pa_core |
 | rtl/ | code_logic |
-| flow/ | synthesis, netlisting, the extraction merge, layout figures and the crossings configuration |
-| benches/ | ngspice testbenches and their measurement scripts |
-| dubscpa/ | waveform measurement and testbench code sources (Python) |
+| flow/ | synthesis, netlisting, the OpenROAD flow script, the extraction merge, layout figures and the crossings configuration |
+| benches/ | ngspice testbenches, their measurement scripts, the model's benches and the logic bench |
+| dubscpa/ | waveform measurement, testbench code sources and the model (Python) |
 | tests/ | pytest cases, planted faults |
 | signoff/ | sign-off configurations (the whole circuit, carray, swrow), locked limits, open items |
 | doc/ | datasheet, design review, design notes, figures |

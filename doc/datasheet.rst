@@ -67,25 +67,25 @@ Performance
 -----------
 
 Full code (I = Q = 31) unless stated, from ``signoff run signoff/dubscpa.toml`` in the CI run of
-this design on 2026-12-21. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, worst-case
+this design on 2026-12-21 (commit 8851df4). Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, worst-case
 passives), ss_cold (1.08 V, -40 C, worst-case passives), ff_cold (1.32 V, -40 C, best-case
 passives).
 
 ===============================================  =========  ==============  ======  ======  =======  =======
 Parameter                                        Source     Limit           tt      ss_hot  ss_cold  ff_cold
 ===============================================  =========  ==============  ======  ======  =======  =======
-Output power into 50 ohm, dBm                    extracted  at least 5      7.30    5.55    6.40     8.18
-Efficiency, drivers and match included, %        extracted  at least 12     14.1    12.1    14.5     14.2
+Output power into 50 ohm, dBm                    extracted  at least 5      7.30    5.55    6.40     8.17
+Efficiency, drivers and match included, %        extracted  at least 12     14.0    12.1    14.4     14.2
 Supply power, mW                                 extracted  at most 40, tt  38.2    29.6    30.2     46.2
 Switch supply (VDD_SW), mW                       extracted                  23.3    18.1    18.6     27.2
 Selectors and drivers (VDD_DRV), mW              extracted                  14.9    11.5    11.6     18.9
-Logic (VDD_DIG), mW                              extracted                  0.03    0.03    0.03     0.04
-AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       1.61    1.85    2.69     0.83
-Vector error of the function codes, %            extracted  at most 10      2.76    4.11    6.17     1.71
+Logic (VDD_DIG), mW                              extracted                  0.04    0.03    0.03     0.05
+AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       1.65    1.84    2.71     0.92
+Vector error of the function codes, %            extracted  at most 10      2.64    3.88    5.76     1.82
 Switch conductance ratio                         schematic  at most 1.6     1.12    1.15    1.36     1.10
 Bottom-plate pulse width, % of period            extracted                  39.9    48.4    43.9     34.6
-Delay spread between cell sizes, ps              extracted                  0.16    0.42    1.15     0.10
-Model against transistors, full-code power, dB   model      at most 0.5     0.14    0.38    0.42     0.05
+Delay spread between cell sizes, ps              extracted                  0.16    0.42    1.15     0.12
+Model against transistors, full-code power, dB   model      at most 0.5     0.15    0.39    0.43     0.05
 INL of the I axis, 10 mismatch samples, LSB      model      at most 0.5     0.066
 ACLR, 1 Msymbol/s QPSK, dB                       model                      53.4    53.3    53.4     53.3
 ===============================================  =========  ==============  ======  ======  =======  =======
@@ -94,7 +94,7 @@ The logic bench reports no failed check over all 4096 codes and 4000 random peri
 and no unknown output after reset in the RTL or the gate netlist. The routed logic has no DRC or
 antenna violation.
 
-A ten-sample fixed-seed mismatch run at tt (outside CI) gave AM-PM from 1.05 to 2.71 degrees,
+A ten-sample fixed-seed mismatch run at tt (outside CI, with the earlier 8-period hold) gave AM-PM from 1.05 to 2.71 degrees,
 1.86 on average, with the selectors', drivers' and switches' mismatch overstated (design notes,
 Mismatch).
 
@@ -126,7 +126,7 @@ the L-match at the fundamental for each code. At each corner it is built from th
 simulations: DC sweeps of the extracted switch row in both states, an AC run of the extracted
 capacitor array, and one transient of the selectors, drivers and switch row with their outputs
 open. Under mismatch samples each run takes the kit's own draw. The model has no trim and no
-fitted term. It leaves out the switch while its gate moves, which is why it reads up to 0.42 dB
+fitted term. It leaves out the switch while its gate moves, which is why it reads up to 0.43 dB
 high at the slow corners (design notes, Model).
 
 The ACLR is that of 4096 QPSK symbols (seed 1) at 1 Msymbol/s with a root-raised-cosine pulse of

@@ -442,20 +442,20 @@ the outputs open, whose third period gives each cell's E_k and duty D_k. An acti
 D_k R_up + (1 - D_k) R_down. pa_core's route resistances and plate capacitances and the
 harness's match are read from their netlists. Nothing is trimmed.
 
-Against the full-code transient that the same bench runs on the extracted core
-(``signoff sim signoff/dubscpa.toml model``, one corner each, 2026-12-21):
+Against the full-code transient that the same bench runs on the extracted core (the model
+bench in the CI run of 2026-12-21 on commit 8851df4):
 
 =========  ===================  ========================  ==========
 Corner     Model Pout, dBm      Transistors Pout, dBm     agree_db
 =========  ===================  ========================  ==========
-tt         7.45                 7.30                      0.14
-ss_hot     5.94                 5.55                      0.38
-ss_cold    6.82                 6.40                      0.42
-ff_cold    8.12                 8.18                      0.05
+tt         7.45                 7.30                      0.15
+ss_hot     5.94                 5.55                      0.39
+ss_cold    6.82                 6.40                      0.43
+ff_cold    8.12                 8.17                      0.05
 =========  ===================  ========================  ==========
 
 The model reads high where the switch is slowest. A scratch copy of the bench's full-code deck
-at ss_cold, saving more nodes, put the bottom plates of u0, u3, bi4 and bi1 within 1% of the
+at ss_cold (8-period hold), saving more nodes, put the bottom plates of u0, u3, bi4 and bi1 within 1% of the
 model's amplitudes, but u0's phase 3.2 degrees earlier in the model than in the transistors,
 against 0.6 degree for u3, and the top plate 4.3% high. A scratch version of the model that
 solves 15 harmonics and iterates each switch to the resistance that dissipates the same power
@@ -463,11 +463,11 @@ over its drop waveform, from DC sweeps widened to -30% and 130% of VDD, moved th
 by at most 0.02 dB. The conductance's dependence on voltage is therefore not the cause. What the
 model leaves out is the switch while its gate moves, when the turning-on transistor is still in
 saturation, the same mechanism that sets the AM-PM (Failures and fixes, AM-PM at ss_cold). Its
-edges are slowest at the slow corners. The row is met with 0.08 dB to spare at ss_cold.
+edges are slowest at the slow corners. The row is met with 0.07 dB to spare at ss_cold.
 
 INL runs the same model over the 63 codes of I at Q = 0, against the end-point line through
 -31 and +31. Nominal at tt it is 0.011 LSB; over the row's 10 fixed-seed samples at tt it is
-0.021 to 0.066 LSB (``signoff sim signoff/dubscpa.toml model_inl``). The samples take the kit's
+0.021 to 0.066 LSB (``signoff sim signoff/dubscpa.toml model_inl``, and the same in the CI run). The samples take the kit's
 mismatch in the carray units, one by one, and in the merged switch row and the m={S} selectors
 and drivers, one draw a cell, which overstates theirs. model_inl simulates only the I cells'
 selectors and drivers, which halves its transient. Leaving the Q devices out of the netlist
@@ -525,7 +525,16 @@ CPU time
 
 A whole-circuit period cost 13.7 CPU seconds at tt in the first circuit and 8.7 with 14
 flip-flops (schematic). With carray and swrow extracted and swrow merged it costs about 7.5 to
-12.5 s, least at ss_hot and most at ff_cold. The benches are now 10.6 periods (fullcode), 34.6
-(ampm) and 82.6 (function) long. The CI runs of 2026-12-21 took 1162 s and 1131 s on 8 cores and 88 and 84 CPU minutes in all, the
-longest single run being function at ff_cold (16 minutes); a 2-core machine would need about
-45 minutes.
+12.5 s, least at ss_hot and most at ff_cold. About a third of the transistors are the logic's
+flip-flops and half are the selectors.
+
+The CI runs of 2026-12-21 before the model took 1162 s and 1131 s on 8 cores and 88 and 84 CPU
+minutes. With the model, the logic bench, the flow and two more faults the run on commit 10d85b1
+took 1514 s and 110 CPU minutes, every check passing. Two changes brought it back: each code is
+held 7 periods in place of 8 (Bench timing), and ngspice solves with KLU, which gave a tt
+full-code run identical to 1e-10 in 6.5% less time. The benches are now 9.6 periods (fullcode),
+30.6 (ampm) and 72.6 (function) long, and the run on commit 8851df4 took 1212 s and 85 CPU
+minutes. Its longest single run was function at ff_cold (13 minutes). In that run the model
+bench took 1.7 to 2.5 minutes a corner, most of it the full-code transient, model_inl about 13 s
+a sample, the flow about 2 minutes and the logic bench under half a minute. A 2-core
+machine would need about 45 minutes.

@@ -70,7 +70,7 @@ def inl(folder, label, output):
         axis.plot(table[:, 0], table[:, 2], lw=0.8)
     axis.set_xlabel("I code (Q = 0)")
     axis.set_ylabel("INL, LSB")
-    axis.set_title(f"INL against the end-point line, {len(runs)} mismatch samples at tt "
+    axis.set_title(f"INL against the end-point line, {len(runs)} mismatch samples at tt\n"
                    f"(model, {label})", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
@@ -91,7 +91,7 @@ def spectrum(folder, label, output):
     axis.set_xlabel("offset from the carrier, MHz")
     axis.set_ylabel("dB against the peak")
     axis.set_title(f"QPSK {signal.symbol_rate / 1e6:g} Msymbol/s, ACLR "
-                   f"{spectrum_aclr_db(freq, psd, signal):.1f} dB at tt (model, {label})",
+                   f"{spectrum_aclr_db(freq, psd, signal):.1f} dB at tt\n(model, {label})",
                    fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

@@ -36,22 +36,22 @@ Figures are from the extracted core: carray and swrow simulated from their drawn
 drivers and logic as transistor-level schematics. The switch ratio is crsw's schematic, where the
 specification sets that row, and the last three rows come from the model, built at each corner
 from simulations of the extracted blocks. The run is `signoff run signoff/dubscpa.toml` in the CI
-run of this design on 2026-12-21 (fresh clone, SIGNOFF OPEN, open items in `signoff/pending`);
+run of this design on 2026-12-21 (fresh clone, SIGNOFF PASS, project items in `signoff/pending`);
 signoff's report calls these rows "on the schematic" because the selectors and drivers are not
 drawn.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Switch conductance ratio, 10% to 90% swing (schematic) | at most 1.6 | 1.12 | 1.15 | 1.36 | 1.10 |
-| Full-code output power into 50 ohm, dBm | at least 5 | 7.30 | 5.55 | 6.40 | 8.18 |
-| Full-code efficiency, drivers and match included | at least 12% | 14.1% | 12.1% | 14.5% | 14.2% |
+| Full-code output power into 50 ohm, dBm | at least 5 | 7.30 | 5.55 | 6.40 | 8.17 |
+| Full-code efficiency, drivers and match included | at least 12% | 14.0% | 12.1% | 14.4% | 14.2% |
 | Full-code supply power, mW | at most 40 at tt | 38.2 | 29.6 | 30.2 | 46.2 |
-| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 | 1.61 | 1.85 | 2.69 | 0.83 |
-| Worst vector error of the function codes | at most 10% | 2.76% | 4.11% | 6.17% | 1.71% |
+| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 | 1.65 | 1.84 | 2.71 | 0.92 |
+| Worst vector error of the function codes | at most 10% | 2.64% | 3.88% | 5.76% | 1.82% |
 | Bottom-plate pulse width (plan's budget) | 33% to 50% | 39.9% | 48.4% | 43.9% | 34.6% |
-| Delay spread between cell sizes, ps (budget) | 2 | 0.16 | 0.42 | 1.15 | 0.10 |
+| Delay spread between cell sizes, ps (budget) | 2 | 0.16 | 0.42 | 1.15 | 0.12 |
 | Pull-up against pull-down unit resistance, crsw alone (budget) | within 12% | 1.1% | 0.4% | 8.2% | 3.4% |
-| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.14 | 0.38 | 0.42 | 0.05 |
+| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.15 | 0.39 | 0.43 | 0.05 |
 | INL of the I axis, 10 mismatch samples, LSB (model) | at most 0.5 | 0.066 | | | |
 | ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.4 | 53.3 | 53.4 | 53.3 |
 
@@ -62,8 +62,8 @@ corners, 5% derate) and no violation. All four planted faults are caught: a shor
 rsil (switch ratio), a carray unit on its neighbour's route (carray's LVS), bi2 drawn with three
 units (INL) and Q's unary cells allocated from u0 (logic bench).
 
-Efficiency at ss_hot is met with 0.13 point to spare, and the model's agreement at ss_cold with
-0.08 dB. The AM-PM stretch goal of 1 degree at tt is missed (1.61). The crossings of process,
+Efficiency at ss_hot is met with 0.11 point to spare, and the model's agreement at ss_cold with
+0.07 dB. The AM-PM stretch goal of 1 degree at tt is missed (1.65). The crossings of process,
 passives, supply and temperature beyond the four corners, and a ten-sample mismatch run at tt,
 were run outside CI and are in the design notes. The drawn core is in `signoff/carray.toml` and
 `signoff/swrow.toml`, both SIGNOFF PASS in the same CI run. The routes between the drawn blocks
@@ -90,10 +90,10 @@ testbenches' code sources. `make crossings` runs switch_dc and fullcode at the c
 (transistors against passives, fast and hot at low supply), outside CI, `make flow` runs the code
 logic through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
 redraws the datasheet figures from the last sign-off run. `.ci/run` installs
-what CI needs and calls `make test`. Its last run, on commit f4c2814
-(2026-12-21), took 19 minutes (1131 s) on 8 cores in a fresh clone with an empty HOME, and 84 CPU
-minutes in all (the `times` line that it prints), so a 2-core machine would need about 45
-minutes. It reproduced every figure of the table above.
+what CI needs and calls `make test`. Its last run, on commit 8851df4 (2026-12-21), took 20
+minutes (1212 s) on 8 cores in a fresh clone with an empty HOME, and 85 CPU minutes in all (the
+`times` line that it prints), so a 2-core machine would need about 45 minutes. All three
+configurations ended SIGNOFF PASS, and the table above is that run's.
 
 ## Layout of the repository
 

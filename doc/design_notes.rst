@@ -455,24 +455,25 @@ ff_cold    8.12                 8.17                      0.05
 =========  ===================  ========================  ==========
 
 The model reads high where the switch is slowest. A scratch copy of the bench's full-code deck
-at ss_cold (8-period hold), saving more nodes, put the bottom plates of u0, u3, bi4 and bi1 within 1% of the
-model's amplitudes, but u0's phase 3.2 degrees earlier in the model than in the transistors,
-against 0.6 degree for u3, and the top plate 4.3% high. A scratch version of the model that
-solves 15 harmonics and iterates each switch to the resistance that dissipates the same power
-over its drop waveform, from DC sweeps widened to -30% and 130% of VDD, moved the four figures
-by at most 0.02 dB. The conductance's dependence on voltage is therefore not the cause. What the
-model leaves out is the switch while its gate moves, when the turning-on transistor is still in
-saturation, the same mechanism that sets the AM-PM (Failures and fixes, AM-PM at ss_cold). Its
-edges are slowest at the slow corners. The row is met with 0.07 dB to spare at ss_cold.
+at ss_cold (8-period hold), saving more nodes, put the bottom plates of u0, u3, bi4 and bi1
+within 1% of the model's amplitudes, but u0's phase 3.2 degrees earlier in the model than in the
+transistors, against 0.6 degree for u3, and the top plate 4.3% high. A scratch version of the
+model that solves 15 harmonics and iterates each switch to the resistance that dissipates the
+same power over its drop waveform, from DC sweeps widened to -30% and 130% of VDD, moved the
+four figures by at most 0.02 dB. The conductance's dependence on voltage is therefore not the
+cause. The likely cause, not tested by a run of its own, is what the model leaves out: the
+switch while its gate moves, when the turning-on transistor is still in saturation, the same
+mechanism that sets the AM-PM (Failures and fixes, AM-PM at ss_cold). Its edges are slowest at
+the slow corners. The row is met with 0.07 dB to spare at ss_cold.
 
-INL runs the same model over the 63 codes of I at Q = 0, against the end-point line through
--31 and +31. Nominal at tt it is 0.011 LSB; over the row's 10 fixed-seed samples at tt it is
-0.021 to 0.066 LSB (``signoff sim signoff/dubscpa.toml model_inl``, and the same in the CI run). The samples take the kit's
-mismatch in the carray units, one by one, and in the merged switch row and the m={S} selectors
-and drivers, one draw a cell, which overstates theirs. model_inl simulates only the I cells'
-selectors and drivers, which halves its transient. Leaving the Q devices out of the netlist
-changes which random numbers each device draws, so the same seeds gave 0.014 to 0.051 LSB with
-every cell simulated.
+INL runs the same model over the 63 codes of I at Q = 0, against the end-point line through -31
+and +31. Nominal at tt it is 0.011 LSB; over the row's 10 fixed-seed samples at tt it is 0.021
+to 0.066 LSB (``signoff sim signoff/dubscpa.toml model_inl``, and the same in the CI run). The
+samples take the kit's mismatch in the carray units, one by one, and in the merged switch row
+and the m={S} selectors and drivers, one draw a cell, which overstates theirs. model_inl
+simulates only the I cells' selectors and drivers, which brings a sample from about 20 to 13 CPU
+seconds. Leaving the Q devices out of the netlist changes which random numbers each device
+draws, so the same seeds gave 0.014 to 0.051 LSB with every cell simulated.
 
 ACLR is that of a 1 Msymbol/s QPSK signal with a root-raised-cosine pulse (roll-off 0.35, 32
 symbols long, 4096 symbols of seed 1) sampled at f_LO/10, quantized to the 6-bit codes and sent

@@ -38,4 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(blocks.run_command(main))
+    sys.exit(measure.run_post(main))

@@ -1,5 +1,4 @@
 import os
-import sys
 import re
 import subprocess
 from pathlib import Path
@@ -72,8 +71,9 @@ class Run:
 
     def simulate(self, deck):
         log = deck.with_suffix(".log")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                stdout=open(log, "w"), stderr=subprocess.STDOUT)
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=output, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
         if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
             raise ModelError(f"ngspice failed on {deck.name} (see {log})")
@@ -140,11 +140,3 @@ def fullcode_amplitude(run):
                                                 "SIGNOFF_VDD": str(run.vdd)})
     return abs(measure.output_phasor(code_run, code_run.starts[0]))
 
-
-def run_command(main):
-    try:
-        main()
-    except (ModelError, measure.MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0

@@ -6,13 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import LO_FREQ
+from .measure import LO_FREQ, MeasurementError
 
 SAMPLE_FREQ = LO_FREQ / 10
 FULL_SCALE = 31
 
 
-class ModelError(ValueError):
+class ModelError(MeasurementError):
     pass
 
 
@@ -151,11 +151,7 @@ class Array:
         """The array with each cell's plate-to-top coupling scaled by its factor."""
         admittance = self.admittance.copy()
         for k, factor in enumerate(factors):
-            extra = (factor - 1) * -self.admittance[k, COUNT]
-            admittance[k, COUNT] -= extra
-            admittance[COUNT, k] -= extra
-            admittance[k, k] += extra
-            admittance[COUNT, COUNT] += extra
+            _stamp(admittance, k, COUNT, (factor - 1) * -self.admittance[k, COUNT])
         return Array(admittance)
 
 

@@ -137,6 +137,16 @@ AM-PM at ss_cold
    that time, at the cost of driver power, which the 40 mW row at tt bounds. The attempts are
    recorded below.
 
+Array admittance read as zero
+   The model's AC deck first set each source with ``alter @vn_$node[acmag]``. ngspice did not
+   expand the variable inside the device reference and changed nothing, without an error, so
+   every current was zero and the INL came out as nan. The reference is now written
+   ``@vn_{$node}[acmag]``, and the model rejects an array node that shows no capacitance.
+
+Description line read as a figure
+   model_inl first printed "I axis at Q = 0" on its description line, and signoff took the text
+   before the equals sign as a figure with no value. Description lines now carry no equals sign.
+
 Model drive window
    The model's driver transient was first cut to 2.8 ns with its window from 1.5 periods, which
    matched the third period at tt. At ss_cold the Q cells' first pulse, on LO270 at 1.6 periods,

@@ -36,7 +36,7 @@ Figures are from the extracted core: carray and swrow simulated from their drawn
 drivers and logic as transistor-level schematics. The switch ratio is crsw's schematic, where the
 specification sets that row, and the last three rows come from the model, built at each corner
 from simulations of the extracted blocks. The run is `signoff run signoff/dubscpa.toml` in the CI
-run of this design on 2026-12-21 (fresh clone, SIGNOFF PASS, project items in `signoff/pending`);
+run of this design on 2026-12-21 on commit 8851df4 (fresh clone, SIGNOFF PASS, project items in `signoff/pending`);
 signoff's report calls these rows "on the schematic" because the selectors and drivers are not
 drawn.
 

@@ -547,5 +547,6 @@ full-code run identical to 1e-10 in 6.5% less time. The benches are now 9.6 peri
 30.6 (ampm) and 72.6 (function) long, and the run on commit 8851df4 took 1212 s and 85 CPU
 minutes. Its longest single run was function at ff_cold (13 minutes). In that run the model
 bench took 1.7 to 2.5 minutes a corner, most of it the full-code transient, model_inl about 13 s
-a sample, the flow about 2 minutes and the logic bench under half a minute. A 2-core
-machine would need about 45 minutes.
+a sample, the flow about 2 minutes and the logic bench under half a minute. The run on commit
+5cc9a14, after the model benches were tidied, gave the same figures in 1203 s and 82 CPU
+minutes. A 2-core machine would need about 45 minutes.

@@ -36,7 +36,7 @@ Figures are from the extracted core: carray and swrow simulated from their drawn
 drivers and logic as transistor-level schematics. The switch ratio is crsw's schematic, where the
 specification sets that row, and the last three rows come from the model, built at each corner
 from simulations of the extracted blocks. The run is `signoff run signoff/dubscpa.toml` in the CI
-run of this design on 2026-12-21 on commit 8851df4 (fresh clone, SIGNOFF PASS, project items in `signoff/pending`);
+run of this design on 2026-12-21 on commit 5cc9a14 (fresh clone, SIGNOFF PASS, project items in `signoff/pending`);
 signoff's report calls these rows "on the schematic" because the selectors and drivers are not
 drawn.
 
@@ -90,10 +90,11 @@ testbenches' code sources. `make crossings` runs switch_dc and fullcode at the c
 (transistors against passives, fast and hot at low supply), outside CI, `make flow` runs the code
 logic through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
 redraws the datasheet figures from the last sign-off run. `.ci/run` installs
-what CI needs and calls `make test`. Its last run, on commit 8851df4 (2026-12-21), took 20
-minutes (1212 s) on 8 cores in a fresh clone with an empty HOME, and 85 CPU minutes in all (the
-`times` line that it prints), so a 2-core machine would need about 45 minutes. All three
-configurations ended SIGNOFF PASS, and the table above is that run's.
+what CI needs and calls `make test`. Its last run, on commit 5cc9a14 (2026-12-21), took 20
+minutes (1203 s) on 8 cores in a fresh clone with an empty HOME, and 82 CPU minutes in all (the
+`times` line that it prints), so a 2-core machine would need about 45 minutes of CI's 120. All
+three configurations ended SIGNOFF PASS, and the table above is that run's. Every figure was the
+same as in the run on commit 8851df4, which the datasheet and design notes name.
 
 ## Layout of the repository
 

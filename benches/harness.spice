@@ -16,9 +16,9 @@ rrst rst_source rst_n 50
 xdut vdd_sw vdd_drv vdd_dig 0 lo0 lo90 lo180 lo270 clk rst_n i_s i_m_4 i_m_3 i_m_2 i_m_1 i_m_0
 + q_s q_m_4 q_m_3 q_m_2 q_m_1 q_m_0 top pa_core
 
-* off-chip l-match for about 9 ohm at the array, centred on 1.05 times the 9 pF array;
-* the coil's series resistance sets its q of 15
-lmatch top coil 6.15n
-rcoil coil top_load 2.36
-cmatch top_load 0 8.89p
+* off-chip l-match for 8.5 ohm at the array (real part at 915 MHz), centred on 1.05 times
+* the 9 pF array; the coil's series resistance sets its q of 15
+lmatch top coil 6.063n
+rcoil coil top_load 2.324
+cmatch top_load 0 9.267p
 rload top_load 0 50

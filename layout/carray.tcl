@@ -182,11 +182,12 @@ foreach name {bi1 bq1} {
 
 # route resistance from this geometry: R*S is the mean over a cell's units of the Elmore path
 # resistance, each segment weighted by the units beyond it. Sheet and via resistance: typical
-# from the kit's interconnect technology file (ITF), high from the high-resistance corner of
-# the kit's Magic extraction rules.
+# from the kit's interconnect technology file (ITF), high and low from the high- and
+# low-resistance corners of the kit's Magic extraction rules.
 set corners {
     typical {m 0.088 tm1 0.018 tm2 0.011 via 9.0 tv1 2.2 tv2 1.1}
     high    {m 0.103 tm1 0.021 tm2 0.015 via 20.0 tv1 4.0 tv2 2.2}
+    low     {m 0.073 tm1 0.015 tm2 0.0075 via 5.0 tv1 1.0 tv2 0.5}
 }
 proc cuts {w h} {
     set space [expr {$w >= 1.42 && $h >= 1.42 ? 0.29 : 0.22}]

@@ -1,3 +1,5 @@
+.func wired(typical, high, low) {wiring > 0.5 ? high : (wiring < -0.5 ? low : typical)}
+
 .subckt pa_core VDD_SW VDD_DRV VDD_DIG VSS lo0 lo90 lo180 lo270 clk rst_n i_s i_m_4 i_m_3 i_m_2 i_m_1 i_m_0 q_s q_m_4 q_m_3 q_m_2 q_m_1 q_m_0 top
 .include swrow.spice
 .include carray.spice
@@ -41,47 +43,48 @@ xdrv_bq2 sel_10 gd_10 VDD_DRV VSS drv S=2
 xsel_bq1 lo0 lo90 lo180 lo270 en_11 VDD_DRV q_sgn sel_11 VDD_DRV VSS psel S=1
 xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
 
-* wiring resistance, which the capacitance-only extraction leaves out:
+* wiring resistance, which the capacitance-only extraction leaves out, at the interconnect
+* corner that wiring selects (typical, the kit's high corner, its low corner):
 * gate: the drawn gate bus of swrow plus 2/S ohm of driver route, not drawn yet;
 * plate: the drawn route inside carray, 4/S ohm of top-level route on TopMetal1 (not drawn yet,
 * with its 3 fF a unit), and 10.5/S ohm of the drawn wiring inside swrow's slices (the mean of
 * its pull-up and pull-down sides, 8.2 and 12.9 ohm a unit)
 
-xrg_u0 gd_0 g_0 Rparasitic R=0.79
-xrb_u0 bs_0 bp_0 Rparasitic R=3.593
+xrg_u0 gd_0 g_0 Rparasitic R={wired(0.791, 0.926, 0.656)}
+xrb_u0 bs_0 bp_0 Rparasitic R={wired(3.593, 5.184, 2.638)}
 xcb_u0 bp_0 VSS cparasitic C=24f
-xrg_u1 gd_1 g_1 Rparasitic R=0.79
-xrb_u1 bs_1 bp_1 Rparasitic R=3.583
+xrg_u1 gd_1 g_1 Rparasitic R={wired(0.791, 0.926, 0.656)}
+xrb_u1 bs_1 bp_1 Rparasitic R={wired(3.582, 5.169, 2.630)}
 xcb_u1 bp_1 VSS cparasitic C=24f
-xrg_u2 gd_2 g_2 Rparasitic R=0.79
-xrb_u2 bs_2 bp_2 Rparasitic R=3.643
+xrg_u2 gd_2 g_2 Rparasitic R={wired(0.791, 0.926, 0.656)}
+xrb_u2 bs_2 bp_2 Rparasitic R={wired(3.647, 5.275, 2.677)}
 xcb_u2 bp_2 VSS cparasitic C=24f
-xrg_u3 gd_3 g_3 Rparasitic R=0.79
-xrb_u3 bs_3 bp_3 Rparasitic R=3.652
+xrg_u3 gd_3 g_3 Rparasitic R={wired(0.791, 0.926, 0.656)}
+xrb_u3 bs_3 bp_3 Rparasitic R={wired(3.651, 5.279, 2.683)}
 xcb_u3 bp_3 VSS cparasitic C=24f
-xrg_u4 gd_4 g_4 Rparasitic R=0.79
-xrb_u4 bs_4 bp_4 Rparasitic R=3.692
+xrg_u4 gd_4 g_4 Rparasitic R={wired(0.791, 0.926, 0.656)}
+xrb_u4 bs_4 bp_4 Rparasitic R={wired(3.694, 5.367, 2.709)}
 xcb_u4 bp_4 VSS cparasitic C=24f
-xrg_u5 gd_5 g_5 Rparasitic R=0.79
-xrb_u5 bs_5 bp_5 Rparasitic R=3.803
+xrg_u5 gd_5 g_5 Rparasitic R={wired(0.791, 0.926, 0.656)}
+xrb_u5 bs_5 bp_5 Rparasitic R={wired(3.800, 5.507, 2.789)}
 xcb_u5 bp_5 VSS cparasitic C=24f
-xrg_bi4 gd_6 g_6 Rparasitic R=1.47
-xrb_bi4 bs_6 bp_6 Rparasitic R=6.265
+xrg_bi4 gd_6 g_6 Rparasitic R={wired(1.468, 1.718, 1.217)}
+xrb_bi4 bs_6 bp_6 Rparasitic R={wired(6.261, 9.149, 4.549)}
 xcb_bi4 bp_6 VSS cparasitic C=12f
-xrg_bi2 gd_7 g_7 Rparasitic R=2.55
-xrb_bi2 bs_7 bp_7 Rparasitic R=11.39
+xrg_bi2 gd_7 g_7 Rparasitic R={wired(2.550, 2.985, 2.115)}
+xrb_bi2 bs_7 bp_7 Rparasitic R={wired(11.389, 16.076, 8.510)}
 xcb_bi2 bp_7 VSS cparasitic C=6f
-xrg_bi1 gd_8 g_8 Rparasitic R=4.71
-xrb_bi1 bs_8 bp_8 Rparasitic R=21.69
+xrg_bi1 gd_8 g_8 Rparasitic R={wired(4.710, 5.513, 3.907)}
+xrb_bi1 bs_8 bp_8 Rparasitic R={wired(21.686, 27.384, 17.513)}
 xcb_bi1 bp_8 VSS cparasitic C=3f
-xrg_bq4 gd_9 g_9 Rparasitic R=1.47
-xrb_bq4 bs_9 bp_9 Rparasitic R=6.445
+xrg_bq4 gd_9 g_9 Rparasitic R={wired(1.468, 1.718, 1.217)}
+xrb_bq4 bs_9 bp_9 Rparasitic R={wired(6.442, 9.593, 4.592)}
 xcb_bq4 bp_9 VSS cparasitic C=12f
-xrg_bq2 gd_10 g_10 Rparasitic R=2.55
-xrb_bq2 bs_10 bp_10 Rparasitic R=11.47
+xrg_bq2 gd_10 g_10 Rparasitic R={wired(2.550, 2.985, 2.115)}
+xrb_bq2 bs_10 bp_10 Rparasitic R={wired(11.465, 16.322, 8.500)}
 xcb_bq2 bp_10 VSS cparasitic C=6f
-xrg_bq1 gd_11 g_11 Rparasitic R=4.71
-xrb_bq1 bs_11 bp_11 Rparasitic R=22.99
+xrg_bq1 gd_11 g_11 Rparasitic R={wired(4.710, 5.513, 3.907)}
+xrb_bq1 bs_11 bp_11 Rparasitic R={wired(22.986, 28.905, 18.590)}
 xcb_bq1 bp_11 VSS cparasitic C=3f
 
 * switch row and array

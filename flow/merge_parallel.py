@@ -8,9 +8,64 @@ from collections import OrderedDict
 SYMMETRIC = {"sg13_lv_nmos": (0, 2), "sg13_lv_pmos": (0, 2)}
 MOS_SIDES = (("ad", "as"), ("pd", "ps"))
 
+# Magic reports one floating net on every rsil body. A floating net is dropped only when at least
+# this share of its capacitance goes to the ends and substrate node of the rsil it is matched to,
+# because anything else, such as an untapped strap, would take real coupling with it. The switch
+# row's bodies put 93 to 96% there.
+BODY_SHARE = 0.8
+
 
 class MergeError(Exception):
     pass
+
+
+def describe(ends):
+    return f"the rsil between {ends[0]} and {ends[1]}"
+
+
+def check_bodies(floating, capacitors, resistors):
+    """Match every floating net to the rsil whose two ends it couples to most, and return the
+    share of each net's capacitance that lands on its own rsil's three nodes."""
+    coupling = {net: {} for net in floating}
+    for (first, second), value in capacitors.items():
+        for net, other in ((first, second), (second, first)):
+            if net in coupling and other != net:
+                coupling[net][other] = coupling[net].get(other, 0.0) + value
+
+    problems = []
+    bodies = {key: [] for key in resistors}
+    shares = {}
+    for net in sorted(floating):
+        near = coupling[net]
+        total = sum(near.values())
+        ranked = sorted(((sum(near.get(end, 0.0) for end in key[0]), key) for key in resistors),
+                        key=lambda item: item[0], reverse=True)
+        if total <= 0 or not ranked or ranked[0][0] <= 0:
+            problems.append(f"floating net {net} couples to no rsil end, so it is no rsil body")
+            continue
+        if len(ranked) > 1 and ranked[1][0] == ranked[0][0]:
+            problems.append(f"floating net {net} couples equally to {describe(ranked[0][1][0])} "
+                            f"and {describe(ranked[1][1][0])}")
+            continue
+        key = ranked[0][1]
+        share = sum(near.get(node, 0.0) for node in (*key[0], key[1])) / total
+        shares[net] = share
+        if share < BODY_SHARE:
+            problems.append(f"floating net {net} puts only {100 * share:.1f}% of its "
+                            f"{total * 1e15:.3g} fF on {describe(key[0])} and its substrate node "
+                            f"{key[1]}, so it is no rsil body")
+            continue
+        bodies[key].append(net)
+
+    for key, count in resistors.items():
+        found = bodies[key]
+        if len(found) != count:
+            names = ", ".join(found) if found else "none"
+            problems.append(f"{describe(key[0])} has {count:g} devices, and these floating nets "
+                            f"couple mostly to it: {names}")
+    if problems:
+        raise MergeError("\n".join(problems))
+    return shares
 
 
 def parse_value(text):
@@ -42,6 +97,7 @@ def merge(lines):
     devices = OrderedDict()
     capacitors = OrderedDict()
     floating = set()
+    resistors = OrderedDict()
     head, tail = [], []
     for line in lines:
         fields = line.split()
@@ -52,6 +108,12 @@ def merge(lines):
         if kind == "X" and len(fields) > 3:
             key, multiplier = device_key(fields)
             devices[key] = devices.get(key, 0) + multiplier
+            nodes, model, _ = key
+            if model == "rsil":
+                if len(nodes) != 3:
+                    raise MergeError(f"rsil without three nodes: {line.strip()}")
+                ends = (tuple(sorted(nodes[:2])), nodes[2])
+                resistors[ends] = resistors.get(ends, 0) + multiplier
         elif kind == "C":
             if len(fields) != 4:
                 raise MergeError(f"capacitor line not understood: {line.strip()}")
@@ -74,25 +136,30 @@ def merge(lines):
         out.append(f"X{number} {' '.join(nodes)} {model} {text}{count}".rstrip())
     if floating & {node for nodes, _, _ in devices for node in nodes}:
         raise MergeError("a floating net reaches a device")
+    shares = check_bodies(floating, capacitors, resistors) if floating else {}
     for number, ((first, second), value) in enumerate(capacitors.items()):
         if first != second and first not in floating and second not in floating:
             out.append(f"C{number} {first} {second} {value * 1e15:.6g}f")
-    return out + [line for line in tail if line.strip()]
+    return out + [line for line in tail if line.strip()], shares
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="merge parallel devices of an extracted netlist into one device with m, "
-                    "and drop floating nets with their capacitors")
+                    "and drop the floating rsil bodies with their capacitors")
     parser.add_argument("netlist")
     parser.add_argument("output")
     options = parser.parse_args(argv)
     try:
         with open(options.netlist) as handle:
             lines = handle.read().splitlines()
-        merged = merge(lines)
+        merged, shares = merge(lines)
     except (OSError, MergeError) as error:
         sys.exit(f"merge_parallel: {options.netlist}: {error}")
+    if shares:
+        print(f"merge_parallel: dropped {len(shares)} rsil bodies with "
+              f"{100 * min(shares.values()):.1f}% to {100 * max(shares.values()):.1f}% "
+              f"of their capacitance on their own rsil")
     with open(options.output, "w") as handle:
         handle.write(f"* {options.netlist} with parallel devices merged by flow/merge_parallel.py\n")
         handle.write("\n".join(merged) + "\n")

@@ -1,10 +1,13 @@
 import json
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 
 import json_to_spice  # noqa: E402
@@ -78,14 +81,21 @@ X3 b a VSS rsil l=40u w=2u
 X4 b a VSS rsil l=40u w=2u m=2
 C0 a VSS 1.5f
 C1 VSS a 0.5f
-C2 b float 3f
-Rfloat0 float 0 1e15
+C2 VSS body0 9f
+C3 b body0 0.3f
+C4 VSS body1 9f
+C5 b body1 0.3f
+C6 VSS body2 9f
+C7 a body2 0.3f
+Rfloat0 body0 0 1e15
+Rfloat1 body1 0 1e15
+Rfloat2 body2 0 1e15
 .ends
 """
 
 
 def test_merge_joins_parallel_devices_and_capacitors():
-    lines = merge_parallel.merge(EXTRACTED.splitlines())
+    lines, shares = merge_parallel.merge(EXTRACTED.splitlines())
     devices = [line for line in lines if line.startswith("X")]
     capacitors = [line for line in lines if line.startswith("C")]
 
@@ -98,8 +108,9 @@ def test_merge_joins_parallel_devices_and_capacitors():
                for line in devices)
     assert any("rsil" in line and line.endswith("m=3") for line in devices)
 
-    # capacitors between the same nets add up, and the floating net goes with its own
+    # capacitors between the same nets add up, and the rsil bodies go with their own
     assert capacitors == ["C0 VSS a 2f"]
+    assert sorted(shares) == ["body0", "body1", "body2"]
     assert lines[1] == ".subckt row a b VDD VSS" and lines[-1] == ".ends"
 
 
@@ -107,4 +118,27 @@ def test_merge_refuses_unknown_lines_and_floating_devices():
     with pytest.raises(merge_parallel.MergeError, match="not understood"):
         merge_parallel.merge(EXTRACTED.replace("C1 VSS a 0.5f", "L1 VSS a 1n").splitlines())
     with pytest.raises(merge_parallel.MergeError, match="floating"):
-        merge_parallel.merge(EXTRACTED.replace("X3 b a VSS", "X3 b float VSS").splitlines())
+        merge_parallel.merge(EXTRACTED.replace("X3 b a VSS", "X3 b body0 VSS").splitlines())
+
+
+def test_merge_drops_the_rsil_bodies(tmp_path, capsys):
+    merged = tmp_path / "merged.spice"
+    assert merge_parallel.main([str(CASES / "rsil_bodies.spice"), str(merged)]) == 0
+    assert "dropped 4 rsil bodies with 94.9% to 96.0%" in capsys.readouterr().out
+    text = merged.read_text()
+    assert "body_" not in text
+    assert "X2 bp_0 xsw_u0_dp VSS rsil l=36.6u w=2u m=2" in text.splitlines()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rsil_bodies_strap.spice", r"floating net strap puts only 48\.3% .* no rsil body"),
+    ("rsil_bodies_misplaced.spice",
+     r"between bp_0 and xsw_u0_dn has 2 devices, .* body_n0, body_n1, body_p1"),
+])
+def test_merge_refuses_a_floating_net_that_is_no_body(tmp_path, case, message):
+    merged = tmp_path / "merged.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "flow" / "merge_parallel.py"),
+                          str(CASES / case), str(merged)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert re.search(message, run.stderr)
+    assert not merged.exists()

@@ -1,9 +1,10 @@
 current_design code_logic
 
-# the sample clock is f_LO / 10 (10.93 ns at 915 MHz). 8 ns keeps about 2.9 ns
-# in hand for duty-cycle error of the divided clock and for the wiring to the
-# selectors, which this flow does not see
-set clk_period 8.0
+# the benches clock the logic at f_LO / 7 (7.6503 ns at 915 MHz), and run.sh
+# refuses a period that differs from theirs by 1 ps or more. Nothing is kept in
+# hand, so duty-cycle error of the divided clock and the wiring to the selectors,
+# which this flow does not see, must come out of the slack
+set clk_period 7.650
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # derate

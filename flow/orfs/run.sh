@@ -20,6 +20,14 @@ fail() {
     exit 1
 }
 
+# clock period against the benches'
+bench_period=$(cd "$root" && python3 -c 'from dubscpa.stimulus import CLOCK_PERIODS, PERIOD; print(CLOCK_PERIODS * PERIOD * 1e9)') \
+    || fail "cannot read the benches' clock period from dubscpa.stimulus"
+sdc_period=$(awk '$1 == "set" && $2 == "clk_period" { print $3; exit }' "$here/constraint.sdc")
+[[ -n $sdc_period ]] || fail "no clk_period in $here/constraint.sdc"
+awk -v a="$sdc_period" -v b="$bench_period" 'BEGIN { exit !(a - b < 0.001 && b - a < 0.001) }' \
+    || fail "constraint.sdc clocks at $sdc_period ns, the benches at $bench_period ns"
+
 # stock flow
 # make starts in the run folder because some steps write into the current one.
 # qt (the final report's images) and yosys (its history) get folders there too,

@@ -32,10 +32,12 @@ Switch sizing
 -------------
 
 The switch was sized from DC sweeps at ss, 1.08 V, -40 C with worst-case rsil, as the plan's
-review asked. The transistors take about a fifth (NMOS) and a third (PMOS) of the unit, so they
-keep a small drain voltage and stay in triode over the 10% to 90% swing. The rsil is about 20
-ohm a unit shorter than the first circuit's, because the drawn wiring adds about that much in
-series (Wiring resistance), and the transistors are 5% narrower (Efficiency attempts).
+review asked. The transistors take about a fifth (NMOS) and a third (PMOS) of the unit, so the
+unit's DC conductance (current over voltage, as the specification's ratio row reads it) changes
+little over the 10% to 90% swing. The transistors do not stay in triode over the whole swing at
+ss_cold, which shows in the incremental ratio below. The rsil is about 20 ohm a unit shorter
+than the first circuit's, because the drawn wiring adds about that much in series (Wiring
+resistance), and the transistors are 5% narrower (Efficiency attempts).
 
 =========  ========  ========  ==========  ==========  ============  ===========
 Side       MOS       rsil      g ratio tt  ss_cold     ss, bcs rsil  R tt, ohm

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pmos 37.08u: a third of the 214 ohm unit, so it} 140 -40 0 0 0.25 0.25 {}
-T {stays in triode at 90% swing at ss_cold} 140 -15 0 0 0.25 0.25 {}
+T {pmos 37.08u: a third of the 214 ohm unit. At ss_cold, over} 140 -40 0 0 0.25 0.25 {}
+T {10% to 90% swing, I/V varies 1.36:1 and dI/dV up to 3.21:1,} 140 -15 0 0 0.25 0.25 {}
+T {so the switch is not in triode over the whole swing} 140 10 0 0 0.25 0.25 {}
 T {rsil 36.6u and 42.6u: the rest of each side, less the} 140 80 0 0 0.25 0.25 {}
 T {20 ohm of drawn wiring, so up and down match at tt} 140 105 0 0 0.25 0.25 {}
 T {nmos 18.54u: a fifth of the unit} 140 370 0 0 0.25 0.25 {}

@@ -303,18 +303,19 @@ Drawn core
 
 carray
    ``layout/carray.tcl`` draws 62 units of the kit's 9.8 um cap_cmim on a 12 um pitch, a core of
-   16 columns by 4 rows inside a ring of 36 dummies, with 2 more dummies in the core, 215 um by
+   16 columns by 4 rows inside a ring of 44 dummies, with 2 more dummies in the core, 215 um by
    129.5 um. Each unary cell fills one column and its mirror, with its plates joined on Metal5,
    so that none of its routes passes under another cell's plate. A Metal3 line leaves each
    column's southmost plate for a TopMetal1 bus under the ring, and a TopMetal2 stub joins each
-   bus to its pin on the south edge. Every cell's centroid is at the centre except bi1's and
-   bq1's, which are a mirrored pair 8.5 um from it. The dummies have both plates on VSS and LVS
-   drops them. The first drawing ran one Metal4 line a unit under the other cells' plates and
-   loaded each unit with 27 fF, which cost about 1 mW and 0.12 dB at tt. The present one loads
-   the unary units with 7.7 to 8.9 fF and the binary ones with 11.3 to 17.0 fF
-   (``signoff sim signoff/carray.toml weights``), 0.59 pF in all against 1.64 pF. Each cell's
-   capacitance to top is within 0.18% of S/62 of the total at tt, ss_hot and ff_cold, and within
-   0.29% over ten mismatch seeds (``signoff run signoff/carray.toml``).
+   bus to its pin on the south edge. Every cell's centroid is at the centre of the core except
+   bi1's and bq1's. Those two units sit side by side in the south row, mirrored about the centre
+   line, each 19.0 um from the centre (6 um to the side and 18 um south). The dummies have both
+   plates on VSS and LVS drops them. The first drawing ran one Metal4 line a unit under the
+   other cells' plates and loaded each unit with 27 fF, which cost about 1 mW and 0.12 dB at tt.
+   The present one loads the unary units with 7.7 to 8.9 fF and the binary ones with 11.3 to
+   17.0 fF (``signoff sim signoff/carray.toml weights``), 0.59 pF in all against 1.64 pF. Each
+   cell's capacitance to top is within 0.18% of S/62 of the total at tt, ss_hot and ff_cold, and
+   within 0.29% over ten mismatch seeds (``signoff run signoff/carray.toml``).
 
 swrow
    ``layout/swrow.tcl`` draws 62 identical unit slices in one row at a 7.54 um pitch, the cells

@@ -22,8 +22,8 @@ set link_w 1.0
 set feed_w 0.6
 set source_via_h 0.85
 
-# cells from west to east: name, units S, index k
-set cells {u0 8 0 u1 8 1 u2 8 2 u3 8 3 u4 8 4 u5 8 5 bi4 4 6 bi2 2 7 bi1 1 8 bq4 4 9 bq2 2 10 bq1 1 11}
+source [file join [file dirname [info script]] floorplan.tcl]
+set cells $row_cells
 
 snap internal
 units microns
@@ -99,7 +99,8 @@ set half [expr {$riser_w / 2.0}]
 # the pitch fits the pmos, the nmos with the pmos gate feed and the nmos drain riser beside it,
 # and the two resistors
 set pitch [expr {max($pbw + 0.5, 4.0 * ($nbw - $pbw / 2.0 + 0.65 + $feed_w + $half), 2.0 * $rsil_w + 2.0)}]
-set pitch [expr {ceil($pitch * 50.0) / 50.0}]
+if {$pitch > $slice_pitch + 1e-6} { error [format "the slice needs %.3f um, the floor plan gives %.2f" $pitch $slice_pitch] }
+set pitch $slice_pitch
 set xp [expr {$pitch / 2.0}]
 set xn [expr {$xp + $pbx1 - $nbx1}]
 set xrp [expr {$pitch / 4.0}]
@@ -190,11 +191,16 @@ proc strips {layer y1 y2 gap {used 0}} {
         set y [expr {$y1 + $i * ($width + $gap)}]
         rect $layer 0 $y $row_w [expr {$y + $width}]
     }
+    return [expr {$y1 + $count * $width + ($count - 1) * $gap}]
 }
 # the VSS band stays 2.5 um clear of the gate bus: its edge field would load every in_k
-strips metal6 [expr {$gate_bus_h + 2.5}] [expr {$split - 0.82}] 1.64
-strips metal6 [expr {$split + 0.82}] $rail_top 1.64 1
-strips metal7 0 $rail_top 5.0 1
+set vss_top [strips metal6 [expr {$gate_bus_h + 2.5}] [expr {$split - 0.82}] 1.64]
+set vdd_bottom [expr {$split + 0.82}]
+set vdd_top [strips metal6 $vdd_bottom $rail_top 1.64 1]
+# TopMetal2: VSS over the NMOS, VDD over the PMOS, 5 um apart (TM2.bR)
+rect metal7 0 0 $row_w $vss_top
+set vdd2_bottom [expr {$vss_top + 5.0}]
+rect metal7 0 $vdd2_bottom $row_w $vdd_top
 rect nwell 0 [expr {$yp + $pby1 + 0.06}] $row_w $well_top
 
 set x_cell 0.0
@@ -227,6 +233,7 @@ foreach {name units k} $cells {
             rect $layer [expr {$x0 + $n_first - 0.1}] $dn_top [expr {$x0 + $n_last + 0.1}] $ptap_top
         }
         rect via6 [expr {$x0 + 0.5}] [expr {$gate_bus_h + 3.0}] [expr {$x0 + $pitch - 0.5}] [expr {$split - 1.32}]
+        rect via6 [expr {$x0 + 0.5}] [expr {$vdd2_bottom + 0.5}] [expr {$x0 + $pitch - 0.5}] [expr {$vdd_top - 0.5}]
 
         # nmos drain up to its resistor on Metal3, with vias kept clear of the resistor head's own
         # foot and pad wider than the riser, for more vias
@@ -290,10 +297,81 @@ foreach {name units k} $cells {
     puts [format "cell %s: x %.2f to %.2f, in_%d and bp_%d at x %.2f" $name $x_cell $x_end $k $k $x_mid]
     set x_cell $x_end
 }
-pin VDD metal6 0 [expr {$split + 1.0}] 1.0 [expr {$split + 2.0}]
-pin VSS metal7 0 0.5 1.0 1.5
+# supply pins at both ends of the row
+foreach x {0.0 1.0} {
+    set x1 [expr {$x * ($row_w - 1.0)}]
+    pin VDD metal7 $x1 [expr {$vdd2_bottom + 1.0}] [expr {$x1 + 1.0}] [expr {$vdd2_bottom + 2.0}]
+    pin VSS metal7 $x1 0.5 [expr {$x1 + 1.0}] 1.5
+}
+if {abs($row_top - $row_height) > 0.003} { error [format "row height %.3f um, the floor plan gives %.2f" $row_top $row_height] }
 
 puts [format "row: %.2f x %.2f um, slice pitch %.2f um" $row_w $row_top $pitch]
+
+# supply rails at each interconnect corner: end to end, and the lumped resistance of a row fed at
+# both ends with its current spread evenly, a twelfth of end to end
+set vdd1_w [expr {$vdd_top - $vdd_bottom}]
+set vdd2_w [expr {$vdd_top - $vdd2_bottom}]
+set vss1_w [expr {$vss_top - $gate_bus_h - 2.5}]
+foreach corner [dict keys $corners] {
+    dict with corners $corner {}
+    set vdd_r [expr {$row_w / ($vdd1_w / $tm1 + $vdd2_w / $tm2)}]
+    set vss_r [expr {$row_w / ($vss1_w / $tm1 + $vss_top / $tm2)}]
+    puts [format "rail %-7s VDD %.3f ohm end to end, %.4f ohm lumped; VSS %.3f and %.4f ohm" \
+        $corner $vdd_r [expr {$vdd_r / 12.0}] $vss_r [expr {$vss_r / 12.0}]]
+}
+
+# current density where each end feeds half the row, at the ff_cold full-code current,
+# against the limits for 105 C halved for 125 C
+dict with corners typical {}
+set tm1_share [expr {$vdd1_w / $tm1 / ($vdd1_w / $tm1 + $vdd2_w / $tm2)}]
+set tv2_cuts [cuts_tv2 [expr {$pitch - 1.0}] [expr {$vdd2_w - 1.0}]]
+foreach {what total} {average 19.7 peak 150.0} {
+    set end [expr {$total / 2.0}]
+    puts [format "rail VDD %s %.1f mA: TopMetal1 %.2f of 7.5 mA/um, TopMetal2 %.2f of 8.0 mA/um, TopVia2 %.2f of 5.0 mA a cut" \
+        $what $total [expr {$end * $tm1_share / $vdd1_w}] [expr {$end * (1.0 - $tm1_share) / $vdd2_w}] \
+        [expr {$total / $units_all / $tv2_cuts}]]
+}
+
+# wiring resistance inside a cell from the drawn geometry, times S: gate bus and feeds, and the
+# plate side of each half of the switch up to the output bus (the rsil and its heads excluded)
+proc stripe_taps {first count pitch} {
+    set taps {}
+    for {set j 1} {$j < $count} {incr j 2} { lappend taps [expr {$first + $j * $pitch}] 1 }
+    return $taps
+}
+foreach corner [dict keys $corners] {
+    dict with corners $corner {}
+    set up [expr {$m1 / 0.26 * ($dp_bar + $dp_bar_h / 2 - $p_top + $pwf / 3) / ($pmos_ng / 2)}]
+    set taps [stripe_taps $p_first $pmos_ng $pg(pitch)]
+    set up [expr {$up + [elmore $taps $xrp [expr {$m1 / $dp_bar_h}]] / pow($pmos_ng / 2, 2)}]
+    set up [expr {$up + $m1 * ($rp_contact - $dp_top) / $link_w}]
+    set down [expr {$m1 / 0.26 * ($dn_bar + $dn_bar_h / 2 - $n_top + $nwf / 3) / ($nmos_ng / 2)}]
+    set taps [stripe_taps $n_first $nmos_ng $ng(pitch)]
+    set down [expr {$down + [elmore $taps [expr {$riser_x2 - $foot_w / 2}] [expr {$m1 / $dn_bar_h}]] / pow($nmos_ng / 2, 2)}]
+    set down [expr {$down + 2 * $via / [cuts $foot_w [expr {$ptap_top - $dn_bar}]]}]
+    set down [expr {$down + $m * ($rn_contact - 0.45 - $dn_bar) / $riser_w}]
+    set down [expr {$down + 2 * $via / [cuts $foot_w [expr {$rn_contact - 0.45 - $ntap_top - 0.6}]]}]
+    set shared [expr {$m1 * ($out_x - $xrp) / 0.5 + 4 * $via / [cuts 3.0 1.6] + $tv1 / [cuts_tv1 3.0 1.6]}]
+    set pmos_feed [expr {$m * ($p_gate - $gate_bus_h) / $feed_w + $via / [cuts [expr {$feed_w + 2.0}] 0.56]}]
+    set pmos_feed [expr {$pmos_feed + $m1 * ($p_last - $p_first) / 0.28 / 3}]
+    set nmos_feed [expr {$via / [cuts [expr {$n_last - $n_first}] 0.6]}]
+    set nmos_feed [expr {$nmos_feed + $m1 * ($n_gate - $gate_bus_h + 0.6) / ($n_last - $n_first)}]
+    set gate_unit [expr {($pmos_w * $pmos_feed + $nmos_w * $nmos_feed) / ($pmos_w + $nmos_w)}]
+    foreach units {8 4 2 1} {
+        set mid [expr {$units * $pitch / 2}]
+        set taps {}
+        set outs {}
+        for {set i 0} {$i < $units} {incr i} {
+            lappend taps [expr {($i + 0.5) * $pitch}] 1
+            lappend outs [expr {$i * $pitch + $out_x}] 1
+        }
+        set bus_w $gate_bus_w($units)
+        set gate [expr {$m * ($gate_bus_h - $bus_w) * $units + [elmore $taps $mid [expr {$m / 2 / $bus_w}]] / $units + $gate_unit}]
+        set out [expr {[elmore $outs $mid [expr {$tm1 / $out_bus_h}]] / $units + $shared}]
+        puts [format "wiring %-7s S %d: gate R*S %.2f ohm, plate R*S up %.2f, down %.2f, mean %.2f ohm" \
+            $corner $units $gate [expr {$up + $out}] [expr {$down + $out}] [expr {($up + $down) / 2 + $out}]]
+    }
+}
 
 # written flat: the generated devices' contacts and implants merge with the straps painted over
 # them, which Magic's hierarchical GDS output reports as a parent-child conflict

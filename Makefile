@@ -51,7 +51,7 @@ MAGICRC = $(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUTS:%=$(LAYOUT)/%.gds)
 
-$(LAYOUT)/%.gds: layout/%.tcl
+$(LAYOUT)/%.gds: layout/%.tcl layout/floorplan.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }

@@ -43,52 +43,57 @@ xdrv_bq2 sel_10 gd_10 VDD_DRV VSS drv S=2
 xsel_bq1 lo0 lo90 lo180 lo270 en_11 VDD_DRV q_sgn sel_11 VDD_DRV VSS psel S=1
 xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
 
-* wiring resistance, which the capacitance-only extraction leaves out, at the interconnect
-* corner that wiring selects (typical, the kit's high corner, its low corner):
-* gate: the drawn gate bus of swrow plus 2/S ohm of driver route, not drawn yet;
-* plate: the drawn route inside carray, 4/S ohm of top-level route on TopMetal1 (not drawn yet,
-* with its 3 fF a unit), and 10.5/S ohm of the drawn wiring inside swrow's slices (the mean of
-* its pull-up and pull-down sides, 8.2 and 12.9 ohm a unit)
+* wiring, which the capacitance-only extraction leaves out, at the interconnect corner that
+* wiring selects (typical, the kit's high corner, its low corner)
+* gate: swrow's gate bus, and 2/S ohm and 1 fF a slice for the driver's route to it (about
+* 10 um of 0.6 um Metal2 a slice, not drawn yet)
+* plate: carray's drawn route down to swrow's pins, and 10.5/S ohm at typical for the wiring
+* inside swrow's slices (mean of its pull-up and pull-down sides), scaled to the other corners
+* by the drawn geometry's ratios
+* rails: swrow's VDD and VSS, both fed from both ends of the row, lumped for current spread
+* evenly along it
 
-xrg_u0 gd_0 g_0 Rparasitic R={wired(0.791, 0.926, 0.656)}
-xrb_u0 bs_0 bp_0 Rparasitic R={wired(3.593, 5.184, 2.638)}
-xcb_u0 bp_0 VSS cparasitic C=24f
-xrg_u1 gd_1 g_1 Rparasitic R={wired(0.791, 0.926, 0.656)}
-xrb_u1 bs_1 bp_1 Rparasitic R={wired(3.582, 5.169, 2.630)}
-xcb_u1 bp_1 VSS cparasitic C=24f
-xrg_u2 gd_2 g_2 Rparasitic R={wired(0.791, 0.926, 0.656)}
-xrb_u2 bs_2 bp_2 Rparasitic R={wired(3.647, 5.275, 2.677)}
-xcb_u2 bp_2 VSS cparasitic C=24f
-xrg_u3 gd_3 g_3 Rparasitic R={wired(0.791, 0.926, 0.656)}
-xrb_u3 bs_3 bp_3 Rparasitic R={wired(3.651, 5.279, 2.683)}
-xcb_u3 bp_3 VSS cparasitic C=24f
-xrg_u4 gd_4 g_4 Rparasitic R={wired(0.791, 0.926, 0.656)}
-xrb_u4 bs_4 bp_4 Rparasitic R={wired(3.694, 5.367, 2.709)}
-xcb_u4 bp_4 VSS cparasitic C=24f
-xrg_u5 gd_5 g_5 Rparasitic R={wired(0.791, 0.926, 0.656)}
-xrb_u5 bs_5 bp_5 Rparasitic R={wired(3.800, 5.507, 2.789)}
-xcb_u5 bp_5 VSS cparasitic C=24f
-xrg_bi4 gd_6 g_6 Rparasitic R={wired(1.468, 1.718, 1.217)}
-xrb_bi4 bs_6 bp_6 Rparasitic R={wired(6.261, 9.149, 4.549)}
-xcb_bi4 bp_6 VSS cparasitic C=12f
-xrg_bi2 gd_7 g_7 Rparasitic R={wired(2.550, 2.985, 2.115)}
-xrb_bi2 bs_7 bp_7 Rparasitic R={wired(11.389, 16.076, 8.510)}
-xcb_bi2 bp_7 VSS cparasitic C=6f
-xrg_bi1 gd_8 g_8 Rparasitic R={wired(4.710, 5.513, 3.907)}
-xrb_bi1 bs_8 bp_8 Rparasitic R={wired(21.686, 27.384, 17.513)}
-xcb_bi1 bp_8 VSS cparasitic C=3f
-xrg_bq4 gd_9 g_9 Rparasitic R={wired(1.468, 1.718, 1.217)}
-xrb_bq4 bs_9 bp_9 Rparasitic R={wired(6.442, 9.593, 4.592)}
-xcb_bq4 bp_9 VSS cparasitic C=12f
-xrg_bq2 gd_10 g_10 Rparasitic R={wired(2.550, 2.985, 2.115)}
-xrb_bq2 bs_10 bp_10 Rparasitic R={wired(11.465, 16.322, 8.500)}
-xcb_bq2 bp_10 VSS cparasitic C=6f
-xrg_bq1 gd_11 g_11 Rparasitic R={wired(4.710, 5.513, 3.907)}
-xrb_bq1 bs_11 bp_11 Rparasitic R={wired(22.986, 28.905, 18.590)}
-xcb_bq1 bp_11 VSS cparasitic C=3f
+xrg_u0 gd_0 g_0 Rparasitic R={wired(0.791, 1.178, 0.588)}
+xcg_u0 g_0 VSS cparasitic C=8f
+xrb_u0 bs_0 bp_0 Rparasitic R={wired(3.077, 4.707, 2.222)}
+xrg_u1 gd_1 g_1 Rparasitic R={wired(0.791, 1.178, 0.588)}
+xcg_u1 g_1 VSS cparasitic C=8f
+xrb_u1 bs_1 bp_1 Rparasitic R={wired(3.083, 4.704, 2.235)}
+xrg_u2 gd_2 g_2 Rparasitic R={wired(0.791, 1.178, 0.588)}
+xcg_u2 g_2 VSS cparasitic C=8f
+xrb_u2 bs_2 bp_2 Rparasitic R={wired(3.200, 4.919, 2.306)}
+xrg_u3 gd_3 g_3 Rparasitic R={wired(0.791, 1.178, 0.588)}
+xcg_u3 g_3 VSS cparasitic C=8f
+xrb_u3 bs_3 bp_3 Rparasitic R={wired(3.236, 4.962, 2.336)}
+xrg_u4 gd_4 g_4 Rparasitic R={wired(0.791, 1.178, 0.588)}
+xcg_u4 g_4 VSS cparasitic C=8f
+xrb_u4 bs_4 bp_4 Rparasitic R={wired(3.326, 5.170, 2.372)}
+xrg_u5 gd_5 g_5 Rparasitic R={wired(0.791, 1.178, 0.588)}
+xcg_u5 g_5 VSS cparasitic C=8f
+xrb_u5 bs_5 bp_5 Rparasitic R={wired(3.324, 5.149, 2.380)}
+xrg_bi4 gd_6 g_6 Rparasitic R={wired(1.468, 2.098, 1.112)}
+xcg_bi4 g_6 VSS cparasitic C=4f
+xrb_bi4 bs_6 bp_6 Rparasitic R={wired(5.647, 9.230, 3.834)}
+xrg_bi2 gd_7 g_7 Rparasitic R={wired(2.550, 3.682, 1.919)}
+xcg_bi2 g_7 VSS cparasitic C=2f
+xrb_bi2 bs_7 bp_7 Rparasitic R={wired(8.421, 14.347, 5.536)}
+xrg_bi1 gd_8 g_8 Rparasitic R={wired(4.710, 6.941, 3.512)}
+xcg_bi1 g_8 VSS cparasitic C=1f
+xrb_bi1 bs_8 bp_8 Rparasitic R={wired(21.151, 32.628, 15.213)}
+xrg_bq4 gd_9 g_9 Rparasitic R={wired(1.468, 2.098, 1.112)}
+xcg_bq4 g_9 VSS cparasitic C=4f
+xrb_bq4 bs_9 bp_9 Rparasitic R={wired(5.804, 9.416, 3.961)}
+xrg_bq2 gd_10 g_10 Rparasitic R={wired(2.550, 3.682, 1.919)}
+xcg_bq2 g_10 VSS cparasitic C=2f
+xrb_bq2 bs_10 bp_10 Rparasitic R={wired(8.819, 14.890, 5.843)}
+xrg_bq1 gd_11 g_11 Rparasitic R={wired(4.710, 6.941, 3.512)}
+xcg_bq1 g_11 VSS cparasitic C=1f
+xrb_bq1 bs_11 bp_11 Rparasitic R={wired(21.151, 32.628, 15.213)}
 
 * switch row and array
-xrow g_11 g_10 g_9 g_8 g_7 g_6 g_5 g_4 g_3 g_2 g_1 g_0 bs_11 bs_10 bs_9 bs_8 bs_7 bs_6 bs_5 bs_4 bs_3 bs_2 bs_1 bs_0 VDD_SW VSS swrow
+xrvdd VDD_SW vdd_row Rparasitic R={wired(0.0135, 0.0172, 0.0096)}
+xrvss vss_row VSS Rparasitic R={wired(0.031, 0.041, 0.021)}
+xrow g_11 g_10 g_9 g_8 g_7 g_6 g_5 g_4 g_3 g_2 g_1 g_0 bs_11 bs_10 bs_9 bs_8 bs_7 bs_6 bs_5 bs_4 bs_3 bs_2 bs_1 bs_0 vdd_row vss_row swrow
 xarray bp_11 bp_10 bp_9 bp_8 bp_7 bp_6 bp_5 bp_4 bp_3 bp_2 bp_1 bp_0 top VSS carray
 xctop top VSS cparasitic C=100f
 .ends

@@ -1,7 +1,7 @@
 .subckt carray bp_11 bp_10 bp_9 bp_8 bp_7 bp_6 bp_5 bp_4 bp_3 bp_2 bp_1 bp_0 top VSS
 * 9.8 um square unit: 144 fF of area plus 1.6 fF of edge, 9 pF in all
 * one instance a unit, because copies made with m share one mismatch draw
-* VSS ties both plates of the 38 dummy units, which LVS drops as shorted
+* VSS ties both plates of the 46 dummy units, which LVS drops as shorted
 
 * u0
 xc_u0_0 top bp_0 cap_cmim w=9.8u l=9.8u

@@ -18,23 +18,45 @@ def main():
     run = blocks.Run()
     pa = blocks.build_model(run)
 
-    predicted = abs(pa.output(31, 31))
-    simulated = blocks.fullcode_amplitude(run)
+    levels = blocks.STEP_LEVELS
+    simulated = blocks.stepped_outputs(run)
+    predicted = pa.outputs([(level, level) for level in levels])
+    error_lsb, error_deg = model.diagonal_errors(levels, predicted, simulated)
+    np.savetxt(run.folder / "diagonal.txt",
+               np.column_stack([levels, np.abs(predicted), np.angle(predicted, deg=True),
+                                np.abs(simulated), np.angle(simulated, deg=True)]),
+               header="code model_v model_deg transistor_v transistor_deg", comments="")
 
     signal = model.Qpsk()
     drawn = pa.with_capacitor_mismatch(UNIT_SIGMA, MISMATCH_SEED)
-    envelope, _ = model.qpsk_output(drawn, signal)
-    print(f"aclr: {signal.describe()}; unit capacitor mismatch seed {MISMATCH_SEED}")
+    table = model.code_table(drawn)
+    envelope, _ = model.qpsk_output(table, signal)
+    distortion = model.Distortion.measured(predicted, simulated)
+    bent = distortion.applied(table, table[-1, -1])
+    bent_envelope, _ = model.qpsk_output(bent, signal)
     freq, spectrum = model.power_spectrum(envelope)
     np.savetxt(run.folder / "spectrum.txt", np.column_stack([freq, spectrum]),
                header="freq_hz psd_v2_per_hz", comments="")
 
-    measure.report({
-        "agree_db": abs(20 * math.log10(predicted / simulated)),
-        "model_pout_dbm": measure.dbm(predicted),
-        "transistor_pout_dbm": measure.dbm(simulated),
-        "aclr_db": model.aclr_db(envelope, signal),
-    })
+    print(f"model against transistors on the diagonal, hold of {blocks.STEP_HOLD} LO periods; "
+          f"code 31 absolute, lower codes against each side's line through 0 and 31")
+    print(f"aclr: {signal.describe()}; unit capacitor mismatch seed {MISMATCH_SEED}; "
+          f"aclr_ampm with the transistors' diagonal AM-AM and AM-PM applied")
+    figures = {
+        "agree_db": abs(20 * math.log10(abs(predicted[-1]) / abs(simulated[-1]))),
+        "model_pout_dbm": measure.dbm(abs(predicted[-1])),
+        "transistor_pout_dbm": measure.dbm(abs(simulated[-1])),
+    }
+    for level, lsb, deg in zip(levels, error_lsb, error_deg):
+        figures[f"error_lsb_{level}"] = lsb
+        figures[f"error_deg_{level}"] = deg
+    phases = np.angle(simulated, deg=True)
+    figures["transistor_ampm_deg"] = measure.ampm_spread(phases, phases[-1])
+    phases = np.angle(predicted, deg=True)
+    figures["model_ampm_deg"] = measure.ampm_spread(phases, phases[-1])
+    figures["aclr_db"] = model.aclr_db(envelope, signal)
+    figures["aclr_ampm_db"] = model.aclr_db(bent_envelope, signal)
+    measure.report(figures)
 
 
 if __name__ == "__main__":

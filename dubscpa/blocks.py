@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, stimulus
 from .model import (CELLS, COUNT, Drive, Model, ModelError, read_array, read_match, read_sweep,
                     read_wiring)
 
@@ -16,6 +16,12 @@ HARNESS = BENCHES / "harness.spice"
 
 # the third period, the first one that follows a whole pulse of every phase
 DRIVE_WINDOW = (2, 3)
+
+# diagonal codes of the stepped transient and the LO periods each is held. Six periods
+# in place of the transistor benches' seven moved the diagonal by at most 0.033 dB and
+# 0.05 degree at tt, and its bow by at most 0.007 LSB.
+STEP_LEVELS = (3, 8, 16, 31)
+STEP_HOLD = 6
 
 
 class Run:
@@ -32,6 +38,7 @@ class Run:
             raise ModelError(f"{error.args[0]} is not set: run under signoff") from None
         except ValueError:
             raise ModelError("SIGNOFF_VDD must be the supply in volts") from None
+        self.wiring = environ.get("SIGNOFF_WIRING")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise ModelError(f"{path} does not exist")
@@ -80,23 +87,13 @@ class Run:
         return text
 
 
-# the three block simulations
-
-def switch_sweep(run):
-    run.simulate(run.deck(BENCHES / "model_sweep.spice", "model_sweep.sp"))
-    return read_sweep(run.folder / "pullup.txt", run.folder / "pulldown.txt", run.vdd)
-
-
-def array_admittance(run):
-    run.simulate(run.deck(BENCHES / "model_array.spice", "model_array.sp"))
-    nodes = [str(k) for k in range(COUNT)] + ["top"]
-    return read_array([run.folder / f"array_{node}.txt" for node in nodes])
-
+# block simulations
 
 def drive_cells(axes=("I", "Q")):
-    """pa_core's selectors, drivers, gate routes and switch row for the drive deck.
-    Cells of other axes are left out, with their switch gates held high (idle)."""
-    keep = re.compile(r"^(xclo|xsel_|xdrv_|xrg_|xrow)", re.IGNORECASE)
+    """pa_core's selectors, drivers, gate routes and loads and switch row for the
+    block deck. Cells of other axes are left out, with their switch gates held high
+    (idle) through a resistor that the dc forcing can still pull low."""
+    keep = re.compile(r"^(\.func|xclo|xsel_|xdrv_|xrg_|xcg_|xrow)", re.IGNORECASE)
     lines = [line for line in PA_CORE.read_text().splitlines() if keep.match(line)]
     if not any(line.startswith("xrow") for line in lines):
         raise ModelError(f"{PA_CORE}: no switch row instance")
@@ -104,15 +101,13 @@ def drive_cells(axes=("I", "Q")):
         if cell.axis in axes:
             continue
         lines = [line for line in lines
-                 if not re.match(rf"^x(sel|drv|rg)_{cell.name}\s", line)]
-        lines.append(f"vidle_{cell.name} g_{index} 0 {{vdd}}")
+                 if not re.match(rf"^x(sel|drv|rg|cg)_{cell.name}\s", line)]
+        lines.append(f"ridle_{cell.name} g_{index} vdd_drv 10")
     return lines
 
 
-def drive(run, axes=("I", "Q")):
-    (run.folder / "drive_cells.spice").write_text("\n".join(drive_cells(axes)) + "\n")
-    run.simulate(run.deck(BENCHES / "model_drive.spice", "model_drive.sp"))
-    data = measure.read_wrdata(run.folder / "drive.txt")
+def drive_waveforms(run, name, axes):
+    data = measure.read_wrdata(run.folder / name)
     time = measure.column(data, "time")
     start, stop = (edge / measure.LO_FREQ for edge in DRIVE_WINDOW)
     lo0 = measure.phasor(time, measure.column(data, "v(lo0)"), measure.LO_FREQ, start, 1)
@@ -125,18 +120,69 @@ def drive(run, axes=("I", "Q")):
         phasor = measure.phasor(time, output, measure.LO_FREQ, start, 1)
         phasors[k] = phasor * abs(lo0) / lo0
         duties[k] = measure.window_mean(time, output, start, stop) / run.vdd
-    return Drive(phasors, duties)
+    return phasors, duties
+
+
+def array_admittance(run):
+    run.simulate(run.deck(BENCHES / "model_array.spice", "model_array.sp"))
+    nodes = [str(k) for k in range(COUNT)] + ["top"]
+    return read_array([run.folder / f"array_{node}.txt" for node in nodes])
 
 
 def build_model(run, axes=("I", "Q")):
-    return Model(switch_sweep(run), drive(run, axes), array_admittance(run),
-                 read_wiring(PA_CORE), read_match(HARNESS))
+    """The model from the array's AC run and one session of the row deck: the
+    row's sweeps and the drive of both signs on one draw of its mismatch."""
+    (run.folder / "drive_cells.spice").write_text("\n".join(drive_cells(axes)) + "\n")
+    run.simulate(run.deck(BENCHES / "model_blocks.spice", "model_blocks.sp"))
+    switches = read_sweep(run.folder / "pullup.txt", run.folder / "pulldown.txt", run.vdd)
+    array = array_admittance(run)
+    signs = [drive_waveforms(run, f"drive_{sign}.txt", axes) for sign in ("positive", "negative")]
+    drive = Drive(np.array([phasor for phasor, _ in signs]), np.array([duty for _, duty in signs]))
+    return Model(switches, drive, array, read_wiring(PA_CORE, run.wiring), read_match(HARNESS))
 
 
-def fullcode_amplitude(run):
-    """Load amplitude of the whole extracted circuit at full code, its own run."""
-    run.simulate(run.deck(BENCHES / "fullcode.spice", "model_fullcode.sp"))
-    code_run = measure.code_run("fullcode", 1, {"SIGNOFF_DIR": str(run.folder),
-                                                "SIGNOFF_VDD": str(run.vdd)})
-    return abs(measure.output_phasor(code_run, code_run.starts[0]))
+# stepped transient of the whole circuit
 
+def code_sources(levels, hold):
+    """Code file for diagonal codes (I = Q = level) held `hold` LO periods each, with
+    the harness's clock at f_LO / hold."""
+    period = 1 / measure.LO_FREQ
+
+    def clock_edge(index):
+        return stimulus.FIRST_EDGE + index * hold * period
+
+    codes = [(level, level) for level in levels]
+    stop = clock_edge(len(codes)) + 0.1 * period
+    lines = [f".csparam tstop={stop:.6g}", f".param clock_periods={hold}"]
+    for name in stimulus.bits(codes[0]):
+        points = [(0.0, stimulus.bits(codes[0])[name])]
+        for index in range(1, len(codes)):
+            # a code changes on the falling clock edge before the edge that registers it
+            change = clock_edge(index) - hold * period / 2
+            old, new = stimulus.bits(codes[index - 1])[name], stimulus.bits(codes[index])[name]
+            if old != new:
+                points += [(change - stimulus.EDGE / 2, old), (change + stimulus.EDGE / 2, new)]
+        points.append((stop + period, stimulus.bits(codes[-1])[name]))
+        pwl = " ".join(f"{time:.6g} " + ("{vdd}" if level else "0") for time, level in points)
+        lines.append(f"v{name} {name}_source 0 pwl({pwl})")
+        lines.append(f"r{name} {name}_source {name} {stimulus.SOURCE_OHMS}")
+    return lines
+
+
+def stepped_outputs(run, levels=STEP_LEVELS, hold=STEP_HOLD):
+    """Load phasor of the whole extracted circuit at each diagonal code, measured over
+    the last period of its hold."""
+    (run.folder / "model_codes_sources.spice").write_text(
+        "\n".join(code_sources(levels, hold)) + "\n")
+    run.simulate(run.deck(BENCHES / "model_codes.spice", "model_codes.sp"))
+    return read_stepped(run.folder / "model_codes.txt", run.vdd, len(levels), hold)
+
+
+def read_stepped(path, vdd, count, hold):
+    data = measure.read_wrdata(path)
+    time = measure.column(data, "time")
+    starts = measure.code_window_starts(time, measure.column(data, "v(clk)"),
+                                        measure.column(data, "v(rst_n)"), vdd / 2,
+                                        count=count, settle=hold - 1)
+    code_run = measure.CodeRun(data, time, vdd, starts)
+    return np.array([measure.output_phasor(code_run, start) for start in starts])

@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 import warnings
@@ -59,27 +60,28 @@ def cell_signs(i, q):
 
 @dataclass
 class Switches:
-    """DC sweeps of every cell switch: voltage is the forced output, pull_up the
-    current that the on pull-up delivers into it, pull_down the current that the
-    on pull-down sinks from it (cells by rows)."""
-    voltage: np.ndarray
+    """DC sweeps of every cell switch near the rail it connects to: pull_up is the
+    current that the on pull-up delivers into the forced output at up_voltage,
+    pull_down the current that the on pull-down sinks from it at down_voltage (cells
+    by rows)."""
+    up_voltage: np.ndarray
     pull_up: np.ndarray
+    down_voltage: np.ndarray
     pull_down: np.ndarray
     vdd: float
 
     def __post_init__(self):
-        points = self.voltage.size
-        if points < 5 or np.any(np.diff(self.voltage) <= 0):
-            raise ModelError("switch sweep needs at least 5 rising voltage points")
-        for name in ("pull_up", "pull_down"):
-            table = getattr(self, name)
-            if table.shape != (COUNT, points):
+        for name, voltage, table in (("pull_up", self.up_voltage, self.pull_up),
+                                     ("pull_down", self.down_voltage, self.pull_down)):
+            if voltage.size < 5 or np.any(np.diff(voltage) <= 0):
+                raise ModelError(f"switch sweep {name} needs at least 5 rising voltage points")
+            if table.shape != (COUNT, voltage.size):
                 raise ModelError(f"switch sweep {name} has shape {table.shape}, "
-                                 f"expected {(COUNT, points)}")
+                                 f"expected {(COUNT, voltage.size)}")
             if not np.all(np.isfinite(table)):
                 raise ModelError(f"switch sweep {name} holds a non-finite current")
-        if self.voltage[0] > 0.05 * self.vdd or self.voltage[-1] < 0.95 * self.vdd:
-            raise ModelError("switch sweep must span the output from 0 to vdd")
+        if self.up_voltage[-1] < 0.95 * self.vdd or self.down_voltage[0] > 0.05 * self.vdd:
+            raise ModelError("switch sweeps must reach the rail that each switch connects to")
 
     def on_resistance(self, swing=0.2):
         """Each cell's pull-up and pull-down resistance near its own rail.
@@ -88,11 +90,15 @@ class Switches:
         so its resistance is the chord over the first `swing` of vdd from the rail
         it connects to, fitted through zero current at the rail.
         """
-        drop = swing * self.vdd
-        up = self.voltage >= self.vdd - drop
-        down = self.voltage <= drop
-        r_up = _chord(self.vdd - self.voltage[up], self.pull_up[:, up], "pull-up")
-        r_down = _chord(self.voltage[down], self.pull_down[:, down], "pull-down")
+        # a hair over the swing, so that rounding keeps the sweep's own end point
+        drop = swing * self.vdd * (1 + 1e-9)
+        up = self.up_voltage >= self.vdd - drop
+        down = self.down_voltage <= drop
+        if np.count_nonzero(up) < 3 or np.count_nonzero(down) < 3:
+            raise ModelError(f"switch sweeps hold fewer than 3 points within {swing:g} vdd "
+                             f"of the rail")
+        r_up = _chord(self.vdd - self.up_voltage[up], self.pull_up[:, up], "pull-up")
+        r_down = _chord(self.down_voltage[down], self.pull_down[:, down], "pull-down")
         return r_up, r_down
 
 
@@ -107,26 +113,38 @@ def _chord(drop, current, name):
 
 @dataclass
 class Drive:
-    """Each cell's open-circuit output with positive sign: the fundamental phasor
-    against LO0 and the fraction of the period it spends high (duty). A cell whose
-    drive was not simulated holds nan and can only stay idle."""
+    """Each cell's open-circuit output for either sign (rows: positive, negative): the
+    fundamental phasor against LO0 and the fraction of the period it spends high
+    (duty). A cell whose drive was not simulated holds nan and can only stay idle."""
     phasor: np.ndarray
     duty: np.ndarray
 
     def __post_init__(self):
-        if self.phasor.shape != (COUNT,) or self.duty.shape != (COUNT,):
-            raise ModelError("drive needs a phasor and a duty for every cell")
-        driven = self.driven()
-        if not np.any(driven):
-            raise ModelError("no cell was driven")
+        if self.phasor.shape != (2, COUNT) or self.duty.shape != (2, COUNT):
+            raise ModelError("drive needs a phasor and a duty for every cell and sign")
+        driven = np.isfinite(self.phasor)
         if np.any(np.isnan(self.duty) != ~driven):
             raise ModelError("a cell has a phasor without a duty, or the other way round")
+        if np.any(driven[0] != driven[1]):
+            raise ModelError("a cell was driven with one sign only")
+        if not np.any(driven):
+            raise ModelError("no cell was driven")
         if (np.any(np.abs(self.phasor[driven]) == 0)
                 or np.any((self.duty[driven] <= 0) | (self.duty[driven] >= 1))):
             raise ModelError("a cell's output does not switch")
 
+    @classmethod
+    def mirrored(cls, phasor, duty):
+        """A drive whose negative sign is the positive one turned by half a period."""
+        return cls(np.array([phasor, -phasor]), np.array([duty, duty]))
+
     def driven(self):
-        return np.isfinite(self.phasor)
+        return np.isfinite(self.phasor[0])
+
+    def of(self, signs):
+        """Phasor and duty of each cell at its sign, the positive one for an idle cell."""
+        row = (np.asarray(signs) < 0).astype(int)
+        return self.phasor[row, range(COUNT)], self.duty[row, range(COUNT)]
 
 
 @dataclass
@@ -183,21 +201,21 @@ class Model:
     match: Match
     freq: float = LO_FREQ
 
-    def source_resistance(self, active):
+    def source_resistance(self, signs):
         """Thevenin resistance of each cell: an active cell spends its duty on the
         pull-up and the rest on the pull-down, an idle cell stays on the pull-down."""
         r_up, r_down = self.switches.on_resistance()
-        duty = self.drive.duty
-        return np.where(active, duty * r_up + (1 - duty) * r_down, r_down)
+        _, duty = self.drive.of(signs)
+        return np.where(signs != 0, duty * r_up + (1 - duty) * r_down, r_down)
 
-    def admittance(self, active):
+    def admittance(self, signs):
         """Nodal admittance of bp_0..bp_11, top, the coil's inner node and the load."""
         w = 2 * math.pi * self.freq
         size = COUNT + 3
         top, inner, load = COUNT, COUNT + 1, COUNT + 2
         y = np.zeros((size, size), dtype=complex)
         y[:COUNT + 1, :COUNT + 1] += self.array.admittance
-        branch = 1.0 / (self.source_resistance(active) + self.wiring.route_ohms)
+        branch = 1.0 / (self.source_resistance(signs) + self.wiring.route_ohms)
         y[range(COUNT), range(COUNT)] += branch + 1j * w * self.wiring.plate_farads
         y[top, top] += 1j * w * self.wiring.top_farads
         _stamp(y, top, inner, 1.0 / (1j * w * self.match.coil_henry))
@@ -216,9 +234,10 @@ class Model:
         if np.any(undriven):
             names = ", ".join(CELLS[k].name for k in np.flatnonzero(undriven))
             raise ModelError(f"code ({i}, {q}) enables {names}, whose drive was not simulated")
-        y, branch = self.admittance(signs != 0)
+        y, branch = self.admittance(signs)
+        phasor, _ = self.drive.of(signs)
         current = np.zeros(COUNT + 3, dtype=complex)
-        current[:COUNT] = np.where(signs != 0, signs * self.drive.phasor, 0) * branch
+        current[:COUNT] = np.where(signs != 0, phasor, 0) * branch
         return np.linalg.solve(y, current)[-1]
 
     def outputs(self, codes):
@@ -370,11 +389,70 @@ def spectrum_aclr_db(freq, spectrum, signal):
     return 10 * math.log10(main / adjacent)
 
 
-def qpsk_output(model, signal):
-    """The model's output envelope for the quantized QPSK signal, and its codes."""
+def qpsk_output(table, signal):
+    """The envelope that a code table gives for the quantized QPSK signal, and its codes."""
     codes_i, codes_q = quantize(qpsk_baseband(signal))
-    table = code_table(model)
     return table[codes_i + FULL_SCALE, codes_q + FULL_SCALE], (codes_i, codes_q)
+
+
+# model against transistors on the diagonal
+
+def diagonal_errors(levels, predicted, simulated):
+    """Model minus transistors at diagonal codes (I = Q = level), the last at full scale,
+    in LSB and degrees. Full scale's error is absolute, in the transistors' LSB; every
+    other code is taken against each side's own line through 0 and full scale, and its
+    phase against each side's own phase at full scale."""
+    levels = np.asarray(levels, dtype=float)
+    predicted = np.asarray(predicted, dtype=complex)
+    simulated = np.asarray(simulated, dtype=complex)
+    if levels.size < 2 or levels[-1] != FULL_SCALE or predicted.shape != levels.shape \
+            or simulated.shape != levels.shape:
+        raise ModelError("diagonal errors need both outputs at every level, full scale last")
+    if np.any(predicted == 0) or np.any(simulated == 0) or not np.all(np.isfinite(simulated)):
+        raise ModelError("a diagonal output is zero or non-finite")
+
+    def bow(outputs):
+        return FULL_SCALE * np.abs(outputs) / abs(outputs[-1]) - levels
+
+    def turn(outputs):
+        return np.degrees(np.angle(outputs / outputs[-1]))
+
+    lsb = bow(predicted) - bow(simulated)
+    degrees = turn(predicted) - turn(simulated)
+    lsb[-1] = FULL_SCALE * (abs(predicted[-1]) / abs(simulated[-1]) - 1)
+    degrees[-1] = math.degrees(cmath.phase(predicted[-1] / simulated[-1]))
+    return lsb, degrees
+
+
+@dataclass
+class Distortion:
+    """AM-AM and AM-PM of the transistors that the model leaves out: their gain over the
+    model's at diagonal codes, both taken relative to full code, against the model's
+    amplitude relative to full code."""
+    amplitude: np.ndarray
+    gain: np.ndarray
+
+    def __post_init__(self):
+        if (self.amplitude.shape != self.gain.shape or self.amplitude.size < 2
+                or np.any(np.diff(self.amplitude) <= 0) or not np.all(np.isfinite(self.gain))):
+            raise ModelError("distortion needs a finite gain at rising amplitudes")
+
+    @classmethod
+    def measured(cls, predicted, simulated):
+        predicted = np.asarray(predicted, dtype=complex)
+        simulated = np.asarray(simulated, dtype=complex)
+        if predicted.shape != simulated.shape or np.any(predicted == 0) or np.any(simulated == 0):
+            raise ModelError("distortion needs a non-zero output of both at every code")
+        return cls(np.abs(predicted) / abs(predicted[-1]),
+                   (simulated / simulated[-1]) / (predicted / predicted[-1]))
+
+    def applied(self, outputs, full):
+        """Outputs with the gain interpolated at their amplitude relative to `full`,
+        linearly in magnitude and phase, and held beyond the measured codes."""
+        amplitude = np.abs(outputs) / abs(full)
+        magnitude = np.interp(amplitude, self.amplitude, np.abs(self.gain))
+        phase = np.interp(amplitude, self.amplitude, np.unwrap(np.angle(self.gain)))
+        return outputs * magnitude * np.exp(1j * phase)
 
 
 # reading the block simulations
@@ -412,13 +490,11 @@ def read_sweep(pull_up_path, pull_down_path, vdd):
         missing = [name for name in wanted if name not in names]
         if missing:
             raise ModelError(f"{path}: missing columns {', '.join(missing)}")
-        tables.append((table[:, 0], np.array([table[:, names.index(n)] for n in wanted])))
-    (voltage, up), (voltage_down, down) = tables
-    if voltage.shape != voltage_down.shape or not np.allclose(voltage, voltage_down):
-        raise ModelError("pull-up and pull-down sweeps differ in their points")
+        tables.append((table[:, 0] * vdd, np.array([table[:, names.index(n)] for n in wanted])))
+    (up_voltage, up), (down_voltage, down) = tables
 
     # the sense sources report current from the switch into the forced output
-    return Switches(voltage * vdd, up, -down, vdd)
+    return Switches(up_voltage, up, down_voltage, -down, vdd)
 
 
 def read_array(paths):
@@ -450,27 +526,65 @@ def spice_value(text):
     return float(match.group(1)) * _SCALE[match.group(2).lower()]
 
 
-def read_wiring(path):
-    """pa_core's route resistance and plate capacitance of every cell, from its
-    Rparasitic and cparasitic instances on the bs_k, bp_k and top nets."""
+# pa_core writes each wiring value as wired(typical, high, low), and signoff's wiring
+# parameter picks one: 0 typical, 1 the kit's high-resistance corner, -1 its low one
+WIRING_CORNERS = {0: 0, 1: 1, -1: 2}
+_WIRED_CALL = re.compile(r"^\{\s*wired\s*\(([^()]*)\)\s*\}$", re.IGNORECASE)
+_WIRED_FUNC = re.compile(r"^\.func\s+wired\s*\(\s*typical\s*,\s*high\s*,\s*low\s*\)",
+                         re.IGNORECASE)
+
+
+def wiring_corner(text):
+    """Position in wired(typical, high, low) of the interconnect corner that signoff sets."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ModelError(f"wiring corner {text!r} is not a number: run under signoff") from None
+    if value not in WIRING_CORNERS:
+        raise ModelError(f"wiring corner {text!r} is none of 0, 1 and -1")
+    return WIRING_CORNERS[int(value)]
+
+
+def wired_value(text, corner):
+    """A value written as a plain number or as {wired(typical, high, low)}."""
+    text = text.strip()
+    call = _WIRED_CALL.match(text)
+    if not call:
+        return spice_value(text)
+    values = [spice_value(value) for value in call.group(1).split(",")]
+    if len(values) != len(WIRING_CORNERS):
+        raise ModelError(f"{text}: wired takes a typical, a high and a low value")
+    return values[corner]
+
+
+def read_wiring(path, wiring):
+    """pa_core's route resistance and plate capacitance of every cell at the run's
+    interconnect corner, from its Rparasitic and cparasitic instances on the bs_k,
+    bp_k and top nets. A plate without a cparasitic has its route drawn inside the
+    array, whose extraction carries it, so it counts as zero."""
+    corner = wiring_corner(wiring)
+    lines = Path(path).read_text().splitlines()
+    if any("wired(" in line for line in lines) and not any(map(_WIRED_FUNC.match, lines)):
+        raise ModelError(f"{path}: uses wired but does not define wired(typical, high, low)")
+
     route = np.full(COUNT, np.nan)
-    plate = np.full(COUNT, np.nan)
+    plate = np.zeros(COUNT)
     top = None
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if len(fields) < 4 or not fields[0].lower().startswith("x"):
+    for line in lines:
+        fields = line.split(None, 4)
+        if len(fields) < 5 or not fields[0].lower().startswith("x"):
             continue
-        model, value = fields[3], fields[4] if len(fields) > 4 else ""
+        model, value = fields[3], fields[4].split("=", 1)[-1]
         match = re.match(r"bs_(\d+)$", fields[1])
         if model == "Rparasitic" and match and fields[2] == f"bp_{match.group(1)}":
-            route[int(match.group(1))] = spice_value(value.split("=", 1)[1])
+            route[int(match.group(1))] = wired_value(value, corner)
         match = re.match(r"bp_(\d+)$", fields[1])
         if model == "cparasitic" and match and fields[2] == "VSS":
-            plate[int(match.group(1))] = spice_value(value.split("=", 1)[1])
+            plate[int(match.group(1))] = wired_value(value, corner)
         if model == "cparasitic" and fields[1] == "top" and fields[2] == "VSS":
-            top = spice_value(value.split("=", 1)[1])
-    if np.any(np.isnan(route)) or np.any(np.isnan(plate)) or top is None:
-        raise ModelError(f"{path}: a cell's route or plate wiring is missing")
+            top = wired_value(value, corner)
+    if np.any(np.isnan(route)) or top is None:
+        raise ModelError(f"{path}: a cell's route or the top plate's wiring is missing")
     return Wiring(route, plate, top)
 
 

@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from .measure import LO_FREQ, MeasurementError
+from .stimulus import CLOCK_PERIODS
 
-SAMPLE_FREQ = LO_FREQ / 10
+# the benches' sample clock
+SAMPLE_FREQ = LO_FREQ / CLOCK_PERIODS
 FULL_SCALE = 31
 
 

@@ -6,7 +6,7 @@ set slice_pitch 7.54
 
 # carray is drawn in swrow's frame moved north by the row's height, so that carray's south edge
 # lies on swrow's north edge and every bp_k pin has the same x in both blocks
-set row_height 64.17
+set row_height 42.43
 set carray_origin [list 0.0 $row_height]
 
 # west edge, east edge and centre of each cell in the row

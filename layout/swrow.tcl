@@ -4,9 +4,10 @@ set pmos_ng 12
 set nmos_w 18.54
 set nmos_ng 6
 set mos_l 0.13
-set rsil_w 2.0
-set rsilp_l 36.6
-set rsiln_l 42.6
+# the rsil is kept narrow because its body capacitance, which swings with the plate, goes with area
+set rsil_w 1.0
+set rsilp_l 17.83
+set rsiln_l 20.86
 
 # wiring
 # gate bus width by cell size, which keeps the bus's share of R*S under 2 ohm in every cell

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {pmos 37.08u: a third of the 214 ohm unit. At ss_cold, over} 140 -40 0 0 0.25 0.25 {}
-T {10% to 90% swing, I/V varies 1.36:1 and dI/dV up to 3.21:1,} 140 -15 0 0 0.25 0.25 {}
+T {10% to 90% swing, I/V varies 1.36:1 and dI/dV up to 3.23:1,} 140 -15 0 0 0.25 0.25 {}
 T {so the switch is not in triode over the whole swing} 140 10 0 0 0.25 0.25 {}
-T {rsil 36.6u and 42.6u: the rest of each side, less the} 140 80 0 0 0.25 0.25 {}
+T {rsil 1u wide, 17.83u and 20.86u: the rest of each side, less the} 140 80 0 0 0.25 0.25 {}
 T {20 ohm of drawn wiring, so up and down match at tt} 140 105 0 0 0.25 0.25 {}
 T {nmos 18.54u: a fifth of the unit} 140 370 0 0 0.25 0.25 {}
 T {m=S: every cell is S unit devices, so delay and RC match} -200 510 0 0 0.25 0.25 {}
@@ -54,16 +54,16 @@ m=\{S\}
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 20 110 0 0 {name=rp
-w=2u
-l=36.6u
+w=1u
+l=17.83u
 model=rsil
 body=VSS
 spiceprefix=X
 b=0
 m=\{S\}}
 C {sg13g2_pr/rsil.sym} 20 270 0 0 {name=rn
-w=2u
-l=42.6u
+w=1u
+l=20.86u
 model=rsil
 body=VSS
 spiceprefix=X

@@ -51,8 +51,11 @@ MAGICRC = $(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUTS:%=$(LAYOUT)/%.gds)
 
+# magic exits 0 when its script stops on an error, so the old GDS is removed first and a
+# failed script leaves none behind
 $(LAYOUT)/%.gds: layout/%.tcl layout/floorplan.tcl
 	@mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$<: no $@ written" >&2; exit 1; }

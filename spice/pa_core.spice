@@ -47,7 +47,7 @@ xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
 * wiring selects (typical, the kit's high corner, its low corner)
 * gate: swrow's gate bus, and 2/S ohm and 1 fF a slice for the driver's route to it (about
 * 10 um of 0.6 um Metal2 a slice, not drawn yet)
-* plate: carray's drawn route down to swrow's pins, and 10.5/S ohm at typical for the wiring
+* plate: carray's drawn route down to swrow's pins, and 10.3/S ohm at typical for the wiring
 * inside swrow's slices (mean of its pull-up and pull-down sides), scaled to the other corners
 * by the drawn geometry's ratios
 * rails: swrow's VDD and VSS, both fed from both ends of the row, lumped for current spread
@@ -55,40 +55,40 @@ xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
 
 xrg_u0 gd_0 g_0 Rparasitic R={wired(0.791, 1.178, 0.588)}
 xcg_u0 g_0 VSS cparasitic C=8f
-xrb_u0 bs_0 bp_0 Rparasitic R={wired(3.077, 4.707, 2.222)}
+xrb_u0 bs_0 bp_0 Rparasitic R={wired(3.056, 4.682, 2.206)}
 xrg_u1 gd_1 g_1 Rparasitic R={wired(0.791, 1.178, 0.588)}
 xcg_u1 g_1 VSS cparasitic C=8f
-xrb_u1 bs_1 bp_1 Rparasitic R={wired(3.083, 4.704, 2.235)}
+xrb_u1 bs_1 bp_1 Rparasitic R={wired(3.062, 4.679, 2.219)}
 xrg_u2 gd_2 g_2 Rparasitic R={wired(0.791, 1.178, 0.588)}
 xcg_u2 g_2 VSS cparasitic C=8f
-xrb_u2 bs_2 bp_2 Rparasitic R={wired(3.200, 4.919, 2.306)}
+xrb_u2 bs_2 bp_2 Rparasitic R={wired(3.179, 4.894, 2.290)}
 xrg_u3 gd_3 g_3 Rparasitic R={wired(0.791, 1.178, 0.588)}
 xcg_u3 g_3 VSS cparasitic C=8f
-xrb_u3 bs_3 bp_3 Rparasitic R={wired(3.236, 4.962, 2.336)}
+xrb_u3 bs_3 bp_3 Rparasitic R={wired(3.215, 4.937, 2.320)}
 xrg_u4 gd_4 g_4 Rparasitic R={wired(0.791, 1.178, 0.588)}
 xcg_u4 g_4 VSS cparasitic C=8f
-xrb_u4 bs_4 bp_4 Rparasitic R={wired(3.326, 5.170, 2.372)}
+xrb_u4 bs_4 bp_4 Rparasitic R={wired(3.305, 5.145, 2.356)}
 xrg_u5 gd_5 g_5 Rparasitic R={wired(0.791, 1.178, 0.588)}
 xcg_u5 g_5 VSS cparasitic C=8f
-xrb_u5 bs_5 bp_5 Rparasitic R={wired(3.324, 5.149, 2.380)}
+xrb_u5 bs_5 bp_5 Rparasitic R={wired(3.303, 5.124, 2.364)}
 xrg_bi4 gd_6 g_6 Rparasitic R={wired(1.468, 2.098, 1.112)}
 xcg_bi4 g_6 VSS cparasitic C=4f
-xrb_bi4 bs_6 bp_6 Rparasitic R={wired(5.647, 9.230, 3.834)}
+xrb_bi4 bs_6 bp_6 Rparasitic R={wired(5.606, 9.180, 3.803)}
 xrg_bi2 gd_7 g_7 Rparasitic R={wired(2.550, 3.682, 1.919)}
 xcg_bi2 g_7 VSS cparasitic C=2f
-xrb_bi2 bs_7 bp_7 Rparasitic R={wired(8.421, 14.347, 5.536)}
+xrb_bi2 bs_7 bp_7 Rparasitic R={wired(8.338, 14.247, 5.473)}
 xrg_bi1 gd_8 g_8 Rparasitic R={wired(4.710, 6.941, 3.512)}
 xcg_bi1 g_8 VSS cparasitic C=1f
-xrb_bi1 bs_8 bp_8 Rparasitic R={wired(21.151, 32.628, 15.213)}
+xrb_bi1 bs_8 bp_8 Rparasitic R={wired(20.986, 32.428, 15.088)}
 xrg_bq4 gd_9 g_9 Rparasitic R={wired(1.468, 2.098, 1.112)}
 xcg_bq4 g_9 VSS cparasitic C=4f
-xrb_bq4 bs_9 bp_9 Rparasitic R={wired(5.804, 9.416, 3.961)}
+xrb_bq4 bs_9 bp_9 Rparasitic R={wired(5.763, 9.366, 3.930)}
 xrg_bq2 gd_10 g_10 Rparasitic R={wired(2.550, 3.682, 1.919)}
 xcg_bq2 g_10 VSS cparasitic C=2f
-xrb_bq2 bs_10 bp_10 Rparasitic R={wired(8.819, 14.890, 5.843)}
+xrb_bq2 bs_10 bp_10 Rparasitic R={wired(8.737, 14.790, 5.780)}
 xrg_bq1 gd_11 g_11 Rparasitic R={wired(4.710, 6.941, 3.512)}
 xcg_bq1 g_11 VSS cparasitic C=1f
-xrb_bq1 bs_11 bp_11 Rparasitic R={wired(21.151, 32.628, 15.213)}
+xrb_bq1 bs_11 bp_11 Rparasitic R={wired(20.986, 32.428, 15.088)}
 
 * switch row and array
 xrvdd VDD_SW vdd_row Rparasitic R={wired(0.0135, 0.0172, 0.0096)}

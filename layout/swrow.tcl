@@ -6,7 +6,7 @@ set nmos_ng 6
 set mos_l 0.13
 # the rsil is kept narrow because its body capacitance, which swings with the plate, goes with area
 set rsil_w 1.0
-set rsilp_l 17.83
+set rsilp_l 16.94
 set rsiln_l 20.86
 
 # wiring

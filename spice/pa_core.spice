@@ -91,7 +91,7 @@ xcg_bq1 g_11 VSS cparasitic C=1f
 xrb_bq1 bs_11 bp_11 Rparasitic R={wired(20.986, 32.428, 15.088)}
 
 * switch row and array
-xrvdd VDD_SW vdd_row Rparasitic R={wired(0.0135, 0.0172, 0.0096)}
+xrvdd VDD_SW vdd_row Rparasitic R={wired(0.0125, 0.0159, 0.0088)}
 xrvss vss_row VSS Rparasitic R={wired(0.031, 0.041, 0.021)}
 xrow g_11 g_10 g_9 g_8 g_7 g_6 g_5 g_4 g_3 g_2 g_1 g_0 bs_11 bs_10 bs_9 bs_8 bs_7 bs_6 bs_5 bs_4 bs_3 bs_2 bs_1 bs_0 vdd_row vss_row swrow
 xarray bp_11 bp_10 bp_9 bp_8 bp_7 bp_6 bp_5 bp_4 bp_3 bp_2 bp_1 bp_0 top VSS carray

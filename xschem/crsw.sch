@@ -7,8 +7,9 @@ E {}
 T {pmos 37.08u: a third of the 214 ohm unit. At ss_cold, over} 140 -40 0 0 0.25 0.25 {}
 T {10% to 90% swing, I/V varies 1.36:1 and dI/dV up to 3.23:1,} 140 -15 0 0 0.25 0.25 {}
 T {so the switch is not in triode over the whole swing} 140 10 0 0 0.25 0.25 {}
-T {rsil 1u wide, 17.83u and 20.86u: the rest of each side, less the} 140 80 0 0 0.25 0.25 {}
-T {20 ohm of drawn wiring, so up and down match at tt} 140 105 0 0 0.25 0.25 {}
+T {rsil 1u wide, 16.94u and 20.86u: the rest of each side, less the} 140 80 0 0 0.25 0.25 {}
+T {drawn wiring. The pull-up is 5% short of a match at tt, so up and} 140 105 0 0 0.25 0.25 {}
+T {down stay within 6.5% at every corner (8.3% at ss_cold before)} 140 130 0 0 0.25 0.25 {}
 T {nmos 18.54u: a fifth of the unit} 140 370 0 0 0.25 0.25 {}
 T {m=S: every cell is S unit devices, so delay and RC match} -200 510 0 0 0.25 0.25 {}
 N 20 -30 20 -80 {}
@@ -55,7 +56,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 20 110 0 0 {name=rp
 w=1u
-l=17.83u
+l=16.94u
 model=rsil
 body=VSS
 spiceprefix=X

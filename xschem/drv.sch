@@ -7,6 +7,8 @@ E {}
 T {weak long pull-up: delays only the falling edge,} -60 -200 0 0 0.3 0.3 {}
 T {pulse stretched to about 40%} -60 -170 0 0 0.3 0.3 {}
 T {fanout about 3 into the switch gate: fast edges keep am-pm low} 540 -200 0 0 0.3 0.3 {}
+T {pmos 0.8 of 2:1: the later nmos turn-on lengthens the pulse,} 540 -170 0 0 0.3 0.3 {}
+T {costs no am-pm at ss_cold and saves drive} 540 -140 0 0 0.3 0.3 {}
 T {m=S on every device, so the delay does not change with S} -60 240 0 0 0.25 0.25 {}
 T {wire loads} 900 -200 0 0 0.3 0.3 {}
 N -20 0 -20 50 {}
@@ -99,7 +101,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 450 50 2 0 {name=l6 sig_type=std_logic lab=b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=p3
 l=0.13u
-w=13.6u
+w=10.88u
 ng=4
 m=\{S\}
 model=sg13_lv_pmos

@@ -34,7 +34,7 @@ top                         output     joined top plates, to the off-chip L-matc
 Code interface
 --------------
 
-The sample clock runs at f_LO/10 (91.5 MHz, 10.93 ns). The codes are registered on its rising
+The sample clock runs at f_LO/7 (130.7 MHz, 7.65 ns). The codes are registered on its rising
 edge and reach the cells one clock later. Each magnitude is split into unary cells of 8 units,
 filled from the outside of the row inwards, and binary cells of 4, 2 and 1 units.
 
@@ -51,17 +51,17 @@ q_sgn       every Q cell                            q_s: LO270 when 0, LO90 when
 
 An idle cell holds its bottom plate at ground and ignores its sign. Reset clears every register,
 so every cell is idle. The codes should change on the falling clock edge, as the testbenches
-do. Routed with the kit's stock OpenROAD flow and timed at an 8 ns clock with the codes arriving
-half a period after the rising edge, the logic has 3.209 ns of setup slack (slow, 1.08 V,
+do. Routed with the kit's stock OpenROAD flow and timed at the 7.65 ns clock with the codes
+arriving half a period after the rising edge, the logic has 3.034 ns of setup slack (slow, 1.08 V,
 125 C) and 0.275 ns of hold slack (fast, 1.32 V, -40 C), with a 5% derate on every delay
 (logic, flow bench).
 
 Operating conditions
 --------------------
 
-Supply 1.08 to 1.32 V, temperature -40 to 125 C. The match is 6.15 nH with a coil Q of 15 in
-series from ``top``, then 8.89 pF to ground and the 50 ohm load, which presents about 9 ohm to
-the array.
+Supply 1.08 to 1.32 V, temperature -40 to 125 C. The match is 6.063 nH with a coil Q of 15
+(2.324 ohm) in series from ``top``, then 9.267 pF to ground and the 50 ohm load, which presents
+8.5 ohm to the array at 915 MHz with the tt array, centred on 1.05 times the 9 pF array.
 
 Performance
 -----------
@@ -122,17 +122,24 @@ Model
 
 The model takes each cell as its open-circuit output, a pulse of the LO frequency with the duty
 that its driver gives, behind the cell's switch resistance, and solves the switched array into
-the L-match at the fundamental for each code. At each corner it is built from three short
-simulations: DC sweeps of the extracted switch row in both states, an AC run of the extracted
-capacitor array, and one transient of the selectors, drivers and switch row with their outputs
-open. Under mismatch samples each run takes the kit's own draw. The model has no trim and no
-fitted term. It leaves out the switch while its gate moves, which is why it reads up to 0.43 dB
-high at the slow corners (design notes, Model).
+the L-match at the fundamental for each code. At each corner it is built from short simulations:
+one deck that sweeps the extracted switch row in both states and runs the selectors, drivers and
+switch row with their outputs open for both signs, on one draw of the row's mismatch, and an AC
+run of the extracted capacitor array. The model has no trim and no fitted term. It leaves out
+the switch while its gate moves, which is why it reads up to AGREE_MAX dB high at the slow corners
+(design notes, Model).
+
+INL and the plain ACLR come from the model, so they cover quantization and mismatch only. They
+leave out the whole circuit's amplitude-dependent bow and phase: the model bench's own stepped
+transient puts the transistors' diagonal codes 3, 8 and 16 BOW_TT LSB above the line
+through 0 and 31 at tt with AMPM_TT degrees of AM-PM, and BOW_SSCOLD LSB above it at ss_cold with
+AMPM_SSCOLD degrees. With these measured AM-AM and AM-PM applied, the ACLR is ACLR_AMPM_TT dB at tt and
+ACLR_AMPM_SSCOLD dB at ss_cold.
 
 The ACLR is that of 4096 QPSK symbols (seed 1) at 1 Msymbol/s with a root-raised-cosine pulse of
-roll-off 0.35, sampled at f_LO/10 and quantized to the 6-bit codes, with a seeded draw (seed 1)
-of the capacitor units' mismatch at the kit's sigma. The channels are 1.35 MHz wide and the
-adjacent ones sit at +-2 MHz. Quantization noise sets the figure.
+roll-off 0.35, sampled at the benches' f_LO/7 and quantized to the 6-bit codes, with a seeded
+draw (seed 1) of the capacitor units' mismatch at the kit's sigma. The channels are 1.35 MHz wide
+and the adjacent ones sit at +-2 MHz. Quantization noise sets the plain figure.
 
 Drawn core
 ----------
@@ -140,21 +147,29 @@ Drawn core
 =======  ==================  ==========================================================
 Block    Size                Contents
 =======  ==================  ==========================================================
-carray   215 um x 129.5 um   62 cap_cmim units of 9.8 um in common centroid, 38 dummies
-swrow    467 um x 64 um      62 switch slices, TopMetal rails, a tap stack in each slice
+carray   415 um x 130 um     62 cap_cmim units of 9.8 um in common centroid, 46 dummies,
+                             and every bottom-plate route down to swrow's pins
+swrow    467 um x 42.4 um    62 switch slices, TopMetal rails fed from both ends, a tap
+                             stack in each slice
 =======  ==================  ==========================================================
+
+carray sits on swrow's north edge, and each bp_k pin of one lies on the other's (same x, Metal3).
+The switch row runs west to east u0, u2, u4, bi4, bi2, bi1, bq1, bq2, bq4, u5, u3 and u1, with
+the binary cells under carray's middle columns.
 
 Both pass the kit's KLayout DRC and signoff's LVS (``signoff run signoff/carray.toml`` and
 ``signoff run signoff/swrow.toml``). carray holds each cell's capacitance to within 0.18% of its
 weight at three corners and 0.29% over ten mismatch seeds; swrow holds its pull-up and pull-down
-within 12% at tt, ss_cold and ff_cold. The routes between the blocks are not drawn yet.
+within 12% at tt, ss_cold and ff_cold. The gate routes from the drivers are not drawn yet
+(the drivers are schematics) and carry an estimate of 2/S ohm and 1 fF a slice.
 
 .. figure:: carray.png
 
-   carray: the plates (Metal5), the Metal3 lines and TopMetal1 buses of the bottom-plate routes,
-   and the TopMetal2 pins and top-plate strap.
+   carray: the plates (Metal5), the Metal3 lines, the TopMetal1 buses and drops of the
+   bottom-plate routes down to swrow's pins, the TopMetal2 drops of the binary cells and the
+   top-plate strap.
 
 .. figure:: swrow.png
 
    The west end of swrow, rails left out: u0's eight slices, each an NMOS and a PMOS below its
-   two rsil.
+   two 1 um rsil.

@@ -13,11 +13,11 @@ Design point
 ------------
 
 The array is 62 units of 145 fF (9.13 pF extracted at tt), driven through a constant-resistance
-switch of about 214 ohm a unit at tt, wiring included, into an off-chip L-match of 6.15 nH
-(Q = 15, 2.36 ohm) and 8.89 pF, centred on 1.05 C_tot for about 9 ohm at the array (8.5 ohm in
-the first circuit, Efficiency attempts). At ss_hot the unit is about 318 ohm (5.1 ohm for the
-array) and w R_u C_u is about 17 degrees. The drivers stretch each 25% LO pulse to about 40% of
-the period at tt.
+switch of about 210 ohm a unit at tt, wiring included, into an off-chip L-match of 6.063 nH
+(Q = 15, 2.324 ohm) and 9.267 pF, which presents 8.5 ohm at the array at 915 MHz with the tt
+array and is centred on 1.05 C_tot. At ss_hot the unit is about 300 ohm (4.8 ohm for the array)
+and w R_u C_u is about 16 degrees. The drivers stretch each 25% LO pulse to about 41% of the
+period at tt.
 
 Every device in psel, drv and crsw is a unit device with ``m={S}``, so a cell of S units is S
 parallel unit slices and its delay and RC product do not depend on S. The drawn gate buses, taps
@@ -35,22 +35,27 @@ The switch was sized from DC sweeps at ss, 1.08 V, -40 C with worst-case rsil, a
 review asked. The transistors take about a fifth (NMOS) and a third (PMOS) of the unit, so the
 unit's DC conductance (current over voltage, as the specification's ratio row reads it) changes
 little over the 10% to 90% swing. The transistors do not stay in triode over the whole swing at
-ss_cold, which shows in the incremental ratio below. The rsil is about 20 ohm a unit shorter
-than the first circuit's, because the drawn wiring adds about that much in series (Wiring
-resistance), and the transistors are 5% narrower (Efficiency attempts).
+ss_cold, which shows in the incremental ratio below. The rsil is 1 um wide, at the resistance
+that a 2 um wide one had, because its body capacitance swings with the output (Margin at the
+specification's conditions). It is about 20 ohm a unit shorter than the first circuit's, because
+the drawn wiring adds about that much in series (Wiring resistance), and the pull-up rsil is 5%
+shorter again, so that the pull-up and pull-down stay within 6.5% of each other at the four
+corners.
 
-=========  ========  ========  ==========  ==========  ============  ===========
-Side       MOS       rsil      g ratio tt  ss_cold     ss, bcs rsil  R tt, ohm
-=========  ========  ========  ==========  ==========  ============  ===========
-pull-up    37.08 um  36.6 um   1.12        1.36        1.52          194
-pull-down  18.54 um  42.6 um   1.08        1.31        1.52          192
-=========  ========  ========  ==========  ==========  ============  ===========
+=========  ========  ============  ==========  ==========  ============  ===========
+Side       MOS       rsil          g ratio tt  ss_cold     ss, bcs rsil  R tt, ohm
+=========  ========  ============  ==========  ==========  ============  ===========
+pull-up    37.08 um  1 x 16.94 um  1.13        1.39        1.54          188
+pull-down  18.54 um  1 x 20.86 um  1.08        1.31        1.52          192
+=========  ========  ============  ==========  ==========  ============  ===========
 
-Figures from a scratch DC sweep of one crsw unit (rsil 2 um wide, output 10% to 90% of VDD),
-without the wiring, which is linear and lowers the ratio of the whole cell. switch_dc prints the
-project's figure, the worst over all four cell sizes and both states, and the ratio of the
-incremental conductance dI/dV beside it (1.45 at tt and 3.21 at ss_cold, pending item
-g_ratio_incremental, review of the changed plan R4).
+Figures from switch_dc (``signoff sim``, crsw's schematic, output 10% to 90% of VDD, and the
+crossing from ``flow/crossings.toml``), without the wiring, which is linear and lowers the ratio
+of the whole cell. switch_dc prints the project's figure, the worst over all four cell sizes and
+both states. The specification's row reads DC conductance, so this chord ratio is the row's
+figure. The ratio of the incremental conductance dI/dV is printed beside it: 1.51 at tt, 3.23 at
+ss_cold and 5.37 at the ss MOS, best-case rsil crossing, where the transistors leave triode at
+the ends of the swing (review of the changed plan R4, review of the drawn core D10).
 
 Supply split at tt
 ------------------
@@ -243,10 +248,143 @@ swrow's wiring was cut (Drawn core). The last steps were taken there:
 A match that presents more resistance raises the output network's efficiency R_t / (R_opt +
 R_sw) and, at ss_hot, where R_sw is about 5 ohm, moves the output power toward its maximum
 (R_opt = 2 R_L + R_sw, about 9.8 ohm), so it costs nothing there and 0.07 dB at tt. It also
-lowers the array's current, and with it AM-PM. 9 ohm stays close to the specification's "about
-8 ohms". The targets that this work set itself beyond the specification (13% at ss_hot, 38 mW at
-tt, 2.5 degrees of AM-PM, a switch ratio within 1.5 at every crossing) are not all met; the
-figures of the chosen design are in the README.
+lowers the array's current, and with it AM-PM. 9 ohm lies outside the 7.5 to 8.5 ohm that the
+specification's "about 8 ohms" allows, so the next round took the match back to 8.5 ohm and
+found the efficiency in the circuit (Margin at the specification's conditions).
+
+Margin at the specification's conditions
+----------------------------------------
+
+The first drawn core met every row with the match presenting 9 ohm, typical wiring resistance
+at every corner, a flat estimate for the routes between swrow and carray, and mismatch run at
+tt only. The design is now held to the specification's own conditions:
+
+* the match presents 8.5 ohm at 915 MHz with the tt array and a coil Q of 15 (6.063 nH with
+  2.324 ohm, then 9.267 pF to ground and the 50 ohm load), inside the 7.5 to 8.5 ohm that
+  "about 8 ohms" allows, and still centred on 1.05 C_tot;
+* every Rparasitic in pa_core takes the interconnect corner that the corner's ``wiring``
+  parameter selects: the kit's high-resistance corner at ss_hot and ss_cold, typical at tt and
+  the low corner at ff_cold (Wiring resistance);
+* the bottom-plate routes between swrow and carray are drawn (Drawn core), and only the gate
+  routes from the drivers are still estimated, with 2/S ohm and 1 fF a slice;
+* swrow's VDD and VSS are fed from both ends of the row, and their lumped resistance stands in
+  pa_core;
+* mismatch is run at the corners where the rows are thinnest, ampm at ss_cold and fullcode at
+  ss_hot (Mismatch).
+
+Baseline
+   On the drawn routes, before any change of size (``signoff sim``, one corner a run), fullcode
+   at ss_hot gave 11.65% and 5.38 dBm with the match at 8.5 ohm, and 11.47% and 5.35 dBm with
+   the match re-centred for 8.0 ohm (5.968 nH with 2.287 ohm, then 9.686 pF). ampm at ss_cold
+   gave 2.58 degrees. At tt the core drew 38.5 mW. So the efficiency row was missed at ss_hot by 0.35
+   point, where the 9 ohm match had met it.
+
+Supply split at ss_hot
+   A scratch copy of fullcode at ss_hot (before the routes were drawn, 11.62%) with each driver
+   stage and the selectors on a supply of their own gave the split below. The switch supply
+   is split by hand: the power into the match (4.75 mW, of which 3.45 mW reaches the load),
+   conduction in about 5.3 ohm of switch and wiring (about 3.0 mW), and the charge shared
+   between the I and Q halves (0.5 C_tot V^2 f, 4.9 mW).
+
+   =========================================  =======  ==========
+   Term                                       mW       share
+   =========================================  =======  ==========
+   match (load 3.45, coil 1.30)               4.75     16%
+   switch and wiring conduction               3.0      10%
+   charge sharing between I and Q             4.9      16%
+   switch drain nodes, rsil bodies, plates    5.6      19%
+   driver last stage with the switch gates    6.73     23%
+   driver second stage                        2.55     9%
+   driver first stage                         0.61     2%
+   selectors                                  1.58     5%
+   logic                                      0.03     0.1%
+   =========================================  =======  ==========
+
+   About half the supply goes into capacitance that scales with the switch width: the gates, the
+   drains and the rsil bodies. The charge sharing is the floor of a quadrature array whose
+   halves switch 90 degrees apart, and no edge of one half meets an opposite edge of the other
+   for a pulse wider than a third of the period.
+
+AM-PM at ss_cold
+   The phase of the diagonal codes rises with amplitude (119.29, 119.63, 120.38 and 121.87
+   degrees for codes 3, 8, 16 and 31 on the baseline). A scratch copy with every switch
+   transistor replaced by an ideal switch and its on-resistance gave 0.58 degree, so about 2
+   degrees of the systematic AM-PM come from the switch transistors while they turn on, when
+   the transistor that turns on is still saturated and the top plate's current, which grows
+   with code, moves the edge. A faster gate edge or a wider transistor shortens that time, and
+   both cost driver power (attempts below).
+
+   Under mismatch the phase of each cell's own output was taken from the model's driver
+   transient (selectors, drivers and switch row, outputs open) over ten fixed-seed samples at
+   ss_cold. The spread is 0.8 to 1.2 degrees for the unary cells, 1.0 for bi2 and 2.2 for bi1.
+   The switch row adds nothing to it. In the selectors and drivers the largest terms are the
+   PMOS of the driver's second stage, which sets where the pulse starts, and its last stage,
+   then the selector's output PMOS and enable NAND: a 2 nm longer channel (the kit's sigma of
+   dl) in one of them moves the cell's phase by 0.49, 0.35, 0.21 and 0.22 degree. Code 3 is
+   made of bi2 and bi1 and bq2 and bq1 alone, so it moves the most.
+
+Attempts
+   Every change below was run in scratch copies of the baseline's decks, fullcode at ss_hot and
+   ampm at ss_cold, and the last rows at tt too.
+
+   ===  ========================================================  ========  ======  ========
+   #    Change                                                    ss_hot    Pout    AM-PM
+                                                                  eff, %    dBm     ss_cold
+   ===  ========================================================  ========  ======  ========
+   0    baseline, match at 8.5 ohm                                11.65     5.38    2.58
+   0a   baseline, match at 8.0 ohm                                11.47     5.35    .
+   1    last driver stage 15% narrower                            +0.15     5.37    +0.18
+   2    switch MOS 10% narrower, rsil 7% shorter (same unit)      +0.32     5.38    +0.50
+   3    switch MOS and last stage 10% wider, rsil 7% longer       -0.49     5.35    -0.32
+   4    second driver stage 20% narrower                          -0.10     5.30    +0.44
+   5    second-stage PMOS 1.5 times wider (pulse 59%)             -0.70     5.14    .
+   6    last-stage NMOS 1.5 times wider                           -0.25     5.37    -0.03
+   7    last-stage PMOS 1.3 times wider                           -0.27     5.35    +0.16
+   8    rsil 1 um wide at the same resistance                     +0.30     5.38    +0.13
+   9    rsil 0.7 um wide                                          +0.36     5.38    +0.16
+   10   rsil 0.5 um wide                                          +0.43     5.39    +0.22
+   11   8 with the rsil 10% shorter (unit lower)                  +0.71     5.54    .
+   12   8 with the rsil 20% shorter                               +1.17     5.72    .
+   ===  ========================================================  ========  ======  ========
+
+   Attempts 1 to 4 ran before the routes were drawn, on a baseline of 11.62% and 2.55 degrees,
+   and are given as differences. Every change that buys efficiency from the switch's or the
+   driver's width costs AM-PM at ss_cold, at 0.6 to 1.6 degrees a point. A lower unit
+   resistance (11, 12) buys the most, but the switch's conductance ratio at the ss MOS,
+   best-case rsil crossing then reaches 1.61 and 1.71, past the specification's 1.6. The rsil
+   1 um wide (8) was drawn (Drawn core): its body capacitance falls from 18.8 to 5.8 fF a unit,
+   and each of its heads keeps three contacts (Current density). Narrower ones were not taken,
+   because a 0.5 um head has one contact.
+
+   On the drawn 1 um rsil (11.92%, 5.36 dBm and 2.72 degrees) the last steps were:
+
+   ===  ========================================================  ========  ======  ========
+   #    Change                                                    ss_hot    Pout    AM-PM
+                                                                  eff, %    dBm     ss_cold
+   ===  ========================================================  ========  ======  ========
+   13   pull-up rsil 5% shorter                                   12.02     5.40    2.66
+   14   pull-up and pull-down rsil 5% shorter                     12.14     5.45    2.80
+   15   last driver stage 10% narrower                            12.03     5.36    2.90
+   16   13 with the last stage 5% narrower                        12.08     5.40    2.72
+   17   13 with the last-stage PMOS at 0.8 of 2:1 (chosen)        12.16     5.40    2.67
+   18   13 with the last-stage PMOS at 0.7 of 2:1                 12.23     5.39    2.85
+   ===  ========================================================  ========  ======  ========
+
+   The pull-up rsil was the longer side at the cold corners (8.3% at ss_cold), so shortening it
+   brings the sides closer there and costs nothing in AM-PM. A weaker last-stage PMOS turns the
+   switch's NMOS on later, which lengthens the pulse (50.1% at ss_hot, 41% at tt, 35% at
+   ff_cold) and cuts the driver's own power, while the PMOS turn-on, which sets the AM-PM, keeps
+   its speed. Attempt 17 is the design. Its figures on the extracted core at the four corners
+   are in the README; at ss_hot it gives 12.16% and 5.40 dBm, at tt 37.1 mW, and at ss_cold
+   2.67 degrees of AM-PM (``signoff sim``, one bench and one corner a run).
+
+   So the efficiency row is met again at the specification's conditions, with 0.16 point to
+   spare, and the targets set for this round beyond the specification are missed: 13% and
+   5.5 dBm at ss_hot, and 2.5 degrees of AM-PM at ss_cold. The total supply power at tt is
+   37.1 mW against the 38 mW target, and the switch ratio 1.39 at ss_cold against 1.5, so those
+   two are met. The analysis above says why the rest are out of reach with this architecture:
+   half the supply is capacitance that scales with the switch width, and the switch width is
+   bounded from below by AM-PM at ss_cold.
 
 Bench timing
 ------------
@@ -301,78 +439,113 @@ the previous Verilog parser.
 Drawn core
 ----------
 
+Floorplan
+   carray sits directly north of swrow, and each of carray's bp_k pins lies on swrow's bp_k pin
+   (same x, Metal3, on the shared edge). ``layout/floorplan.tcl`` holds what both scripts share:
+   the row's cell order, the slice pitch, the row height that places carray, the sheet and via
+   resistance of the three interconnect corners, and the Elmore sum used for every route. The
+   binary cells sit in the middle of the row under carray's binary columns, and the unary cells
+   whose two columns lie farthest apart sit at the ends, which keeps the worst route's R times S
+   lowest. West to east the row is u0, u2, u4, bi4, bi2, bi1, bq1, bq2, bq4, u5, u3 and u1.
+
 carray
    ``layout/carray.tcl`` draws 62 units of the kit's 9.8 um cap_cmim on a 12 um pitch, a core of
-   16 columns by 4 rows inside a ring of 44 dummies, with 2 more dummies in the core, 215 um by
-   129.5 um. Each unary cell fills one column and its mirror, with its plates joined on Metal5,
-   so that none of its routes passes under another cell's plate. A Metal3 line leaves each
-   column's southmost plate for a TopMetal1 bus under the ring, and a TopMetal2 stub joins each
-   bus to its pin on the south edge. Every cell's centroid is at the centre of the core except
-   bi1's and bq1's. Those two units sit side by side in the south row, mirrored about the centre
-   line, each 19.0 um from the centre (6 um to the side and 18 um south). The dummies have both
-   plates on VSS and LVS drops them. The first drawing ran one Metal4 line a unit under the
-   other cells' plates and loaded each unit with 27 fF, which cost about 1 mW and 0.12 dB at tt.
-   The present one loads the unary units with 7.7 to 8.9 fF and the binary ones with 11.3 to
-   17.0 fF (``signoff sim signoff/carray.toml weights``), 0.59 pF in all against 1.64 pF. Each
-   cell's capacitance to top is within 0.18% of S/62 of the total at tt, ss_hot and ff_cold, and
-   within 0.29% over ten mismatch seeds (``signoff run signoff/carray.toml``).
+   16 columns by 4 rows inside a ring of 44 dummies, with 2 more dummies in the core. Each unary
+   cell fills one column and its mirror, with its plates joined on Metal5, so that none of its
+   routes passes under another cell's plate. A Metal3 line leaves each column's southmost plate
+   for a TopMetal1 bus under the ring, the binary buses north of the unary ones. Each bus runs to
+   its pin over swrow: the unary drops on TopMetal1, 8 um wide, and the binary drops on
+   TopMetal2, across the unary buses, with TopVia2 at both ends. bi1's and bq1's lines run
+   straight down on Metal3. The block is 415 um by 130 um, centred over the row. Every cell's
+   centroid is at the centre of the core except bi1's and bq1's. Those two units sit side by
+   side in the south row, mirrored about the centre line, each 19.0 um from the centre (6 um to
+   the side and 18 um south). The dummies have both plates on VSS and LVS drops them.
+
+   Each route is sized so that load a unit times 220 ohm plus R times S times 160 fF (R_u and
+   C_u at ss_hot) is the same in every cell, at the mean of the typical and the high-resistance
+   corner. The cells then agree within 0.30 ps at typical, 0.23 ps at the high corner and 0.56 ps
+   at the low one. The routes load the unary units with 7.7 to 9.9 fF and the binary ones with
+   10.4 to 16.0 fF (``signoff sim signoff/carray.toml weights``), 0.60 pF in all, where the
+   first drawing had 1.64 pF and the previous one 0.59 pF inside carray with an estimated
+   0.19 pF between the blocks. Each cell's capacitance to top is within 0.20% of S/62 of the total
+   at tt, ss_hot and ff_cold, and within 0.37% over ten mismatch seeds (``signoff run
+   signoff/carray.toml``).
 
 swrow
-   ``layout/swrow.tcl`` draws 62 identical unit slices in one row at a 7.54 um pitch, the cells
-   west to east as u0 to u5, bi4, bi2, bi1, bq4, bq2 and bq1, each cell's pins at its centre
-   (in_k south, bp_k north), 467 um by 64 um. The drain bars join the slices of a cell, as
-   ``m=S`` does in crsw, so LVS compares the row with crsw itself. VDD is a TopMetal1 strip of
-   22.4 um over the PMOS. VSS is a TopMetal1 band over the NMOS, joined in every slice to a
-   TopMetal2 strip of 27 um. Every slice has its own tap stacks, so the tap resistance is
-   exactly proportional to 1/S. The supply bars and tap stacks sit beside the drain bars, not
-   over them, and the sources take Metal2 only over the top of each finger (the generator's
-   ``viadrn 0``), because Metal2 along a finger couples each source stripe to both of its drain
-   neighbours. The switching nets carry 1.60 pF of wiring (dp 0.61, dn 0.46, gates 0.46,
-   outputs 0.17 pF), against 2.27 pF in the first drawing, and about 0.75 pF of it is inside the
-   device generators' own Metal1 stripes and gates. The first drawing also painted two rail
-   strips over the resistors that no tap reached: they floated, coupled to every plate below
-   them and slowed the transient, and are no longer drawn.
+   ``layout/swrow.tcl`` draws 62 identical unit slices in one row at a 7.54 um pitch, each cell's
+   pins at its centre (in_k south, bp_k north), 467 um by 42.4 um. The drain bars join the slices
+   of a cell, as ``m=S`` does in crsw, so LVS compares the row with crsw itself. VDD is a
+   TopMetal1 strip over the PMOS and a TopMetal2 strip above it (15.6 to 34.0 um), joined by
+   TopVia2 in every slice. VSS is a TopMetal1 band over the NMOS and a TopMetal2 strip of
+   10.6 um. Both rails have pins at both ends of the row, so the farthest slice is half the row
+   from a feed: 0.150 ohm end to end on VDD and 0.373 ohm on VSS at typical, which pa_core
+   carries as 0.0125 and 0.031 ohm lumped (a twelfth, for current spread evenly along a row fed
+   from both ends). The single VDD strip of the previous drawing was 0.38 ohm end to end, fed
+   from one end. Every slice has its own tap stacks, so the tap resistance is exactly
+   proportional to 1/S. The supply bars and tap stacks sit beside the drain bars, not over them,
+   and the sources take Metal2 only over the top of each finger (the generator's ``viadrn 0``),
+   because Metal2 along a finger couples each source stripe to both of its drain neighbours.
+
+   The switching nets carry 1.66 pF of wiring (dp 0.56, dn 0.45, gates 0.46, outputs 0.19 pF),
+   against 2.27 pF in the first drawing. Most of what is left is inside the device generators:
+   their 0.26 um Metal1 stripes at 0.25 um spacing give 0.435 fF a source-drain gap, 5.2 fF a
+   unit on dp and 2.6 fF on dn. The first drawing also painted two rail strips over the
+   resistors that no tap reached: they floated, coupled to every plate below them and slowed the
+   transient, and are no longer drawn.
 
 Current density
    At the ff_cold full-code current (19.7 mA average, 150 mA peak for the row) against the
    SG13G2 Process Specification's limits, section Maximum Current Densities, halved for 125 C,
    every bar, rail and via of swrow stays within the limit on the average current, the worst
    being the NMOS source Metal1 stripe of the generator (70%) and the dn bar (90%). The rails
-   and the output bus also stay within it at the peak (TopMetal1 at 6.7 of 7.5 mA/um); some
-   Metal1 and Via1 parts inside the slice exceed the halved limit only at the peak of each edge.
+   stay within it at the peak too, with each end feeding half the row (TopMetal1 1.34 and
+   TopMetal2 2.18 of 7.5 and 8.0 mA/um); some Metal1 and Via1 parts inside the slice exceed the
+   halved limit only at the peak of each edge. Each 1 um rsil head has three contacts. A unit
+   carries 0.32 mA on average and 2.4 mA at the peak, so a contact carries 0.106 mA on average,
+   71% of the halved limit, and 0.81 mA at the peak of an edge.
 
 Wiring resistance
 -----------------
 
 The extraction keeps only capacitance, so pa_core carries the wiring resistance as the kit's
-Rparasitic, computed from the drawn geometry with the kit's typical sheet and via resistance
-(Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq; Via1 to Via4
-9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a cut; from the kit's interconnect technology file and
-Magic extraction rules). Each layout script prints its own figures.
+Rparasitic, computed from the drawn geometry. The kit's Rparasitic has no process corner, so
+each value is written three times, ``R={wired(typical, high, low)}``, and the corner's
+``wiring`` parameter picks one: the kit's high-resistance interconnect at ss_hot and ss_cold,
+typical at tt and the low one at ff_cold. Typical sheet and via resistance come from the kit's
+interconnect technology file (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018, TopMetal2
+0.011 ohm/sq; Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a cut), the high and low
+ones from the corners of the kit's Magic extraction rules (Via1 to Via4 20 and 5 ohm, for
+example). Each layout script prints its own figures.
 
-======  =============  ===========  ===========  =====================
-Cell    carray route   swrow gate   swrow taps   total in pa_core
-        R times S      R times S    up, down     plate, gate (ohm)
-======  =============  ===========  ===========  =====================
-u0..u5  14.2 to 15.9   4.33         1.76, 2.98   3.58 to 3.80, 0.79
-bi4     10.5           3.87         1.76, 2.98   6.27, 1.47
-bi2     8.3            3.10         1.76, 2.98   11.39, 2.55
-bi1     7.2            2.71         1.76, 2.98   21.69, 4.71
-bq4     11.3           3.87         1.76, 2.98   6.45, 1.47
-bq2     8.4            3.10         1.76, 2.98   11.47, 2.55
-bq1     8.5            2.71         1.76, 2.98   22.99, 4.71
-======  =============  ===========  ===========  =====================
+======  ===================  ================  ============================================
+Cell    carray route R, ohm  swrow gate R*S,   pa_core plate R, ohm
+        typical, high, low   typical, high     typical, high, low
+======  ===================  ================  ============================================
+u0      1.76, 2.34, 1.38     3.30, 5.40        3.06, 4.68, 2.21
+u5      2.01, 2.78, 1.54     3.30, 5.40        3.30, 5.12, 2.36
+bi4     3.02, 4.50, 2.15     3.90, 6.10        5.61, 9.18, 3.80
+bi2     3.17, 4.88, 2.16     3.40, 5.51        8.34, 14.25, 5.47
+bi1     10.65, 13.69, 8.47   2.91, 4.94        20.99, 32.43, 15.09
+bq4     3.18, 4.68, 2.27     3.90, 6.10        5.76, 9.37, 3.93
+bq2     3.57, 5.42, 2.47     3.40, 5.51        8.74, 14.79, 5.78
+bq1     10.65, 13.69, 8.47   2.91, 4.94        20.99, 32.43, 15.09
+======  ===================  ================  ============================================
 
-The plate resistance in pa_core is carray's route, 4/S ohm for the route from swrow to carray
-(not drawn; TopMetal1 sized for equal R times S, with 3 fF a unit) and 10.5/S ohm for the wiring
-inside swrow's slices. A resistance extraction of swrow's first drawing at tt, run once outside
-CI, put that wiring at 4.0 to 5.6 ohm a unit on the pull-up side and 6.4 to 8.0 ohm on the
-pull-down side; the redraw added about 1.0 and 3.3 ohm and 2.4 ohm to both, from the drawn
-geometry, so the sides are about 8.2 and 12.9 ohm. pa_core carries their mean, so the whole
-circuit does not see the 4.7 ohm between the sides, about 2% of the unit. The gate resistance is
-swrow's gate bus and 2/S ohm for the route from the driver (not drawn). carray sets each route's
-R times S from its load, so that load times 220 ohm plus R times S times 160 fF agrees within
-0.12 ps in every cell but bi2 and bq2 (0.7 to 0.9 ps more).
+The plate resistance in pa_core is carray's route down to swrow's pin and 10.3/S ohm for the
+wiring inside swrow's slices at typical, scaled to the high and low corners by the drawn
+geometry's own ratios (1.80 and 0.64). That 10.3/S comes from a resistance extraction of swrow's
+first drawing at tt (4.0 to 5.6 ohm a unit on the pull-up side, 6.4 to 8.0 ohm on the
+pull-down side), with the later redraws' changes added from the drawn geometry: the pull-up and
+pull-down sides are about 8.0 and 12.9 ohm, and pa_core carries their mean. swrow's own print
+from the drawn geometry, which leaves out the diffusion contacts, reads lower (R times S 4.2 up
+and 7.7 down at typical). A resistance extraction of the present row with Magic's extresist at
+the three corners, run once outside CI, gave 14.5 and 18.1 ohm times S for S = 8 at typical,
+but it counts every contact array as one cut and the rsil's own head contacts, which the rsil
+model already carries, so it is an upper bound and was not used. The gate resistance is
+swrow's gate bus (4.33, 3.87, 3.10 and 2.71 ohm times S at typical for S = 8, 4, 2, 1, from the
+first drawing's extraction, above the drawn figures in the table) and 2/S ohm for the route
+from the driver, which is not drawn yet and also carries an estimated 1 fF a slice. carray sets
+each route's R times S from its load (Drawn core).
 
 Extraction in the whole circuit
 -------------------------------
@@ -381,8 +554,12 @@ Magic extracts swrow finger by finger: 1116 transistors and 124 rsil. Simulated 
 fullcode run at tt took 452 s against 67 s for the schematic. flow/merge_parallel.py merges the
 devices that share all their nodes and parameters into one with ``m`` (96 devices), and drops
 the floating nets that Magic reports on the rsil bodies, whose substrate capacitance the kit's
-rsil model already carries (39% of the extracted capacitance, so the netlist keeps more than half
-of it, as signoff asks). Those floating nets alone halved the transient's speed. The merged
+rsil model already carries (21% of the extracted capacitance with the 1 um rsil, so the netlist
+keeps more than half of it, as signoff asks). The merge fails unless every net that it drops is
+an rsil body: each floating net is matched to the rsil whose ends it couples to most, at least
+80% of its capacitance must go to that rsil's nodes, and every rsil must get exactly one body
+for each of its devices. On the present row the bodies put 91.4% to 94.2% of their capacitance
+on their own rsil. Those floating nets alone halved the transient's speed. The merged
 netlist is swrow's ``extracted`` netlist in signoff/dubscpa.toml, and signoff checks it against
 the schematic.
 
@@ -396,105 +573,140 @@ redrawn carray and swrow bring the extracted core back by about 1.5 mW at tt.
 Mismatch
 --------
 
-``signoff sim signoff/dubscpa.toml switch_dc ampm --corner tt --samples 10`` ran ten
-fixed-seed mismatch samples of the extracted core at tt, outside CI, before swrow's last redraw
-(which changed only its wiring).
+The kit's MOS mismatch library divides the threshold and mobility terms (delvto, factuo) by
+sqrt(m w l), so a device made with ``m={S}`` draws those terms correctly for its whole area.
+Only dw and dl, absolute (4 nm and 2 nm), are drawn once for all m copies, where the silicon
+has S slices with a draw each. So the m={S} selectors and drivers and the merged switch row
+overstate only the width and length terms, and only for cells of more than one unit. Those terms
+are what the unary cells' spread is made of: in the model's driver transient at ss_cold, ten
+fixed-seed samples spread each cell's own phase by 1.18, 0.97 and 0.78 degrees (u0 to u2) with
+m={S}, and by 0.52, 0.46 and 0.57 degrees with every slice its own instance, while bi1, a single
+unit, spread 2.24 and 2.38 degrees. The switch row's own mismatch moves no cell's phase
+measurably. The 1- and 2-unit cells, which code 3 uses alone, have the least device area and
+set the spread of AM-PM.
 
-====================================  =========  ======  =======  ==========
-Figure                                Nominal    Mean    Worst    Sigma
-====================================  =========  ======  =======  ==========
-AM-PM, codes 3 to 31, degrees         1.81       1.86    2.71     0.58
-phase of code 31, degrees             -160.24    -160.2  -159.8   0.35
-amplitude of code 31, V               0.739      0.740   0.735    0.0035
-switch conductance ratio (switch_dc)  1.105      1.112   1.116    0.0034
-pull-up against pull-down, %          0.04       0.72    1.33     0.35
-====================================  =========  ======  =======  ==========
+The runs below are ``signoff sim signoff/dubscpa.toml ampm --corner ss_cold --samples 10`` and
+``signoff sim signoff/dubscpa.toml fullcode --corner ss_hot --samples 10`` on the design of
+Margin at the specification's conditions (attempt 17), outside CI.
 
-Every sample holds the 3 degree row at tt. The draw overstates the mismatch of the switches,
-drivers and selectors: each cell of psel and drv is S copies made with ``m={S}``, and the merged
-swrow extraction is one device a cell's side, so each cell gets one draw where the silicon has
-S times 12 or 6 independent fingers (about a factor sqrt(S ng), 3 to 14). carray's units are
-drawn one by one, so its draw is the kit's own (``signoff run signoff/carray.toml`` holds each
-cell's weight within 0.29% over ten seeds).
+==============================================  =========  ======  ==============  ========
+Figure                                          Nominal    Mean    Range           Sigma
+==============================================  =========  ======  ==============  ========
+AM-PM at ss_cold, codes 3 to 31, degrees        2.67       3.15    2.24 to 3.95    0.64
+phase of code 3 at ss_cold, degrees             122.12     122.1   120.8 to 123.8  1.00
+phase of code 31 at ss_cold, degrees            124.80     124.9   124.3 to 125.6  0.40
+efficiency at ss_hot, %                         12.16      12.15   11.98 to 12.43  0.13
+output power at ss_hot, dBm                     5.40       5.40    5.32 to 5.52    0.057
+supply power at ss_hot, mW                      28.52      28.52   28.42 to 28.65  0.066
+pulse width at ss_hot, %                        50.1       50.2    49.5 to 50.8    0.41
+==============================================  =========  ======  ==============  ========
+
+Five of the ten samples miss 3 degrees of AM-PM at ss_cold (3.54, 3.60, 3.92, 3.95 and 3.58),
+as six of ten did on the previous design, and one misses 12% efficiency at ss_hot (11.98%).
+The specification's rows hold at the nominal corners, and neither row is set on mismatch; the
+margin targets under mismatch are listed as missed in ``signoff/pending``.
+FAITHFUL_PLACEHOLDER
+Reducing the spread needs more device area or longer channels in the small cells' selectors
+and drivers, at the same delay as the other cells. The largest terms are PMOS, and a 2 nm
+longer channel in the driver's second-stage PMOS, its last-stage PMOS, the selector's enable
+NAND and output PMOS moves a cell's phase by 0.49, 0.35, 0.22 and 0.21 degree (scratch runs of
+the driver transient, one device at a time). Four times the area in bi1's and bq1's selector and
+first two driver stages, with a dummy load that keeps their delay, would take the threshold term
+of those two cells down by half for about 0.2 mW more at tt; across all the 1- and 2-unit cells
+it would cost about 1 mW, which the efficiency row at ss_hot cannot spare. It was not built.
+
+carray's units are drawn one by one, so its draw is the kit's own (``signoff run
+signoff/carray.toml`` holds each cell's weight within 0.37% over ten seeds).
 
 Crossings
 ---------
 
 ``make crossings`` runs switch_dc and fullcode at the crossings that the specification's ranges
-allow beyond the four locked corners. It was run once on the final design with the extracted
-core, outside CI (``signoff sim flow/crossings.toml``). Every figure holds its row; the switch's
-ratio at the ss MOS, best-case rsil crossing is 1.52 for crsw alone, within the 1.6 row but past
-the 1.5 that this work aimed at.
+allow beyond the four locked corners, with the interconnect corner that follows the passives.
+It was run once on the final design with the extracted core, outside CI (``signoff sim
+flow/crossings.toml``). Every figure holds its row. The switch's ratio at the ss MOS, best-case
+rsil crossing is 1.54 for crsw alone, within the 1.6 row but past the 1.5 that this work aimed
+at; the unit resistance that a shorter rsil would buy (attempts 11 and 12) would take it past
+1.6.
 
 ==============================  ========  =========  =========  ==========  =========
 Corner                          g ratio   r diff, %  Pout, dBm  Efficiency  Pulse, %
 ==============================  ========  =========  =========  ==========  =========
-ss MOS, bcs passives, 1.08 V,   1.52      11.9       6.54       14.9%       43.9
+ss MOS, bcs passives, 1.08 V,   1.54      10.3       6.69       15.9%       45.6
 -40 C
-ff MOS, wcs passives, 1.32 V,   1.06      5.8        7.99       13.3%       34.5
+ff MOS, wcs passives, 1.32 V,   1.06      9.2        8.03       14.0%       35.1
 -40 C
-ff MOS, bcs passives, 1.08 V,   1.08      8.0        5.99       12.6%       41.6
+ff MOS, bcs passives, 1.08 V,   1.09      11.2       6.21       13.7%       42.5
 125 C
 ==============================  ========  =========  =========  ==========  =========
 
-The ss MOS with best-case rsil crossing is still the worst for the switch, with the pull-up and
-pull-down unit resistances 11.9% apart for crsw alone against the plan's 12% budget; the drawn
-wiring adds about 4.7 ohm to the pull-down side, which brings the whole cell to about 9%.
+The fast MOS at low supply and 125 C with best-case rsil is now the worst for the pull-up against
+the pull-down (11.2% for crsw alone, against the plan's 12% budget), because the pull-up rsil is
+5% shorter than a match at tt would need.
 
 Model
 -----
 
 The model (dubscpa/model.py) treats every cell as its own open-circuit output E_k behind a
 resistance R_k, so the array is linear at the fundamental and each code's load phasor is one
-nodal solve, Y V = sum_k E_k / (R_k + R_route,k) at bp_k. Its inputs come from three short
-simulations at the corner, run by the bench itself: DC sweeps of the extracted switch row in
-both states (R_k is the chord over the first 20% of the swing from the cell's own rail, where an
-on switch works), an AC run of the extracted carray that gives its 13-node admittance at 915 MHz,
-and one 3.3 ns transient of the selectors, drivers and switch row with every cell enabled and
-the outputs open, whose third period gives each cell's E_k and duty D_k. An active cell's R_k is
-D_k R_up + (1 - D_k) R_down. pa_core's route resistances and plate capacitances and the
-harness's match are read from their netlists. Nothing is trimmed.
+nodal solve, Y V = sum_k E_k / (R_k + R_route,k) at bp_k. Its inputs come from block simulations
+at the corner, run by the bench itself. One deck (benches/model_blocks.spice) sweeps the
+extracted switch row in both states, with the gates and outputs held by switches (R_k is the
+chord over the first 20% of the swing from the cell's own rail, where an on switch works), then
+opens them and runs the selectors, drivers and switch row with every cell enabled and the
+outputs open, for both signs, so the LO180 and LO90 paths and the sign gates enter the model.
+The third period of each transient gives every cell's E_k and duty D_k. An active cell's R_k is
+D_k R_up + (1 - D_k) R_down. An AC run of the extracted carray gives its 13-node admittance at
+915 MHz. pa_core's route resistances at the run's interconnect corner, its rails and gate loads,
+and the harness's match are read from their netlists. Nothing is trimmed.
 
-Against the full-code transient that the same bench runs on the extracted core (the model
-bench in the CI run of 2026-12-21 on commit 8851df4):
+The sweeps and the transients share one deck so that a mismatch sample draws the switch row
+once: a scratch copy with sample 1's header repeated the pull-up sweep after both transients
+and matched the first sweep to 5e-11. The array stays a deck of its own, because every AC
+analysis in the joined circuit would need a full operating point of the selectors and drivers.
+KLU failed the operating point of the joined deck with the forcing switches in place and fell
+back to gmin and source stepping at every point (about six minutes a run), so that deck uses
+ngspice's Sparse solver.
 
-=========  ===================  ========================  ==========
-Corner     Model Pout, dBm      Transistors Pout, dBm     agree_db
-=========  ===================  ========================  ==========
-tt         7.45                 7.30                      0.15
-ss_hot     5.94                 5.55                      0.39
-ss_cold    6.82                 6.40                      0.43
-ff_cold    8.12                 8.17                      0.05
-=========  ===================  ========================  ==========
+The bench also runs a stepped transient of the diagonal codes 3, 8, 16 and 31 on the extracted
+core at its own corner (benches/model_codes.spice), with each code held 6 LO periods and the
+last one measured. Against 7-period holds at tt this moved the amplitudes by 0.013 to 0.033 dB
+and the phases by at most 0.052 degree. The code-31 window gives agree_db, the full-code row,
+and the other codes the model's error against the transistors, each side against its own line
+through 0 and 31 and its own phase at code 31 (the CI run, below).
 
-The model reads high where the switch is slowest. A scratch copy of the bench's full-code deck
-at ss_cold (8-period hold), saving more nodes, put the bottom plates of u0, u3, bi4 and bi1
-within 1% of the model's amplitudes, but u0's phase 3.2 degrees earlier in the model than in the
-transistors, against 0.6 degree for u3, and the top plate 4.3% high. A scratch version of the
-model that solves 15 harmonics and iterates each switch to the resistance that dissipates the
-same power over its drop waveform, from DC sweeps widened to -30% and 130% of VDD, moved the
-four figures by at most 0.02 dB. The conductance's dependence on voltage is therefore not the
-cause. The likely cause, not tested by a run of its own, is what the model leaves out: the
-switch while its gate moves, when the turning-on transistor is still in saturation, the same
-mechanism that sets the AM-PM (Failures and fixes, AM-PM at ss_cold). Its edges are slowest at
-the slow corners. The row is met with 0.07 dB to spare at ss_cold.
+MODEL_TABLE
+
+The model reads high where the switch is slowest, and its amplitude is nearly linear in code
+(its bow is under 0.01 LSB) while the transistors' codes 3, 8 and 16 stand above the line. A
+scratch copy of the full-code deck at ss_cold (8-period hold), saving more nodes, put the bottom
+plates of u0, u3, bi4 and bi1 within 1% of the model's amplitudes, but u0's phase 3.2 degrees
+earlier in the model than in the transistors, against 0.6 degree for u3, and the top plate 4.3%
+high. A scratch version of the model that solves 15 harmonics and iterates each switch to the
+resistance that dissipates the same power over its drop waveform, from DC sweeps widened to
+-30% and 130% of VDD, moved the four figures by at most 0.02 dB. The conductance's dependence on
+voltage is therefore not the cause. The likely cause, not tested by a run of its own, is what
+the model leaves out: the switch while its gate moves, when the turning-on transistor is still in
+saturation, the same mechanism that sets the AM-PM (Margin at the specification's conditions).
+A block run that forces each cell's plate against a sinusoidal top plate at the code's
+amplitude could put it in the model; it was not built.
 
 INL runs the same model over the 63 codes of I at Q = 0, against the end-point line through -31
-and +31. Nominal at tt it is 0.011 LSB; over the row's 10 fixed-seed samples at tt it is 0.021
-to 0.066 LSB (``signoff sim signoff/dubscpa.toml model_inl``, and the same in the CI run). The
-samples take the kit's mismatch in the carray units, one by one, and in the merged switch row
-and the m={S} selectors and drivers, one draw a cell, which overstates theirs. model_inl
-simulates only the I cells' selectors and drivers, which brings a sample from about 20 to 13 CPU
-seconds. Leaving the Q devices out of the netlist changes which random numbers each device
-draws, so the same seeds gave 0.014 to 0.051 LSB with every cell simulated.
+and +31, with the row's 10 fixed-seed samples at tt. The samples take the kit's mismatch in the
+carray units, one by one, and in the merged switch row and the m={S} selectors and drivers,
+whose width and length terms are drawn once a cell (Mismatch). model_inl simulates only the I
+cells' selectors and drivers, which never see a Q code. INL covers mismatch and quantization
+only, because the model leaves out the transistors' bow.
 
 ACLR is that of a 1 Msymbol/s QPSK signal with a root-raised-cosine pulse (roll-off 0.35, 32
-symbols long, 4096 symbols of seed 1) sampled at f_LO/10, quantized to the 6-bit codes and sent
-through the model with a seeded draw of the units' capacitance (sigma 1% over the square root of
-the area in um^2, the kit's cap_cmim mismatch, seed 1), in 1.35 MHz channels at +-2 MHz. It is
-53.4 dB at every corner, the same as ideal quantization alone (53.4 dB in the pytest case), so
-quantization noise sets it. White quantization noise would give 54.9 dB. The rounding error of a
-signal oversampled 91 times is not white and stands about 1.5 dB higher next to the channel.
+symbols long, 4096 symbols of seed 1) sampled at the benches' f_LO/7, quantized to the 6-bit codes
+and sent through the model with a seeded draw of the units' capacitance (sigma 1% over the
+square root of the area in um^2, the kit's cap_cmim mismatch, seed 1), in 1.35 MHz channels at
++-2 MHz. Quantization noise sets it. The rounding error of a signal oversampled this much is not
+white and stands about 2.7 dB above white noise next to the channel (1.5 dB at f_LO/10, where the
+pytest case holds it). The bench prints a second figure, aclr_ampm_db, with the transistors'
+gain at the diagonal codes (amplitude and phase, interpolated linearly in magnitude and held
+below code 3) applied to every sample.
 
 Logic bench and flow
 --------------------
@@ -508,11 +720,13 @@ One run takes about 25 CPU seconds, most of it compiling the Verilator model.
 
 The kit's stock OpenROAD flow places and routes code_logic on a 95 um square die with a 60 um
 core, the least that the stock power grid's TopMetal1 straps accept (PDN-0185 below it): 49
-standard cells, 14 of them flip-flops, and 678 fillers. The clock is constrained at 8 ns against
-the 10.93 ns sample period, the codes arrive half a period after the rising edge, the outputs
-have half a period, and every delay carries a 5% derate. On the routed layout with the flow's
-extracted parasitics the worst setup slack is 3.209 ns (slow, 1.08 V, 125 C) and the worst hold
-slack 0.275 ns (fast, 1.32 V, -40 C), with no detailed-route DRC or antenna violation
+standard cells, 14 of them flip-flops, and 678 fillers. The clock is constrained at the
+benches' sample period, f_LO/7 (7.650 ns), and the flow script refuses a constraint that differs
+from the period that dubscpa/stimulus.py gives the benches by 1 ps or more. The codes arrive
+half a period after the rising edge, the outputs have half a period, and every delay carries a
+5% derate. On the routed layout with the flow's extracted parasitics the worst setup slack is
+3.034 ns (slow, 1.08 V, 125 C) and the worst hold slack 0.275 ns (fast, 1.32 V, -40 C), with no
+detailed-route DRC or antenna violation
 (``make flow``, and the flow bench under ``signoff sim``). The flow and the final timing read
 the kit's Liberty, which is newer than the platform's copy, and the tracks follow the tech LEF's
 pitches. One run takes about 1.5 CPU minutes.

@@ -6,8 +6,8 @@ specification and the plan. Each finding below is a failing case worked by hand 
 plan, its severity, what was changed, and the testbench or run that now covers it. A second
 review of the plan added findings 12 to 14, which were also worked by hand and not simulated
 by the reviewers. Where a finding is not covered yet, the table says so, and the open item
-stands in ``signoff/pending``. Two later reviews follow the first table: one of the first whole
-circuit, and one of the changes that it led to.
+stands in ``signoff/pending``. Three later reviews follow the first table: one of the first whole
+circuit, one of the changes that it led to, and one of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +246,8 @@ unit, a script over about 170 wiring slips and a hand calculation of the match's
      - medium
      - switch_dc judges the chord conductance, current over the voltage across the unit, which
        sets the source's amplitude at each point of the swing. It prints the incremental ratio
-       beside it, and the reading is listed as open (pending item g_ratio_incremental).
+       beside it. The review of the drawn core (D10) settled the reading: the specification's
+       model sentence reads DC conductance, so the chord ratio is the row's figure.
      - switch_dc (g_inc_ratio).
    * - R5
      - The hold was set on the step from zero to full code only, and not at ff_cold. After
@@ -269,3 +270,110 @@ unit, a script over about 170 wiring slips and a hand calculation of the match's
        0.45 degree of AM-PM at ss_cold (design notes, Efficiency attempts).
      - function rows.
 
+
+Review of the drawn core
+------------------------
+
+The first drawn core (carray and swrow extracted, every row signed off) was reviewed by running
+its CI in a fresh clone, fullcode at ss_hot with the match moved, ampm at ss_cold with ten
+fixed-seed mismatch samples and switch_dc at four corners, and by reading the layout scripts,
+the extraction merge, pa_core, the model and its benches, the logic bench and the flow. Every
+fix below was then run as the last column says; the figures are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The harness presented 9.0 ohm to the array, outside the 7.5 to 8.5 ohm of the
+       specification's "about 8 ohms". The same circuit gave 12.13% at ss_hot at 9.0 ohm,
+       12.01% at 8.5 and 11.83% at 8.0, so the efficiency row was met only outside the
+       specification's match.
+     - high
+     - The match presents 8.5 ohm (6.063 nH, 2.324 ohm, 9.267 pF). The efficiency was found in
+       the circuit: the rsil 1 um wide at the same resistance, the pull-up rsil 5% shorter and
+       the driver's last PMOS weaker, 12.16% at ss_hot (11.47% at 8.0 ohm on the baseline).
+       The 13% target is missed.
+     - efficiency, pout and pdc rows at every corner; the attempts in the design notes, Margin
+       at the specification's conditions.
+   * - D2
+     - pa_core carried a flat 3 fF a unit for the swrow-to-carray routes, which run up to
+       180 um, and a route's fringe capacitance does not shrink with S: 14 to 17 fF a unit for
+       bi1 and bq1. The gate routes carried no capacitance.
+     - high
+     - The row is reordered with the binary cells in the middle, carray is centred over it and
+       draws every route down to swrow's pins, which it abuts. Each route's R times S and load
+       are set for equal delay at the typical and high interconnect corners (within 0.30 and
+       0.23 ps). The gate routes, not drawn until the drivers are, carry 2/S ohm and 1 fF a
+       slice.
+     - ampm at every corner on the drawn routes; carray's weight rows.
+   * - D3
+     - Every Rparasitic was typical at every corner, while the kit's high-resistance
+       interconnect gives about 1.6 times the route resistance.
+     - medium
+     - The lock's corners carry ``wiring``, and every Rparasitic in pa_core is written for the
+       typical, high and low corner and picks one from it.
+     - pout, efficiency and ampm at ss_hot and ss_cold; the model reads the same values.
+   * - D4
+     - swrow's VDD was one TopMetal1 strip fed from one end: 0.38 ohm end to end and up to
+       28 mV of code-dependent droop at the far end.
+     - medium
+     - A TopMetal2 VDD strip joins the TopMetal1 one through TopVia2 in every slice, and VDD
+       and VSS have pins at both ends: 0.150 ohm end to end, 0.0125 ohm lumped in pa_core.
+     - fullcode and ampm on the drawn core.
+   * - D5
+     - flow/merge_parallel.py dropped every floating net, so an untapped strap would vanish
+       before every whole-circuit run, and LVS does not flag floating metal.
+     - medium
+     - The merge fails unless every dropped net is an rsil body, matched to the rsil whose ends
+       it couples to most, with at least 80% of its capacitance on that rsil and one body for
+       each device.
+     - pytest cases with a floating strap and a misplaced body (both fail) and a clean row.
+   * - D6
+     - ampm at ss_cold with ten fixed-seed samples missed 3 degrees in six of ten. The notes
+       said m={S} overstates the drivers' and selectors' mismatch by sqrt(S ng), but the kit
+       divides threshold and mobility mismatch by sqrt(m w l).
+     - high
+     - Not fixed. On the final design five of ten samples miss 3 degrees (2.24 to 3.95, nominal
+       2.67). The notes now say that m={S} overstates only the absolute width and length terms,
+       which doubles the unary cells' phase spread, while the 1-unit cells, which set the
+       spread, are drawn exactly. More area in the small cells' drivers would cost about 1 mW.
+     - ampm at ss_cold and fullcode at ss_hot with ten samples, outside CI (design notes,
+       Mismatch); pending item margin_ampm_mismatch.
+   * - D7
+     - The model was compared with the transistors at full code only, while the transistors'
+       amplitude bows and their phase spreads 1.65 degrees over the diagonal codes.
+     - medium
+     - The model bench runs a stepped transient of the diagonal codes at its own corner and
+       prints the model's error at codes 3, 8, 16 and 31 in LSB and degrees, and a second ACLR
+       with the transistors' measured AM-AM and AM-PM applied. The cause of the bow is not
+       modelled, and the datasheet says what INL and ACLR cover.
+     - model bench at every corner (error_lsb, error_deg, aclr_ampm_db).
+   * - D8
+     - The model's negative codes mirrored the positive ones, and one mismatch sample drew the
+       switch row anew in each of its decks.
+     - medium
+     - The drive transient runs both signs, and the row's sweeps and transients run in one
+       deck, so a sample draws the row once.
+     - model_inl with ten samples.
+   * - D9
+     - The flow was constrained at 8 ns while every bench clocks the logic at f_LO/7
+       (7.65 ns).
+     - low
+     - The flow is constrained at 7.650 ns, and its script refuses a period that differs from
+       the benches' by 1 ps or more.
+     - flow bench (setup and hold slack rows).
+   * - D10
+     - crsw's comment said the transistors stay in triode at 90% swing at ss_cold, where the
+       incremental conductance ratio is 3.21.
+     - low
+     - The comment and the design notes now say that the chord ratio (current over voltage)
+       is the row's figure, as the specification's model sentence reads it, and that the
+       transistors leave triode. switch_dc prints the incremental ratio beside it, and the
+       datasheet gives both.
+     - switch_dc (g_ratio, g_inc_ratio).

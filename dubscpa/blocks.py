@@ -90,10 +90,10 @@ class Run:
 # block simulations
 
 def drive_cells(axes=("I", "Q")):
-    """pa_core's selectors, drivers, gate routes and loads and switch row for the
+    """pa_core's selectors, drivers, gate routes and loads, rails and switch row for the
     block deck. Cells of other axes are left out, with their switch gates held high
     (idle) through a resistor that the dc forcing can still pull low."""
-    keep = re.compile(r"^(\.func|xclo|xsel_|xdrv_|xrg_|xcg_|xrow)", re.IGNORECASE)
+    keep = re.compile(r"^(\.func|xclo|xsel_|xdrv_|xrg_|xcg_|xrv|xrow)", re.IGNORECASE)
     lines = [line for line in PA_CORE.read_text().splitlines() if keep.match(line)]
     if not any(line.startswith("xrow") for line in lines):
         raise ModelError(f"{PA_CORE}: no switch row instance")

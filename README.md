@@ -15,7 +15,7 @@ source impedance does not move with code.
         |
  lo0 lo90 lo180 lo270 --> psel x12 --> drv x12 --> crsw x12 (swrow) --> carray (62 units) --> top
                                                                                   |
-                                     off chip: 6.15 nH (Q = 15) -- 8.89 pF to ground -- 50 ohm
+                                   off chip: 6.063 nH (Q = 15) -- 9.267 pF to ground -- 50 ohm
 ```
 
 | Cell | Units (S) | Axis | Count |

@@ -67,36 +67,45 @@ Performance
 -----------
 
 Full code (I = Q = 31) unless stated, from ``signoff run signoff/dubscpa.toml`` in the CI run of
-this design on 2026-12-21 (commit 8851df4). Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, worst-case
-passives), ss_cold (1.08 V, -40 C, worst-case passives), ff_cold (1.32 V, -40 C, best-case
-passives).
+this design on 2026-12-21 (commit e3021b8). Corners: tt (1.2 V, 27 C, typical interconnect),
+ss_hot (1.08 V, 125 C, worst-case passives, high-resistance interconnect), ss_cold (1.08 V,
+-40 C, worst-case passives, high-resistance interconnect), ff_cold (1.32 V, -40 C, best-case
+passives, low-resistance interconnect).
 
 ===============================================  =========  ==============  ======  ======  =======  =======
 Parameter                                        Source     Limit           tt      ss_hot  ss_cold  ff_cold
 ===============================================  =========  ==============  ======  ======  =======  =======
-Output power into 50 ohm, dBm                    extracted  at least 5      7.30    5.55    6.40     8.17
-Efficiency, drivers and match included, %        extracted  at least 12     14.0    12.1    14.4     14.2
-Supply power, mW                                 extracted  at most 40, tt  38.2    29.6    30.2     46.2
-Switch supply (VDD_SW), mW                       extracted                  23.3    18.1    18.6     27.2
-Selectors and drivers (VDD_DRV), mW              extracted                  14.9    11.5    11.6     18.9
+Output power into 50 ohm, dBm                    extracted  at least 5      7.45    5.40    6.38     8.40
+Efficiency, drivers and match included, %        extracted  at least 12     15.0    12.16   14.9     15.5
+Supply power, mW                                 extracted  at most 40, tt  37.1    28.5    29.2     44.7
+Switch supply (VDD_SW), mW                       extracted                  22.6    17.4    17.9     26.4
+Selectors and drivers (VDD_DRV), mW              extracted                  14.4    11.1    11.3     18.3
 Logic (VDD_DIG), mW                              extracted                  0.04    0.03    0.03     0.05
-AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       1.65    1.84    2.71     0.92
-Vector error of the function codes, %            extracted  at most 10      2.64    3.88    5.76     1.82
-Switch conductance ratio                         schematic  at most 1.6     1.12    1.15    1.36     1.10
-Bottom-plate pulse width, % of period            extracted                  39.9    48.4    43.9     34.6
-Delay spread between cell sizes, ps              extracted                  0.16    0.42    1.15     0.12
-Model against transistors, full-code power, dB   model      at most 0.5     0.15    0.39    0.43     0.05
-INL of the I axis, 10 mismatch samples, LSB      model      at most 0.5     0.066
-ACLR, 1 Msymbol/s QPSK, dB                       model                      53.4    53.3    53.4     53.3
+AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       1.60    1.53    2.67     0.90
+Vector error of the function codes, %            extracted  at most 10      2.76    3.91    6.08     1.81
+Switch conductance ratio, DC (I/V)               schematic  at most 1.6     1.13    1.17    1.39     1.11
+Switch conductance ratio, incremental (dI/dV)    schematic                  1.51    1.69    3.23     1.38
+Bottom-plate pulse width, % of period            extracted                  40.9    50.1    45.6     35.2
+Delay spread between cell sizes, ps              extracted                  0.24    0.61    1.42     0.17
+Model against transistors, full-code power, dB   model      at most 0.5     0.16    0.49    0.46     0.01
+INL of the I axis, 10 mismatch samples, LSB      model      at most 0.5     0.078
+ACLR, 1 Msymbol/s QPSK, dB                       model                      53.6    53.4    53.6     53.6
+ACLR with the measured AM-AM and AM-PM, dB       model                      53.4    52.4    50.6     53.5
 ===============================================  =========  ==============  ======  ======  =======  =======
+
+The switch ratio row reads DC conductance, current over voltage, as the specification's model
+sentence does; the incremental ratio is given beside it, and shows the transistors leaving
+triode at ss_cold at the ends of the swing.
 
 The logic bench reports no failed check over all 4096 codes and 4000 random periods with resets,
 and no unknown output after reset in the RTL or the gate netlist. The routed logic has no DRC or
 antenna violation.
 
-A ten-sample fixed-seed mismatch run at tt (outside CI, with the earlier 8-period hold) gave AM-PM from 1.05 to 2.71 degrees,
-1.86 on average, with the selectors', drivers' and switches' mismatch overstated (design notes,
-Mismatch).
+Ten fixed-seed mismatch samples at the corners where the rows are thinnest, outside CI, gave
+AM-PM at ss_cold from 2.24 to 3.95 degrees (mean 3.15, nominal 2.67), so five of ten miss
+3 degrees, and efficiency at ss_hot from 11.98% to 12.43% (nominal 12.16%). The drivers' and
+selectors' width and length mismatch is drawn once a cell there; with every slice drawn on its
+own, AM-PM at ss_cold spreads from 1.73 to 3.50 degrees (design notes, Mismatch).
 
 .. figure:: fullcode_tt.png
 
@@ -126,15 +135,15 @@ the L-match at the fundamental for each code. At each corner it is built from sh
 one deck that sweeps the extracted switch row in both states and runs the selectors, drivers and
 switch row with their outputs open for both signs, on one draw of the row's mismatch, and an AC
 run of the extracted capacitor array. The model has no trim and no fitted term. It leaves out
-the switch while its gate moves, which is why it reads up to AGREE_MAX dB high at the slow corners
+the switch while its gate moves, which is why it reads up to 0.49 dB high at the slow corners
 (design notes, Model).
 
 INL and the plain ACLR come from the model, so they cover quantization and mismatch only. They
 leave out the whole circuit's amplitude-dependent bow and phase: the model bench's own stepped
-transient puts the transistors' diagonal codes 3, 8 and 16 BOW_TT LSB above the line
-through 0 and 31 at tt with AMPM_TT degrees of AM-PM, and BOW_SSCOLD LSB above it at ss_cold with
-AMPM_SSCOLD degrees. With these measured AM-AM and AM-PM applied, the ACLR is ACLR_AMPM_TT dB at tt and
-ACLR_AMPM_SSCOLD dB at ss_cold.
+transient puts the transistors' diagonal codes 3, 8 and 16 0.04, 0.10 and 0.14 LSB above the
+line through 0 and 31 at tt with 1.6 degrees of AM-PM, and 0.15, 0.35 and 0.47 LSB above it at
+ss_cold with 2.6 degrees. With these measured AM-AM and AM-PM applied, the ACLR is 53.4 dB at
+tt and 50.6 dB at ss_cold.
 
 The ACLR is that of 4096 QPSK symbols (seed 1) at 1 Msymbol/s with a root-raised-cosine pulse of
 roll-off 0.35, sampled at the benches' f_LO/7 and quantized to the 6-bit codes, with a seeded

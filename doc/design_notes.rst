@@ -376,7 +376,10 @@ Attempts
    ff_cold) and cuts the driver's own power, while the PMOS turn-on, which sets the AM-PM, keeps
    its speed. Attempt 17 is the design. Its figures on the extracted core at the four corners
    are in the README; at ss_hot it gives 12.16% and 5.40 dBm, at tt 37.1 mW, and at ss_cold
-   2.67 degrees of AM-PM (``signoff sim``, one bench and one corner a run).
+   2.67 degrees of AM-PM (``signoff sim``, one bench and one corner a run). With the match
+   re-centred for 8.0 ohm the same design gives 11.97% and 5.37 dBm at ss_hot (scratch copy of
+   fullcode), so the efficiency row holds at the 8.5 ohm end of the 7.5 to 8.5 ohm range and not
+   at 8.0 ohm.
 
    So the efficiency row is met again at the specification's conditions, with 0.16 point to
    spare, and the targets set for this round beyond the specification are missed: 13% and
@@ -385,6 +388,30 @@ Attempts
    two are met. The analysis above says why the rest are out of reach with this architecture:
    half the supply is capacitance that scales with the switch width, and the switch width is
    bounded from below by AM-PM at ss_cold.
+
+Failures in the margin round
+----------------------------
+
+Model benches without the wiring corner
+   Once pa_core wrote its resistances as ``wired(typical, high, low)``, the model's driver deck,
+   which copies pa_core's gate routes, failed at every corner, because it did not define the
+   function. The model now reads the corner from the run (SIGNOFF_WIRING), keeps the function
+   line with the lines it copies, and fails on a corner or value it cannot read.
+
+Switch row without its supply in the model
+   When swrow's rails got their own resistance in pa_core (vdd_row and vss_row), the model's
+   block deck copied the switch row but not the rails, and its sweep found no pull-up current
+   at ss_cold. The deck now copies the rail resistors too.
+
+Stale layout after a script error
+   Magic exits 0 when its script stops on an error, so a failed row-height check left the
+   previous GDS in place and the build went on with it. The Makefile now removes the old GDS
+   before the script runs.
+
+Pulse stretched to 59%
+   A second-stage PMOS 1.5 times wider (attempt 5) loaded the stretch stage's slow node, and the
+   pulse at ss_hot grew from 48% to 59%, which cost 0.24 dB and 0.7 point of efficiency. The
+   stretch follows every load on that node, so the driver's second stage was left as it was.
 
 Bench timing
 ------------
@@ -605,7 +632,14 @@ Five of the ten samples miss 3 degrees of AM-PM at ss_cold (3.54, 3.60, 3.92, 3.
 as six of ten did on the previous design, and one misses 12% efficiency at ss_hot (11.98%).
 The specification's rows hold at the nominal corners, and neither row is set on mismatch; the
 margin targets under mismatch are listed as missed in ``signoff/pending``.
-FAITHFUL_PLACEHOLDER
+
+The same ten seeds were run once more in scratch copies of the ampm decks with every cell's
+selector and driver split into S instances of one slice each, so that each slice draws its own
+width and length terms, as separate slices in silicon do. The seeds then give other draws. AM-PM at ss_cold then spreads from 1.73 to 3.50
+degrees (mean 2.52, sigma 0.48), and one sample of ten misses 3 degrees. Those runs take about
+three times the CPU time of the m={S} netlist (11 minutes a sample), so the benches keep m={S},
+which is pessimistic for the unary cells.
+
 Reducing the spread needs more device area or longer channels in the small cells' selectors
 and drivers, at the same delay as the other cells. The largest terms are PMOS, and a 2 nm
 longer channel in the driver's second-stage PMOS, its last-stage PMOS, the selector's enable
@@ -675,7 +709,23 @@ and the phases by at most 0.052 degree. The code-31 window gives agree_db, the f
 and the other codes the model's error against the transistors, each side against its own line
 through 0 and 31 and its own phase at code 31 (the CI run, below).
 
-MODEL_TABLE
+The CI run of 2026-12-21 on commit e3021b8 gave:
+
+=========  ==========  ============  ========  =====================  =====================
+Corner     Model Pout  Transistors   agree_db  error at 3, 8, 16,     error at 3, 8, 16,
+           dBm         Pout, dBm               LSB                    degrees
+=========  ==========  ============  ========  =====================  =====================
+tt         7.61        7.45          0.16      -0.04, -0.10, -0.14    1.93, 0.79, 0.52
+ss_hot     5.89        5.39          0.49      -0.11, -0.23, -0.31    2.14, 1.80, 1.21
+ss_cold    6.83        6.37          0.46      -0.15, -0.35, -0.47    2.86, 2.08, 1.45
+ff_cold    8.38        8.40          0.01      -0.03, -0.04, -0.05    1.36, 0.43, 0.21
+=========  ==========  ============  ========  =====================  =====================
+
+The row is met with only 0.007 dB to spare at ss_hot, where it had 0.11 dB before this round:
+the 1 um rsil and the weaker last driver PMOS lengthened the pulse at ss_hot to 50%, and the
+model, which takes each cell's edges from open outputs, gains more from that than the loaded
+transistors do. The bench's CPU time went from about 100 to about 195 s a corner, 155 s of it
+the stepped transient.
 
 The model reads high where the switch is slowest, and its amplitude is nearly linear in code
 (its bow is under 0.01 LSB) while the transistors' codes 3, 8 and 16 stand above the line. A
@@ -739,7 +789,7 @@ Fault (tests/faults/)                 Row aimed at            Seen when planted 
 ====================================  ======================  ===================================
 crsw_shorted_pulldown_resistor        switch_g_ratio          2.97 to 4.14 over the four corners
 carray_unit_on_neighbour_route        carray's LVS            netlists do not match
-carray_bi2_three_units                inl                     0.83 to 0.86 LSB over the 10 samples
+carray_bi2_three_units                inl                     0.85 to 0.87 LSB over the 10 samples
 code_logic_q_unary_from_u0            logic_bench             280007 failed checks
 ====================================  ======================  ===================================
 
@@ -766,4 +816,7 @@ minutes. Its longest single run was function at ff_cold (13 minutes). In that ru
 bench took 1.7 to 2.5 minutes a corner, most of it the full-code transient, model_inl about 13 s
 a sample, the flow about 2 minutes and the logic bench under half a minute. The run on commit
 5cc9a14, after the model benches were tidied, gave the same figures in 1203 s and 82 CPU
-minutes. A 2-core machine would need about 45 minutes.
+minutes. The run on commit e3021b8, with the model's stepped transient (about 95 s more a
+corner) and the drawn routes and 1 um rsil, took 1028 s and 73 CPU minutes. Why it took less
+than the run before was not measured bench by bench. A 2-core machine would need about 40
+minutes.

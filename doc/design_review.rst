@@ -297,8 +297,9 @@ fix below was then run as the last column says; the figures are in the design no
      - high
      - The match presents 8.5 ohm (6.063 nH, 2.324 ohm, 9.267 pF). The efficiency was found in
        the circuit: the rsil 1 um wide at the same resistance, the pull-up rsil 5% shorter and
-       the driver's last PMOS weaker, 12.16% at ss_hot (11.47% at 8.0 ohm on the baseline).
-       The 13% target is missed.
+       the driver's last PMOS weaker, 12.16% at ss_hot. At 8.0 ohm the same design gives
+       11.97%, so the row holds at the 8.5 ohm end of the range only. The 13% target is
+       missed.
      - efficiency, pout and pdc rows at every corner; the attempts in the design notes, Margin
        at the specification's conditions.
    * - D2

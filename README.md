@@ -32,43 +32,59 @@ cell serves one axis only and its selector's axis input is tied.
 ## Results
 
 Figures are from the extracted core: carray and swrow simulated from their drawn layouts
-(capacitance extracted, wiring resistance computed from the drawn geometry), with the selectors,
-drivers and logic as transistor-level schematics. The switch ratio is crsw's schematic, where the
-specification sets that row, and the last three rows come from the model, built at each corner
-from simulations of the extracted blocks. The run is `signoff run signoff/dubscpa.toml` in the CI
-run of this design on 2026-12-21 on commit 5cc9a14 (fresh clone, SIGNOFF PASS, project items in `signoff/pending`);
-signoff's report calls these rows "on the schematic" because the selectors and drivers are not
-drawn.
+(capacitance extracted, wiring resistance computed from the drawn geometry at each corner's
+interconnect corner, the bottom-plate routes drawn), with the selectors, drivers and logic as
+transistor-level schematics, and the match presenting 8.5 ohm. The switch ratio is crsw's
+schematic, where the specification sets that row, and the last three rows come from the model,
+built at each corner from simulations of the extracted blocks. The run is `signoff run
+signoff/dubscpa.toml` in the CI run of this design on 2026-12-21 on commit e3021b8 (fresh clone,
+SIGNOFF PASS for all three configurations, project items in `signoff/pending`); signoff's report calls these rows "on the
+schematic" because the selectors and drivers are not drawn.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Switch conductance ratio, 10% to 90% swing (schematic) | at most 1.6 | 1.12 | 1.15 | 1.36 | 1.10 |
-| Full-code output power into 50 ohm, dBm | at least 5 | 7.30 | 5.55 | 6.40 | 8.17 |
-| Full-code efficiency, drivers and match included | at least 12% | 14.0% | 12.1% | 14.4% | 14.2% |
-| Full-code supply power, mW | at most 40 at tt | 38.2 | 29.6 | 30.2 | 46.2 |
-| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 | 1.65 | 1.84 | 2.71 | 0.92 |
-| Worst vector error of the function codes | at most 10% | 2.64% | 3.88% | 5.76% | 1.82% |
-| Bottom-plate pulse width (plan's budget) | 33% to 50% | 39.9% | 48.4% | 43.9% | 34.6% |
-| Delay spread between cell sizes, ps (budget) | 2 | 0.16 | 0.42 | 1.15 | 0.12 |
-| Pull-up against pull-down unit resistance, crsw alone (budget) | within 12% | 1.1% | 0.4% | 8.2% | 3.4% |
-| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.15 | 0.39 | 0.43 | 0.05 |
-| INL of the I axis, 10 mismatch samples, LSB (model) | at most 0.5 | 0.066 | | | |
-| ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.4 | 53.3 | 53.4 | 53.3 |
+| Switch conductance ratio, 10% to 90% swing (schematic) | at most 1.6 | 1.13 | 1.17 | 1.39 | 1.11 |
+| Incremental (dI/dV) ratio of the same sweep, printed | | 1.51 | 1.69 | 3.23 | 1.38 |
+| Full-code output power into 50 ohm, dBm | at least 5 | 7.45 | 5.40 | 6.38 | 8.40 |
+| Full-code efficiency, drivers and match included | at least 12% | 15.0% | 12.16% | 14.9% | 15.5% |
+| Full-code supply power, mW | at most 40 at tt | 37.1 | 28.5 | 29.2 | 44.7 |
+| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 | 1.60 | 1.53 | 2.67 | 0.90 |
+| Worst vector error of the function codes | at most 10% | 2.76% | 3.91% | 6.08% | 1.81% |
+| Bottom-plate pulse width (plan's budget) | 33% to 50% | 40.9% | 50.1% | 45.6% | 35.2% |
+| Delay spread between cell sizes, ps (budget) | 2 | 0.24 | 0.61 | 1.42 | 0.17 |
+| Pull-up against pull-down unit resistance, crsw alone (budget) | within 12% | 1.9% | 2.5% | 6.1% | 6.4% |
+| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.16 | 0.49 | 0.46 | 0.01 |
+| INL of the I axis, 10 mismatch samples, LSB (model) | at most 0.5 | 0.078 | | | |
+| ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.6 | 53.4 | 53.6 | 53.6 |
+
+Under the specification's conditions (match at 8.5 ohm, wiring resistance at its corner, every
+route between the drawn blocks drawn) the efficiency row is met with 0.16 point to spare at
+ss_hot (11.97% with the match re-centred for 8.0 ohm), the AM-PM row with 0.33 degree at ss_cold,
+and the model's agreement with only 0.007 dB at ss_hot, where the model reads high because it
+leaves out the switch while its gate moves. The margin targets set for this work are partly missed, with their best figures: 13%
+efficiency and 5.5 dBm at ss_hot (12.16%, 5.40 dBm), 2.5 degrees of AM-PM at ss_cold (2.67), and
+at most 3 degrees in every one of ten fixed-seed mismatch samples at ss_cold (five of ten miss,
+2.24 to 3.95 degrees, with the drivers' width and length mismatch drawn once a cell; 1.73 to
+3.50 with every slice drawn on its own). Supply power at tt is within its 38 mW target (37.1)
+and the switch ratio within 1.5 at every corner (1.39). Ten mismatch samples of fullcode at
+ss_hot give 11.98% to 12.43% efficiency. The analysis and every attempt are in the design notes,
+section Margin at the specification's conditions. The AM-PM stretch goal of 1 degree at tt is
+missed (1.60). The pulse at ss_hot is 50.1% of the period, 0.1 point past the budget, where the
+fundamental is at its flat maximum and the I and Q edges stay more than 80 degrees apart.
 
 The code logic passes its own bench (0 failed checks over all 4096 codes and 4000 random periods
 with resets, 0 unknown outputs after reset in the RTL and the gate netlist) and routes through
-the kit's stock OpenROAD flow with 3.209 ns of setup slack, 0.275 ns of hold slack (slow and fast
-corners, 5% derate) and no violation. All four planted faults are caught: a shorted pull-down
-rsil (switch ratio), a carray unit on its neighbour's route (carray's LVS), bi2 drawn with three
-units (INL) and Q's unary cells allocated from u0 (logic bench).
+the kit's stock OpenROAD flow at the benches' 7.65 ns clock with 3.034 ns of setup slack,
+0.275 ns of hold slack (slow and fast corners, 5% derate) and no violation. All four planted
+faults are caught: a shorted pull-down rsil (switch ratio), a carray unit on its neighbour's
+route (carray's LVS), bi2 drawn with three units (INL) and Q's unary cells allocated from u0
+(logic bench).
 
-Efficiency at ss_hot is met with 0.11 point to spare, and the model's agreement at ss_cold with
-0.07 dB. The AM-PM stretch goal of 1 degree at tt is missed (1.65). The crossings of process,
-passives, supply and temperature beyond the four corners, and a ten-sample mismatch run at tt,
-were run outside CI and are in the design notes. The drawn core is in `signoff/carray.toml` and
-`signoff/swrow.toml`, both SIGNOFF PASS in the same CI run. The routes between the drawn blocks
-are not drawn yet, and stand in `signoff/pending` with the incremental reading of the switch ratio
-and the AM-PM stretch goal.
+The crossings of process, passives, supply and temperature beyond the four corners were run
+outside CI and hold every row (design notes). The drawn core is in `signoff/carray.toml` and
+`signoff/swrow.toml`, both SIGNOFF PASS in the same CI run. The gate routes from the drivers are
+not drawn yet and stand in `signoff/pending` as estimates, with the stretch goal and the missed
+margin targets.
 
 ## Set-up and use
 
@@ -90,18 +106,17 @@ testbenches' code sources. `make crossings` runs switch_dc and fullcode at the c
 (transistors against passives, fast and hot at low supply), outside CI, `make flow` runs the code
 logic through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
 redraws the datasheet figures from the last sign-off run. `.ci/run` installs
-what CI needs and calls `make test`. Its last run, on commit 5cc9a14 (2026-12-21), took 20
-minutes (1203 s) on 8 cores in a fresh clone with an empty HOME, and 82 CPU minutes in all (the
-`times` line that it prints), so a 2-core machine would need about 45 minutes of CI's 120. All
-three configurations ended SIGNOFF PASS, and the table above is that run's. Every figure was the
-same as in the run on commit 8851df4, which the datasheet and design notes name.
+what CI needs and calls `make test`. Its last run, on commit e3021b8 (2026-12-21), took 17
+minutes (1028 s) on 8 cores in a fresh clone with an empty HOME, and 73 CPU minutes in all (the
+`times` line that it prints), so a 2-core machine would need about 40 minutes of CI's 120. All
+three configurations ended SIGNOFF PASS, and the table above is that run's.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells psel, drv, crsw |
-| layout/ | Magic scripts of the drawn core, carray and swrow |
+| layout/ | Magic scripts of the drawn core, carray and swrow, and the floorplan that they share |
 | spice/ | swrow, carray, pa_core |
 | rtl/ | code_logic |
 | flow/ | synthesis, netlisting, the OpenROAD flow script, the extraction merge, layout figures and the crossings configuration |

@@ -283,8 +283,9 @@ Supply split at ss_hot
    A scratch copy of fullcode at ss_hot (before the routes were drawn, 11.62%) with each driver
    stage and the selectors on a supply of their own gave the split below. The switch supply
    is split by hand: the power into the match (4.75 mW, of which 3.45 mW reaches the load),
-   conduction in about 5.3 ohm of switch and wiring (about 3.0 mW), and the charge shared
-   between the I and Q halves (0.5 C_tot V^2 f, 4.9 mW).
+   conduction in about 5.3 ohm of switch and wiring (about 3.0 mW), the charge shared between
+   the I and Q halves (0.5 C_tot V^2 f, 4.9 mW), and the rest, which is the capacitance of the
+   switch's drain nodes, the rsil bodies and the plates.
 
    =========================================  =======  ==========
    Term                                       mW       share
@@ -309,10 +310,10 @@ AM-PM at ss_cold
    The phase of the diagonal codes rises with amplitude (119.29, 119.63, 120.38 and 121.87
    degrees for codes 3, 8, 16 and 31 on the baseline). A scratch copy with every switch
    transistor replaced by an ideal switch and its on-resistance gave 0.58 degree, so about 2
-   degrees of the systematic AM-PM come from the switch transistors while they turn on, when
-   the transistor that turns on is still saturated and the top plate's current, which grows
-   with code, moves the edge. A faster gate edge or a wider transistor shortens that time, and
-   both cost driver power (attempts below).
+   degrees of the systematic AM-PM come from the switch transistors. The reading that fits is
+   that the transistor turning on is still saturated while the top plate's current, which
+   grows with code, flows through it, so its edge moves with code. A faster gate edge or a
+   wider transistor shortens that time, and both cost driver power (attempts below).
 
    Under mismatch the phase of each cell's own output was taken from the model's driver
    transient (selectors, drivers and switch row, outputs open) over ten fixed-seed samples at
@@ -325,7 +326,7 @@ AM-PM at ss_cold
 
 Attempts
    Every change below was run in scratch copies of the baseline's decks, fullcode at ss_hot and
-   ampm at ss_cold, and the last rows at tt too.
+   ampm at ss_cold. The chosen design was then run at every corner.
 
    ===  ========================================================  ========  ======  ========
    #    Change                                                    ss_hot    Pout    AM-PM
@@ -350,11 +351,12 @@ Attempts
    Attempts 1 to 4 ran before the routes were drawn, on a baseline of 11.62% and 2.55 degrees,
    and are given as differences. Every change that buys efficiency from the switch's or the
    driver's width costs AM-PM at ss_cold, at 0.6 to 1.6 degrees a point. A lower unit
-   resistance (11, 12) buys the most, but the switch's conductance ratio at the ss MOS,
-   best-case rsil crossing then reaches 1.61 and 1.71, past the specification's 1.6. The rsil
-   1 um wide (8) was drawn (Drawn core): its body capacitance falls from 18.8 to 5.8 fF a unit,
-   and each of its heads keeps three contacts (Current density). Narrower ones were not taken,
-   because a 0.5 um head has one contact.
+   resistance (11, 12) buys the most, and draws 37.6 and 37.7 mW at tt, but the switch's
+   conductance ratio at the ss MOS, best-case rsil crossing then reaches 1.61 and 1.71, past
+   the specification's 1.6. The rsil 1 um wide (8) was drawn (Drawn core): its body
+   capacitance falls from 18.8 to 5.8 fF a unit, and each of its heads keeps three contacts
+   (Current density). Narrower ones were not taken, because a narrower head has fewer contacts
+   for the same current, and a contact already carries 71% of the halved limit.
 
    On the drawn 1 um rsil (11.92%, 5.36 dBm and 2.72 degrees) the last steps were:
 
@@ -373,8 +375,8 @@ Attempts
    The pull-up rsil was the longer side at the cold corners (8.3% at ss_cold), so shortening it
    brings the sides closer there and costs nothing in AM-PM. A weaker last-stage PMOS turns the
    switch's NMOS on later, which lengthens the pulse (50.1% at ss_hot, 41% at tt, 35% at
-   ff_cold) and cuts the driver's own power, while the PMOS turn-on, which sets the AM-PM, keeps
-   its speed. Attempt 17 is the design. Its figures on the extracted core at the four corners
+   ff_cold) and cuts the driver's own power, while the PMOS turn-on keeps its speed, and AM-PM
+   at ss_cold did not move (2.66 and 2.67). Attempt 17 is the design. Its figures on the extracted core at the four corners
    are in the README; at ss_hot it gives 12.16% and 5.40 dBm, at tt 37.1 mW, and at ss_cold
    2.67 degrees of AM-PM (``signoff sim``, one bench and one corner a run). With the match
    re-centred for 8.0 ohm the same design gives 11.97% and 5.37 dBm at ss_hot (scratch copy of

@@ -106,10 +106,12 @@ testbenches' code sources. `make crossings` runs switch_dc and fullcode at the c
 (transistors against passives, fast and hot at low supply), outside CI, `make flow` runs the code
 logic through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
 redraws the datasheet figures from the last sign-off run. `.ci/run` installs
-what CI needs and calls `make test`. Its last run, on commit e3021b8 (2026-12-21), took 17
-minutes (1028 s) on 8 cores in a fresh clone with an empty HOME, and 73 CPU minutes in all (the
-`times` line that it prints), so a 2-core machine would need about 40 minutes of CI's 120. All
-three configurations ended SIGNOFF PASS, and the table above is that run's.
+what CI needs and calls `make test`. Its run on commit e3021b8 (2026-12-21), which the table
+above quotes, took 17 minutes (1028 s) on 8 cores in a fresh clone with an empty HOME, and 73 CPU
+minutes in all (the `times` line that it prints). The last run, on commit c51855c, which changed
+only documents, took 16 minutes (942 s) and 66 CPU minutes, with the same figures, so a 2-core
+machine would need about 35 to 40 minutes of CI's 120. All three configurations ended SIGNOFF
+PASS in both runs.
 
 ## Layout of the repository
 

@@ -146,27 +146,10 @@ def build_model(run, axes=("I", "Q")):
 def code_sources(levels, hold):
     """Code file for diagonal codes (I = Q = level) held `hold` LO periods each, with
     the harness's clock at f_LO / hold."""
-    period = 1 / measure.LO_FREQ
-
-    def clock_edge(index):
-        return stimulus.FIRST_EDGE + index * hold * period
-
     codes = [(level, level) for level in levels]
-    stop = clock_edge(len(codes)) + 0.1 * period
-    lines = [f".csparam tstop={stop:.6g}", f".param clock_periods={hold}"]
-    for name in stimulus.bits(codes[0]):
-        points = [(0.0, stimulus.bits(codes[0])[name])]
-        for index in range(1, len(codes)):
-            # a code changes on the falling clock edge before the edge that registers it
-            change = clock_edge(index) - hold * period / 2
-            old, new = stimulus.bits(codes[index - 1])[name], stimulus.bits(codes[index])[name]
-            if old != new:
-                points += [(change - stimulus.EDGE / 2, old), (change + stimulus.EDGE / 2, new)]
-        points.append((stop + period, stimulus.bits(codes[-1])[name]))
-        pwl = " ".join(f"{time:.6g} " + ("{vdd}" if level else "0") for time, level in points)
-        lines.append(f"v{name} {name}_source 0 pwl({pwl})")
-        lines.append(f"r{name} {name}_source {name} {stimulus.SOURCE_OHMS}")
-    return lines
+    stop = stimulus.clock_edge(len(codes), hold) + 0.1 * stimulus.PERIOD
+    return [f".csparam tstop={stop:.6g}", f".param clock_periods={hold}",
+            *stimulus.sources(codes, hold, stop)]
 
 
 def stepped_outputs(run, levels=STEP_LEVELS, hold=STEP_HOLD):

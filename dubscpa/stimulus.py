@@ -23,8 +23,8 @@ CODES = {
 }
 
 
-def clock_edge(index):
-    return FIRST_EDGE + index * CLOCK_PERIODS * PERIOD
+def clock_edge(index, hold=CLOCK_PERIODS):
+    return FIRST_EDGE + index * hold * PERIOD
 
 
 def stop_time(count):
@@ -40,7 +40,10 @@ def bits(code):
             **{f"q_m_{b}": (abs(q) >> b) & 1 for b in range(5)}}
 
 
-def sources(codes):
+def sources(codes, hold=CLOCK_PERIODS, stop=None):
+    """PWL sources of the code bits, each code held `hold` LO periods and the last one
+    kept to a period past `stop` (the bench's own stop time by default)."""
+    stop = stop_time(len(codes)) if stop is None else stop
     for code in codes:
         i, q = code
         if not (-31 <= i <= 31 and -31 <= q <= 31):
@@ -51,11 +54,11 @@ def sources(codes):
         points = [(0.0, bits(codes[0])[name])]
         for index in range(1, len(codes)):
             # codes change on the falling clock edge before the edge that registers them
-            change = clock_edge(index) - CLOCK_PERIODS * PERIOD / 2
+            change = clock_edge(index, hold) - hold * PERIOD / 2
             old, new = bits(codes[index - 1])[name], bits(codes[index])[name]
             if old != new:
                 points += [(change - EDGE / 2, old), (change + EDGE / 2, new)]
-        points.append((stop_time(len(codes)) + PERIOD, bits(codes[-1])[name]))
+        points.append((stop + PERIOD, bits(codes[-1])[name]))
         pwl = " ".join(f"{time:.6g} " + ("{vdd}" if level else "0") for time, level in points)
         lines.append(f"v{name} {name}_source 0 pwl({pwl})")
         lines.append(f"r{name} {name}_source {name} {SOURCE_OHMS}")

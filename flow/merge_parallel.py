@@ -11,7 +11,7 @@ MOS_SIDES = (("ad", "as"), ("pd", "ps"))
 # Magic reports one floating net on every rsil body. A floating net is dropped only when at least
 # this share of its capacitance goes to the ends and substrate node of the rsil it is matched to,
 # because anything else, such as an untapped strap, would take real coupling with it. The switch
-# row's bodies put 93 to 96% there.
+# row's 1 um bodies put 91 to 94% there.
 BODY_SHARE = 0.8
 
 

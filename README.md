@@ -58,19 +58,19 @@ schematic" because the selectors and drivers are not drawn.
 | ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.6 | 53.4 | 53.6 | 53.6 |
 
 Under the specification's conditions (match at 8.5 ohm, wiring resistance at its corner, every
-route between the drawn blocks drawn) the efficiency row is met with 0.16 point to spare at
-ss_hot (11.97% with the match re-centred for 8.0 ohm), the AM-PM row with 0.33 degree at ss_cold,
-and the model's agreement with only 0.007 dB at ss_hot, where the model reads high because it
-leaves out the switch while its gate moves. The margin targets set for this work are partly missed, with their best figures: 13%
-efficiency and 5.5 dBm at ss_hot (12.16%, 5.40 dBm), 2.5 degrees of AM-PM at ss_cold (2.67), and
-at most 3 degrees in every one of ten fixed-seed mismatch samples at ss_cold (five of ten miss,
-2.24 to 3.95 degrees, with the drivers' width and length mismatch drawn once a cell; 1.73 to
-3.50 with every slice drawn on its own). Supply power at tt is within its 38 mW target (37.1)
-and the switch ratio within 1.5 at every corner (1.39). Ten mismatch samples of fullcode at
-ss_hot give 11.98% to 12.43% efficiency. The analysis and every attempt are in the design notes,
-section Margin at the specification's conditions. The AM-PM stretch goal of 1 degree at tt is
-missed (1.60). The pulse at ss_hot is 50.1% of the period, 0.1 point past the budget, where the
-fundamental is at its flat maximum and the I and Q edges stay more than 80 degrees apart.
+route between the drawn blocks drawn) the efficiency row is met with 0.16 point to spare at ss_hot
+(11.97% with the match re-centred for 8.0 ohm), the AM-PM row with 0.33 degree at ss_cold, and the
+model's agreement with only 0.007 dB at ss_hot, where the model reads high because it leaves out
+the switch while its gate moves. The margin targets set for this work are partly missed, with their
+best figures: 13% efficiency and 5.5 dBm at ss_hot (12.16%, 5.40 dBm), 2.5 degrees of AM-PM at
+ss_cold (2.67), and at most 3 degrees in every one of ten fixed-seed mismatch samples at ss_cold
+(five of ten miss, 2.24 to 3.95 degrees, with the drivers' width and length mismatch drawn once a
+cell; 1.73 to 3.50 with every slice drawn on its own). Supply power at tt is within its 38 mW
+target (37.1) and the switch ratio within 1.5 at every corner (1.39). Ten mismatch samples of
+fullcode at ss_hot give 11.98% to 12.43% efficiency. The analysis and every attempt are in the
+design notes, section Margin at the specification's conditions. The AM-PM stretch goal of 1 degree
+at tt is missed (1.60). The pulse at ss_hot is 50.1% of the period, 0.1 point past the budget,
+where the fundamental is at its flat maximum and the I and Q edges stay more than 80 degrees apart.
 
 The code logic passes its own bench (0 failed checks over all 4096 codes and 4000 random periods
 with resets, 0 unknown outputs after reset in the RTL and the gate netlist) and routes through
@@ -108,10 +108,10 @@ logic through the stock OpenROAD flow into build/flow, and `make plots` (which n
 redraws the datasheet figures from the last sign-off run. `.ci/run` installs
 what CI needs and calls `make test`. Its run on commit e3021b8 (2026-12-21), which the table
 above quotes, took 17 minutes (1028 s) on 8 cores in a fresh clone with an empty HOME, and 73 CPU
-minutes in all (the `times` line that it prints). The last run, on commit c51855c, which changed
-only documents, took 16 minutes (942 s) and 66 CPU minutes, with the same figures, so a 2-core
-machine would need about 35 to 40 minutes of CI's 120. All three configurations ended SIGNOFF
-PASS in both runs.
+minutes in all (the `times` line that it prints). The last run, on commit 1b6a65c, after
+changes to documents and a refactor of the model's code file that writes the same files, took
+15 minutes (925 s) and 72 CPU minutes, with the same figures, so a 2-core machine would need
+about 40 minutes of CI's 120. All three configurations ended SIGNOFF PASS in both runs.
 
 ## Layout of the repository
 

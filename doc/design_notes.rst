@@ -410,6 +410,16 @@ Stale layout after a script error
    previous GDS in place and the build went on with it. The Makefile now removes the old GDS
    before the script runs.
 
+Layouts not rebuilt after a floorplan change
+   Once both layout scripts read layout/floorplan.tcl, the Makefile still rebuilt a GDS only
+   when its own script changed, so a change of cell order or row height left both blocks stale.
+   Both GDS rules now depend on the floorplan too.
+
+DRC at carray's short bus stacks
+   The first drawing of the routes down to swrow failed the kit's DRC on M4.c1, M5.c1, V3.c1 and
+   V4.c1 where u4's bus is short and its via stack was cut down to the bus height. The stacks now
+   keep a least height of 2 um.
+
 Pulse stretched to 59%
    A second-stage PMOS 1.5 times wider (attempt 5) loaded the stretch stage's slow node, and the
    pulse at ss_hot grew from 48% to 59%, which cost 0.24 dB and 0.7 point of efficiency. The
@@ -614,9 +624,9 @@ unit, spread 2.24 and 2.38 degrees. The switch row's own mismatch moves no cell'
 measurably. The 1- and 2-unit cells, which code 3 uses alone, have the least device area and
 set the spread of AM-PM.
 
-The runs below are ``signoff sim signoff/dubscpa.toml ampm --corner ss_cold --samples 10`` and
-``signoff sim signoff/dubscpa.toml fullcode --corner ss_hot --samples 10`` on the design of
-Margin at the specification's conditions (attempt 17), outside CI.
+The runs below are ``signoff sim signoff/dubscpa.toml BENCH --corner CORNER --samples 10`` at
+the corner that bounds each row, on the design of Margin at the specification's conditions
+(attempt 17), outside CI.
 
 ==============================================  =========  ======  ==============  ========
 Figure                                          Nominal    Mean    Range           Sigma
@@ -628,10 +638,18 @@ efficiency at ss_hot, %                         12.16      12.15   11.98 to 12.4
 output power at ss_hot, dBm                     5.40       5.40    5.32 to 5.52    0.057
 supply power at ss_hot, mW                      28.52      28.52   28.42 to 28.65  0.066
 pulse width at ss_hot, %                        50.1       50.2    49.5 to 50.8    0.41
+supply power at tt, mW                          37.09      37.10   36.95 to 37.26  0.090
+switch conductance ratio at ss_cold             1.387      .       1.385 to 1.411  0.0074
+model against transistors at ss_hot, dB         0.49       0.49    0.41 to 0.68    0.080
 ==============================================  =========  ======  ==============  ========
 
 Five of the ten samples miss 3 degrees of AM-PM at ss_cold (3.54, 3.60, 3.92, 3.95 and 3.58),
 as six of ten did on the previous design, and one misses 12% efficiency at ss_hot (11.98%).
+Supply power at tt and the switch ratio at ss_cold hold in every sample. The model's agreement
+at ss_hot misses 0.5 dB in four samples of ten (0.51 to 0.68). There the model's decks and the
+bench's stepped transient are different circuits, which draw their mismatch each in their own
+order, so a sample compares the model with another draw of the transistors; the transistors'
+output power alone spreads by 0.058 dB (sigma).
 The specification's rows hold at the nominal corners, and neither row is set on mismatch; the
 margin targets under mismatch are listed as missed in ``signoff/pending``.
 

@@ -67,10 +67,13 @@ ss_cold (2.67), and at most 3 degrees in every one of ten fixed-seed mismatch sa
 (five of ten miss, 2.24 to 3.95 degrees, with the drivers' width and length mismatch drawn once a
 cell; 1.73 to 3.50 with every slice drawn on its own). Supply power at tt is within its 38 mW
 target (37.1) and the switch ratio within 1.5 at every corner (1.39). Ten mismatch samples of
-fullcode at ss_hot give 11.98% to 12.43% efficiency. The analysis and every attempt are in the
-design notes, section Margin at the specification's conditions. The AM-PM stretch goal of 1 degree
-at tt is missed (1.60). The pulse at ss_hot is 50.1% of the period, 0.1 point past the budget,
-where the fundamental is at its flat maximum and the I and Q edges stay more than 80 degrees apart.
+fullcode at ss_hot give 11.98% to 12.43% efficiency, and ten of the model bench there give 0.41 to
+0.68 dB of model error, four of them past 0.5 (the model's decks and the stepped transient draw
+their mismatch separately). Supply power at tt (36.95 to 37.26 mW) and the switch ratio at ss_cold
+(at most 1.41) hold in every sample. The analysis and every attempt are in the design notes,
+section Margin at the specification's conditions. The AM-PM stretch goal of 1 degree at tt is
+missed (1.60). The pulse at ss_hot is 50.1% of the period, 0.1 point past the budget, where the
+fundamental is at its flat maximum and the I and Q edges stay more than 80 degrees apart.
 
 The code logic passes its own bench (0 failed checks over all 4096 codes and 4000 random periods
 with resets, 0 unknown outputs after reset in the RTL and the gate netlist) and routes through

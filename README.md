@@ -111,9 +111,9 @@ logic through the stock OpenROAD flow into build/flow, and `make plots` (which n
 redraws the datasheet figures from the last sign-off run. `.ci/run` installs
 what CI needs and calls `make test`. Its run on commit e3021b8 (2026-12-21), which the table
 above quotes, took 17 minutes (1028 s) on 8 cores in a fresh clone with an empty HOME, and 73 CPU
-minutes in all (the `times` line that it prints). The last run, on commit 1b6a65c, after
-changes to documents and a refactor of the model's code file that writes the same files, took
-15 minutes (925 s) and 72 CPU minutes, with the same figures, so a 2-core machine would need
+minutes in all (the `times` line that it prints). The last run, on commit 7bca52f, after changes to documents,
+`signoff/pending` and a refactor of the model's code file that writes the same files, took
+17 minutes (1014 s) and 73 CPU minutes, with the same figures, so a 2-core machine would need
 about 40 minutes of CI's 120. All three configurations ended SIGNOFF PASS in both runs.
 
 ## Layout of the repository

@@ -101,7 +101,7 @@ def drive_cells(axes=("I", "Q")):
         if cell.axis in axes:
             continue
         lines = [line for line in lines
-                 if not re.match(rf"^x(sel|drv|rg|cg)_{cell.name}\s", line)]
+                 if not re.match(rf"^x(sel|drv|rg|cg)_{cell.name}(_load)?\s", line)]
         lines.append(f"ridle_{cell.name} g_{index} vdd_drv 10")
     return lines
 

@@ -18,30 +18,38 @@ xclo270 lo270 VSS cparasitic C=40f
 
 * selectors and drivers: each cell's axis is fixed, so axq is tied (u0 to u2 and bi serve I,
 * u3 to u5 and bq Q)
+* bi1 and bq1 have a second selector slice and a second driver that shares the first stage's
+* output, so the mismatch of the selector and first stage is averaged over two slices. The
+* second driver's own stages 2 and 3 are its load, a copy of what the real first stage drives,
+* and its output dx is left open. Joining at stage 2's output instead put bi1 4 to 8 ps off
+* the other cells at ss_cold, because an open copy of the last stage loads its input with more
+* Miller charge than the real one, which drives the switch gate.
 xsel_u0 lo0 lo90 lo180 lo270 en_0 VSS i_sgn sel_0 VDD_DRV VSS psel S=8
-xdrv_u0 sel_0 gd_0 VDD_DRV VSS drv S=8
+xdrv_u0 sel_0 gd_0 VDD_DRV VSS da_0 drv S=8
 xsel_u1 lo0 lo90 lo180 lo270 en_1 VSS i_sgn sel_1 VDD_DRV VSS psel S=8
-xdrv_u1 sel_1 gd_1 VDD_DRV VSS drv S=8
+xdrv_u1 sel_1 gd_1 VDD_DRV VSS da_1 drv S=8
 xsel_u2 lo0 lo90 lo180 lo270 en_2 VSS i_sgn sel_2 VDD_DRV VSS psel S=8
-xdrv_u2 sel_2 gd_2 VDD_DRV VSS drv S=8
+xdrv_u2 sel_2 gd_2 VDD_DRV VSS da_2 drv S=8
 xsel_u3 lo0 lo90 lo180 lo270 en_3 VDD_DRV q_sgn sel_3 VDD_DRV VSS psel S=8
-xdrv_u3 sel_3 gd_3 VDD_DRV VSS drv S=8
+xdrv_u3 sel_3 gd_3 VDD_DRV VSS da_3 drv S=8
 xsel_u4 lo0 lo90 lo180 lo270 en_4 VDD_DRV q_sgn sel_4 VDD_DRV VSS psel S=8
-xdrv_u4 sel_4 gd_4 VDD_DRV VSS drv S=8
+xdrv_u4 sel_4 gd_4 VDD_DRV VSS da_4 drv S=8
 xsel_u5 lo0 lo90 lo180 lo270 en_5 VDD_DRV q_sgn sel_5 VDD_DRV VSS psel S=8
-xdrv_u5 sel_5 gd_5 VDD_DRV VSS drv S=8
+xdrv_u5 sel_5 gd_5 VDD_DRV VSS da_5 drv S=8
 xsel_bi4 lo0 lo90 lo180 lo270 en_6 VSS i_sgn sel_6 VDD_DRV VSS psel S=4
-xdrv_bi4 sel_6 gd_6 VDD_DRV VSS drv S=4
+xdrv_bi4 sel_6 gd_6 VDD_DRV VSS da_6 drv S=4
 xsel_bi2 lo0 lo90 lo180 lo270 en_7 VSS i_sgn sel_7 VDD_DRV VSS psel S=2
-xdrv_bi2 sel_7 gd_7 VDD_DRV VSS drv S=2
-xsel_bi1 lo0 lo90 lo180 lo270 en_8 VSS i_sgn sel_8 VDD_DRV VSS psel S=1
-xdrv_bi1 sel_8 gd_8 VDD_DRV VSS drv S=1
+xdrv_bi2 sel_7 gd_7 VDD_DRV VSS da_7 drv S=2
+xsel_bi1 lo0 lo90 lo180 lo270 en_8 VSS i_sgn sel_8 VDD_DRV VSS psel S=2
+xdrv_bi1 sel_8 gd_8 VDD_DRV VSS da_8 drv S=1
+xdrv_bi1_load sel_8 dx_8 VDD_DRV VSS da_8 drv S=1
 xsel_bq4 lo0 lo90 lo180 lo270 en_9 VDD_DRV q_sgn sel_9 VDD_DRV VSS psel S=4
-xdrv_bq4 sel_9 gd_9 VDD_DRV VSS drv S=4
+xdrv_bq4 sel_9 gd_9 VDD_DRV VSS da_9 drv S=4
 xsel_bq2 lo0 lo90 lo180 lo270 en_10 VDD_DRV q_sgn sel_10 VDD_DRV VSS psel S=2
-xdrv_bq2 sel_10 gd_10 VDD_DRV VSS drv S=2
-xsel_bq1 lo0 lo90 lo180 lo270 en_11 VDD_DRV q_sgn sel_11 VDD_DRV VSS psel S=1
-xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
+xdrv_bq2 sel_10 gd_10 VDD_DRV VSS da_10 drv S=2
+xsel_bq1 lo0 lo90 lo180 lo270 en_11 VDD_DRV q_sgn sel_11 VDD_DRV VSS psel S=2
+xdrv_bq1 sel_11 gd_11 VDD_DRV VSS da_11 drv S=1
+xdrv_bq1_load sel_11 dx_11 VDD_DRV VSS da_11 drv S=1
 
 * wiring, which the capacitance-only extraction leaves out, at the interconnect corner that
 * wiring selects (typical, the kit's high corner, its low corner)

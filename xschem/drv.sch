@@ -9,7 +9,7 @@ T {pulse stretched to about 40%} -60 -170 0 0 0.3 0.3 {}
 T {fanout about 3 into the switch gate: fast edges keep am-pm low} 540 -200 0 0 0.3 0.3 {}
 T {pmos 0.8 of 2:1: the later nmos turn-on lengthens the pulse,} 540 -170 0 0 0.3 0.3 {}
 T {costs no am-pm at ss_cold and saves drive} 540 -140 0 0 0.3 0.3 {}
-T {m=S on every device, so the delay does not change with S} -60 240 0 0 0.25 0.25 {}
+T {m=S on every device, so the delay does not change with S; a is a port for extra slices} -60 240 0 0 0.25 0.25 {}
 T {wire loads} 900 -200 0 0 0.3 0.3 {}
 N -20 0 -20 50 {}
 N -20 50 -20 100 {}
@@ -69,6 +69,7 @@ C {devices/ipin.sym} -300 -40 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -280 -10 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -280 20 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -280 50 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -280 80 0 0 {name=p5 lab=a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=p1
 l=0.33u
 w=0.5u

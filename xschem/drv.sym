@@ -23,6 +23,9 @@ T {VDD} 5 -55 0 0 0.2 0.2 {}
 L 4 0 60 0 30 {}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {VSS} 5 40 0 0 0.2 0.2 {}
+L 4 -20 -60 -20 -40 {}
+B 5 -22.5 -62.5 -17.5 -57.5 {name=a dir=inout}
+T {a} -35 -55 0 0 0.2 0.2 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
 T {S=@S} -55 10 0 0 0.2 0.2 {}
 T {@name} -60 -80 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 
 LOGIC := $(BUILD)/logic
 
-.PHONY: all logic schematic layout extracted codes sim test crossings plots clean
+.PHONY: all logic schematic layout extracted codes sim test crossings slices mismatch plots clean
 
 all: logic schematic layout extracted codes
 
@@ -99,6 +99,25 @@ test: all
 
 crossings: all
 	$(SIGNOFF) sim flow/crossings.toml switch_dc fullcode --corner ss_bcs_cold,ff_wcs_cold,ff_low_hot
+
+# mismatch of record, run by hand and recorded in doc/design_notes.rst. build/slices holds a
+# configuration whose netlists give every slice of the m={S} cells and of swrow's merged
+# extraction an instance of its own; nominal runs stay on signoff/dubscpa.toml. The model bench
+# builds its decks from pa_core itself, so it still draws its cells with m={S}.
+
+SLICES := $(BUILD)/slices
+
+slices: all
+	rm -rf $(SLICES)
+	$(PYTHON) -m dubscpa.slices signoff/dubscpa.toml $(SLICES)
+
+# signoff runs a bench's samples side by side, one core each
+MISMATCH_CORES ?= 2
+
+mismatch: slices
+	$(SIGNOFF) sim -j $(MISMATCH_CORES) $(SLICES)/dubscpa.toml ampm --corner ss_cold --samples 10
+	$(SIGNOFF) sim -j $(MISMATCH_CORES) $(SLICES)/dubscpa.toml fullcode --corner ss_hot --samples 10
+	$(SIGNOFF) sim -j $(MISMATCH_CORES) signoff/dubscpa.toml model --corner ss_hot --samples 10
 
 # datasheet figures from the last sign-off run; name that run in RUN_LABEL
 

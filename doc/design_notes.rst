@@ -657,8 +657,9 @@ The same ten seeds were run once more in scratch copies of the ampm decks with e
 selector and driver split into S instances of one slice each, so that each slice draws its own
 width and length terms, as separate slices in silicon do. The seeds then give other draws. AM-PM at ss_cold then spreads from 1.73 to 3.50
 degrees (mean 2.52, sigma 0.48), and one sample of ten misses 3 degrees. Those runs take about
-three times the CPU time of the m={S} netlist (11 minutes a sample), so the benches keep m={S},
-which is pessimistic for the unary cells.
+three times the CPU time of the m={S} netlist (11 minutes a sample), so the benches of
+signoff/dubscpa.toml keep m={S}, which is pessimistic for the unary cells, and the runs of record
+under mismatch are made on the netlist of the next section.
 
 Reducing the spread needs more device area or longer channels in the small cells' selectors
 and drivers, at the same delay as the other cells. The largest terms are PMOS, and a 2 nm
@@ -671,6 +672,86 @@ it would cost about 1 mW, which the efficiency row at ss_hot cannot spare. It wa
 
 carray's units are drawn one by one, so its draw is the kit's own (``signoff run
 signoff/carray.toml`` holds each cell's weight within 0.37% over ten seeds).
+
+Mismatch netlist of record
+--------------------------
+
+Mismatch runs of record are made on a netlist in which every slice is an instance of its own,
+so that each slice draws its own width and length terms as it does in silicon. ``make slices``
+writes it into build/slices with dubscpa/slices.py, from signoff/dubscpa.toml and the netlists
+that it names, as a configuration of its own (build/slices/dubscpa.toml, named dubscpa-slices)
+that differs from signoff/dubscpa.toml only in its netlists. ``make mismatch`` runs the three
+runs of record on ten fixed seeds each, outside CI: ampm at ss_cold and fullcode at ss_hot on the
+netlist of record, and the model bench at ss_hot on signoff/dubscpa.toml. The model bench builds
+its decks from pa_core and its cells itself, so it still draws its cells with m={S} until it
+calls the same expansion (``expand_cell``, ``rename_instances`` and ``split_row`` in
+dubscpa/slices.py). Nominal runs and CI stay on signoff/dubscpa.toml.
+
+The expansion reads every cell, size and count from the netlists, in three steps:
+
+- Every library cell with devices whose m scales with S (psel, drv and crsw) gets a variant for
+  each S that the benches instantiate (psel_s8, drv_s2 and so on). Each such device becomes S
+  instances on the same nodes with one slice's m each, so the cell's inner nodes stay joined as
+  the layout joins them. Lines whose m does not scale with S, such as the wire loads, stay as
+  they are.
+- Every bench deck is flattened with its includes (harness, pa_core, code file), and every
+  instance of such a cell points at the variant of its own S. A cell built of sliced cells that
+  is not drawn would point at the variants in the same way.
+- swrow's merged extraction has each merged device split into one instance for every slice of
+  its cell, with m divided by S. The cell comes from the device's nets, either an inner net that
+  Magic names after the instance (xsw_u1_dp) or a pin that only one cell of spice/swrow.spice
+  uses (in_1, bp_1), and S from that instance.
+
+The merge of swrow's extraction joins a cell's fingers and slices alike, so the split assumes
+that a cell's slices are drawn the same and fails unless every merged device's m divides by its
+cell's S. On the present row every one does. The two end fingers of a slice keep their own
+instances there, since their junction areas differ, so a slice draws three times for each
+transistor. The expansion also fails on a net that belongs to no cell of the row's schematic, a
+device between two cells, an m that is no whole multiple of S, an instance whose S is not a
+number and any line that it cannot read (tests/test_slices.py). The split row is swrow's
+extracted netlist in the netlist of record, and signoff's comparison of it with spice/swrow.spice
+matches uniquely, as the merged one does.
+
+Nominal figures of the two netlists, from ``signoff sim`` on each configuration and from scratch
+copies of the same decks with a tighter reltol on the deck's .options line, agree to within the
+change that the solver's tolerance makes on either netlist:
+
+==============================  ==================  ==================  ==================
+Figure                          default tolerance   reltol 1e-4         reltol 1e-5
+                                (m={S}, slices)     (m={S}, slices)     (m={S}, slices)
+==============================  ==================  ==================  ==================
+fullcode at tt, Pout, dBm       7.4549, 7.4591      7.4485, 7.4584      7.4493, 7.4520
+supply power, mW                37.089, 37.057      37.002, 37.018      37.004, 37.008
+efficiency, %                   15.005, 15.033      15.019, 15.046      15.020, 15.028
+phase, degrees                  -156.94, -157.97    -155.54, -155.99    -155.29, -155.38
+pulse width, %                  40.92, 40.65        40.90, 40.86        40.88, 40.88
+CPU time, s                     48, 123             71, 230             122, 583
+ampm at ss_cold, degrees        2.669, 2.390        2.362, 2.445        2.185, 2.177
+phase of code 3, degrees        122.12, 122.06      123.72, 123.44      124.16, 124.11
+phase of code 31, degrees       124.80, 124.45      126.08, 125.89      126.34, 126.29
+CPU time, s                     198, 360            224, 833            486, 1857
+==============================  ==================  ==================  ==================
+
+The difference between the netlists falls as reltol tightens, from 1.03 to 0.45 and 0.09 degree
+in fullcode's phase and from 0.28 to 0.08 and 0.008 degree in AM-PM, while either netlist's own
+figures move by more than that (fullcode's phase by 1.7 and 2.6 degrees). Note that the benches'
+own tolerance reads AM-PM at ss_cold about 0.5 degree higher than reltol 1e-5 does (2.67 against
+2.19 on the m={S} netlist), so the figure of record is pessimistic by about that much.
+
+The netlist of record costs two to five times the CPU time of the m={S} one (the table above,
+and the runs below), measured on a machine shared with other work. Two fixed-seed samples
+of ampm at ss_cold (``signoff sim -j 1 CONFIG ampm --corner ss_cold --samples 2``) draw other
+devices on the two netlists, since the same seed meets the devices in another order:
+
+=======================================  ===========  ===========
+Figure                                   m={S}        slices
+=======================================  ===========  ===========
+AM-PM, seed 1, degrees                   3.540        2.695
+AM-PM, seed 2, degrees                   2.340        2.777
+phase of code 3, seed 1, degrees         120.80       121.56
+phase of code 3, seed 2, degrees         123.83       121.51
+nominal and both seeds, CPU minutes      6.0          24.1
+=======================================  ===========  ===========
 
 Crossings
 ---------

@@ -106,8 +106,12 @@ Both build what they need first: the leaf-cell netlists from xschem, the code lo
 Yosys onto the kit's standard cells (simulated at transistor level), the drawn core (carray and
 swrow) from its Magic scripts, swrow's extraction with parallel devices merged, and the
 testbenches' code sources. `make crossings` runs switch_dc and fullcode at the corners beyond the locked ones
-(transistors against passives, fast and hot at low supply), outside CI, `make flow` runs the code
-logic through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
+(transistors against passives, fast and hot at low supply), outside CI. `make mismatch` runs the
+mismatch runs of record outside CI, ten fixed seeds each: ampm at ss_cold and fullcode at ss_hot
+on the netlist that `make slices` writes into build/slices, in which every slice of the selectors,
+drivers and switch row is an instance of its own, and the model at ss_hot, whose bench still
+draws them with m={S}. `make flow` runs the code logic through the stock OpenROAD flow into
+build/flow, and `make plots` (which needs matplotlib)
 redraws the datasheet figures from the last sign-off run. `.ci/run` installs
 what CI needs and calls `make test`. Its run on commit e3021b8 (2026-12-21), which the table
 above quotes, took 17 minutes (1028 s) on 8 cores in a fresh clone with an empty HOME, and 73 CPU
@@ -126,7 +130,7 @@ about 40 minutes of CI's 120. All three configurations ended SIGNOFF PASS in bot
 | rtl/ | code_logic |
 | flow/ | synthesis, netlisting, the OpenROAD flow script, the extraction merge, layout figures and the crossings configuration |
 | benches/ | ngspice testbenches, their measurement scripts, the model's benches and the logic bench |
-| dubscpa/ | waveform measurement, testbench code sources and the model (Python) |
+| dubscpa/ | waveform measurement, testbench code sources, the model and the slice expansion of the mismatch netlist (Python) |
 | tests/ | pytest cases, planted faults |
 | signoff/ | sign-off configurations (the whole circuit, carray, swrow), locked limits, open items |
 | doc/ | datasheet, design review, design notes, figures |

@@ -98,7 +98,7 @@ test: all
 # corners beyond the locked ones, run by hand and recorded in doc/design_notes.rst
 
 crossings: all
-	$(SIGNOFF) sim flow/crossings.toml switch_dc fullcode --corner ss_bcs_cold,ff_wcs_cold,ff_low_hot
+	$(SIGNOFF) sim flow/crossings.toml switch_dc fullcode function --corner ss_bcs_cold,ff_wcs_cold,ff_low_hot
 
 # mismatch of record, run by hand and recorded in doc/design_notes.rst. build/slices holds a
 # configuration whose netlists give every slice of the m={S} cells and of swrow's merged

@@ -16,31 +16,31 @@ xclo90 lo90 VSS cparasitic C=40f
 xclo180 lo180 VSS cparasitic C=40f
 xclo270 lo270 VSS cparasitic C=40f
 
-* selectors and drivers: each cell's axis is fixed, so axq is tied (u0 to u2 and bi serve I,
-* u3 to u5 and bq Q)
-xsel_u0 lo0 lo90 lo180 lo270 en_0 VSS i_sgn sel_0 VDD_DRV VSS psel S=8
+* selectors and drivers: each cell's axis is fixed, so its selector sees only that axis's
+* two phases (lo0 and lo180 for u0 to u2 and bi, lo270 and lo90 for u3 to u5 and bq)
+xsel_u0 lo0 lo180 en_0 i_sgn sel_0 VDD_DRV VSS psel S=8
 xdrv_u0 sel_0 gd_0 VDD_DRV VSS drv S=8
-xsel_u1 lo0 lo90 lo180 lo270 en_1 VSS i_sgn sel_1 VDD_DRV VSS psel S=8
+xsel_u1 lo0 lo180 en_1 i_sgn sel_1 VDD_DRV VSS psel S=8
 xdrv_u1 sel_1 gd_1 VDD_DRV VSS drv S=8
-xsel_u2 lo0 lo90 lo180 lo270 en_2 VSS i_sgn sel_2 VDD_DRV VSS psel S=8
+xsel_u2 lo0 lo180 en_2 i_sgn sel_2 VDD_DRV VSS psel S=8
 xdrv_u2 sel_2 gd_2 VDD_DRV VSS drv S=8
-xsel_u3 lo0 lo90 lo180 lo270 en_3 VDD_DRV q_sgn sel_3 VDD_DRV VSS psel S=8
+xsel_u3 lo270 lo90 en_3 q_sgn sel_3 VDD_DRV VSS psel S=8
 xdrv_u3 sel_3 gd_3 VDD_DRV VSS drv S=8
-xsel_u4 lo0 lo90 lo180 lo270 en_4 VDD_DRV q_sgn sel_4 VDD_DRV VSS psel S=8
+xsel_u4 lo270 lo90 en_4 q_sgn sel_4 VDD_DRV VSS psel S=8
 xdrv_u4 sel_4 gd_4 VDD_DRV VSS drv S=8
-xsel_u5 lo0 lo90 lo180 lo270 en_5 VDD_DRV q_sgn sel_5 VDD_DRV VSS psel S=8
+xsel_u5 lo270 lo90 en_5 q_sgn sel_5 VDD_DRV VSS psel S=8
 xdrv_u5 sel_5 gd_5 VDD_DRV VSS drv S=8
-xsel_bi4 lo0 lo90 lo180 lo270 en_6 VSS i_sgn sel_6 VDD_DRV VSS psel S=4
+xsel_bi4 lo0 lo180 en_6 i_sgn sel_6 VDD_DRV VSS psel S=4
 xdrv_bi4 sel_6 gd_6 VDD_DRV VSS drv S=4
-xsel_bi2 lo0 lo90 lo180 lo270 en_7 VSS i_sgn sel_7 VDD_DRV VSS psel S=2
+xsel_bi2 lo0 lo180 en_7 i_sgn sel_7 VDD_DRV VSS psel S=2
 xdrv_bi2 sel_7 gd_7 VDD_DRV VSS drv S=2
-xsel_bi1 lo0 lo90 lo180 lo270 en_8 VSS i_sgn sel_8 VDD_DRV VSS psel S=1
+xsel_bi1 lo0 lo180 en_8 i_sgn sel_8 VDD_DRV VSS psel S=1
 xdrv_bi1 sel_8 gd_8 VDD_DRV VSS drv S=1
-xsel_bq4 lo0 lo90 lo180 lo270 en_9 VDD_DRV q_sgn sel_9 VDD_DRV VSS psel S=4
+xsel_bq4 lo270 lo90 en_9 q_sgn sel_9 VDD_DRV VSS psel S=4
 xdrv_bq4 sel_9 gd_9 VDD_DRV VSS drv S=4
-xsel_bq2 lo0 lo90 lo180 lo270 en_10 VDD_DRV q_sgn sel_10 VDD_DRV VSS psel S=2
+xsel_bq2 lo270 lo90 en_10 q_sgn sel_10 VDD_DRV VSS psel S=2
 xdrv_bq2 sel_10 gd_10 VDD_DRV VSS drv S=2
-xsel_bq1 lo0 lo90 lo180 lo270 en_11 VDD_DRV q_sgn sel_11 VDD_DRV VSS psel S=1
+xsel_bq1 lo270 lo90 en_11 q_sgn sel_11 VDD_DRV VSS psel S=1
 xdrv_bq1 sel_11 gd_11 VDD_DRV VSS drv S=1
 
 * wiring, which the capacitance-only extraction leaves out, at the interconnect corner that

@@ -27,7 +27,7 @@ source impedance does not move with code.
 
 I+ selects LO0, I- LO180, Q+ LO270 and Q- LO90, so the output is Re{(I + jQ) exp(jwt)}. An idle
 cell holds its bottom plate at ground. A magnitude needs at most three unary cells, so each unary
-cell serves one axis only and its selector's axis input is tied.
+cell serves one axis only and its selector sees only that axis's two phases.
 
 ## Results
 

@@ -25,8 +25,8 @@ and routes keep resistance times S close to equal in every cell (Wiring resistan
 
 Each cell's axis is fixed. A magnitude needs at most three unary cells, so u0 to u2 only ever
 serve I and u3 to u5 only ever serve Q. The code logic registers the 12 enables and one sign for
-each axis (14 flip-flops), and pa_core ties each selector's axq and wires its sign from its
-axis's register. The selector is still the 4:1 gate of the first circuit.
+each axis (14 flip-flops), and pa_core wires each selector to its own axis's two LO phases and
+its sign from its axis's register (Phase selector).
 
 Switch sizing
 -------------
@@ -390,6 +390,92 @@ Attempts
    two are met. The analysis above says why the rest are out of reach with this architecture:
    half the supply is capacitance that scales with the switch width, and the switch width is
    bounded from below by AM-PM at ss_cold.
+
+Phase selector
+--------------
+
+Each cell's selector sees only its own axis's two LO phases, lo_p and lo_n (lo0 and lo180 on the
+I cells, lo270 and lo90 on the Q cells). An AOI22 passes the phase that the sign picks,
+mb = !(sb lo_p + sl lo_n), and a NOR2 with the inverted enable drives sel, so an idle cell holds
+sel low (within 31 mV of ground at ss_cold while the LO runs). The sign and the enable are
+buffered in the cell, so the shared sign line and each enable flip-flop drive static gates only.
+The AOI switches in idle cells too, so the load on an LO line does not change with the code. Its
+pull-up is drawn in both stack orders and each NMOS stack has its LO next to the output, so both
+phases have the same delay: 86.3 and 86.4 ps to the rising edge of sel and 73.8 ps to its falling
+edge at tt, 136.6, 136.8 and 117.6 ps at ss_cold (one selector loaded by one driver, scratch
+deck). The NOR's enable PMOS never switches in an enabled cell, so it is drawn twice as wide as
+the PMOS under it at no charge a period. The output stage sets sel at 23% of the period at
+ss_cold, as the 4:1 gate did, which keeps the pulse inside its budget.
+
+=======  ==========  ==========  ==========  ==========
+Pin      Direction   I cells     Q cells     Function
+=======  ==========  ==========  ==========  ==========
+lo_p     in          lo0         lo270       phase for a positive sign
+lo_n     in          lo180       lo90        phase for a negative sign
+en       in          en_k        en_k        cell enabled
+sgn      in          i_sgn       q_sgn       sign, high for negative
+sel      out         sel_k       sel_k       to the driver
+=======  ==========  ==========  ==========  ==========
+
+Two nodes switch a period in an enabled cell (mb and sel), where the 4:1 gate switched four. With
+the selectors on a supply of their own (scratch copy of fullcode at ss_hot, match at 8.0 ohm) they
+draw 1.04 mW at full code, against 1.58 mW for the 4:1 gate. The load that they drive, the
+driver's first stage and its 0.5 fF of wire, takes 4.2 fC a unit a period at ss_hot, or 0.26 mW
+for the 62 units.
+
+Cause of the 2:1 selector's AM-PM
+   The first 2:1 selector (commit 8836055) read 3.33 degrees in ampm at ss_cold on the present
+   core, against 2.67 for the 4:1 gate (scratch copies). Three runs split the difference.
+
+   The benches step at 20 ps (``tran 20p``), and that step is not converged for AM-PM. With a
+   4 ps maximum step the two selectors give 2.11 and 2.53 degrees, and 2 ps gives the same to
+   0.004 degree, so the benches read the 4:1 gate 0.56 degree high and the 2:1 selector 0.80
+   degree high. The error follows where a design's edges fall in time: an ideal 130 ps delay
+   between a 2:1 selector and its drivers, a diagnostic only, took its 20 ps reading from 3.41
+   to 2.23 degrees. At 20 ps the 4:1 gate's sel edges also move by up to 0.6 ps from code to
+   code, and at 4 ps by 0.01 ps. So 0.24 degree of the difference is numerical.
+
+   The 4:1 gate's enable NAND has a PMOS whose drain, selb, switches every period, and each
+   enable flip-flop drives every cell with the same strength. The kick on en is 40 mV on u0 and
+   6 mV on bi1 at ss_cold, and it delays the unary cells' rising sel by 1.65 ps against the
+   binary cells'. Codes 8 to 31 use the unary cells, so their phase lags, which cancels part of
+   the switch's AM-PM. With every enable buffered by an ideal source the cells match and the
+   4:1 gate gives 2.31 degrees (4 ps). That is 0.20 degree of the remaining 0.42, and a selector
+   whose cells match cannot keep it.
+
+   The rest, about 0.2 degree, goes with the first 2:1 selector's weak output (a 0.6 um
+   pull-down under two 2 um PMOS in series). Its sel falling edge moves by 0.63 ps between codes
+   3 and 31 at 4 ps, by 0.22 ps in the selector above, which gives 2.34 degrees. The LO lines'
+   loading is not a cause. Their edges moved by less than 0.2 ps between codes 3 and 31 in
+   both designs, and 0-ohm LO sources moved AM-PM by +0.04 (4:1) and -0.09 degree (2:1, 20 ps).
+
+Attempts
+   Efficiency, output power, driver supply and selector supply from scratch copies of fullcode at
+   ss_hot with the match at 8.0 ohm, supply power and pulse from fullcode at tt, AM-PM from
+   ampm at ss_cold at the benches' 20 ps step and at 4 ps.
+
+   =  ==========================================  ======  =====  =====  =====  ======  ========  ===========
+   #  Selector                                    eff, %  Pout,  pdrv,  psel,  pdc at  pulse at  AM-PM, deg
+                                                          dBm    mW     mW     tt, mW  tt, %     20 ps, 4 ps
+   =  ==========================================  ======  =====  =====  =====  ======  ========  ===========
+   0  4:1 gate                                    11.96   5.36   11.13  1.58   37.09   40.9      2.67, 2.11
+   1  2:1 of commit 8836055                       11.97   5.28   10.61  1.09   36.63   43.0      3.33, 2.53
+   2  AOI22, NOR2 with buffered sign and enable,  12.05   5.31   10.66  1.14   36.67   42.5      3.53, 2.47
+      NOR PMOS 2 um on 4 um, NMOS 1 um
+   3  2 with NOR PMOS 1.2 um, AOI NMOS 0.6 um     12.07   5.28   10.44  0.96   35.77   38.2      2.94, 2.40
+   4  2 with NOR PMOS 1.5 um, AOI NMOS 0.8 um     12.23   5.36   10.54  1.04   36.19   40.4      3.42, 2.34
+      (chosen)
+   =  ==========================================  ======  =====  =====  =====  ======  ========  ===========
+
+   Attempt 3 shortens the pulse to 44.1% at ss_hot, below its 46% budget. Attempt 4 is the
+   selector. At the match's 8.5 ohm it gives 12.46% and 5.42 dBm at ss_hot
+   (12.16% and 5.40 dBm with the 4:1 gate), and its pulse is 40.4%, 48.8%, 44.2% and 35.1% at
+   tt, ss_hot, ss_cold and ff_cold (``signoff sim``). function at tt gives 2.80% of vector error
+   and 0.28 ps of delay spread. ampm at ss_cold reads 3.42 degrees at the benches' step, past the
+   3 degree row, and 2.34 degrees at 4 ps, where the 4:1 gate reads 2.11. A 4 ps step takes
+   about 1.7 times the CPU time of an ampm run. The step moves fullcode less: at 4 ps the 4:1
+   gate gives 12.11% and 5.42 dBm at ss_hot (match at 8.0 ohm) and the selector above 12.36% and
+   5.42 dBm, so the gain in efficiency is the same at either step.
 
 Failures in the margin round
 ----------------------------

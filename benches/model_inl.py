@@ -12,7 +12,7 @@ from dubscpa import blocks, measure, model  # noqa: E402
 def main():
     run = blocks.Run()
     # the I axis at Q = 0 never enables a Q cell, so only I's drivers are simulated
-    pa = blocks.build_model(run, axes=("I",))
+    pa, _ = blocks.build_model(run, axes=("I",))
     codes, amplitudes = model.axis_amplitudes(pa)
     inl = model.inl_lsb(codes, amplitudes)
     worst = int(abs(inl).argmax())

@@ -176,6 +176,175 @@ class Array:
 
 
 @dataclass
+class Driver:
+    """What loads and drives each switch gate: the DC current that the driver's last
+    stage pushes into the gate over gate voltage with its output high (pull_up) and low
+    (pull_down), the gate node's capacitance (driver, route and switch) and the
+    output-to-gate capacitance, the last two on the switch table's capacitance grid."""
+    voltage: np.ndarray
+    pull_up: np.ndarray
+    pull_down: np.ndarray
+    node_farads: np.ndarray
+    miller_farads: np.ndarray
+
+    def __post_init__(self):
+        if self.voltage.ndim != 1 or self.voltage.size < 3 or np.any(np.diff(self.voltage) <= 0):
+            raise ModelError("driver sweeps need at least 3 rising gate voltages")
+        for table in (self.pull_up, self.pull_down):
+            if table.shape != (COUNT, self.voltage.size) or not np.all(np.isfinite(table)):
+                raise ModelError(f"driver sweeps need {self.voltage.size} finite currents a cell")
+        if self.miller_farads.shape != self.node_farads.shape or \
+                not np.all(np.isfinite(self.node_farads)) or \
+                not np.all(np.isfinite(self.miller_farads)):
+            raise ModelError("gate capacitances hold a non-finite value or differ in shape")
+        # an idle cell's gate resistor pulls up in both sweeps, so only a pull the wrong
+        # way fails
+        if np.any(self.pull_up[:, 0] < -1e-6) or np.any(self.pull_down[:, -1] > 1e-6):
+            raise ModelError("a driver pulls its gate away from its own rail")
+
+    def current(self, up, gate):
+        """Current into each gate (shape (..., COUNT)) from the side of the driver that
+        is on, and its slope over gate voltage, extrapolated beyond the sweep."""
+        lower, upper, fraction = _cell(self.voltage, gate)
+        cells = np.arange(COUNT)
+        values = []
+        for table in (self.pull_up, self.pull_down):
+            low, high = table[cells, lower], table[cells, upper]
+            values.append((low + fraction * (high - low),
+                           (high - low) / (self.voltage[upper] - self.voltage[lower])))
+        (up_value, up_slope), (down_value, down_slope) = values
+        return np.where(up, up_value, down_value), np.where(up, up_slope, down_slope)
+
+
+@dataclass
+class SwitchTable:
+    """Each cell's switch as the block simulations give it: the DC current that it drives
+    out of its output (cells by rows) over a grid of gate and output voltage, and its
+    output capacitance and gate-to-output capacitance over a coarser grid of the same."""
+    gate: np.ndarray
+    output: np.ndarray
+    current: np.ndarray
+    cap_gate: np.ndarray
+    cap_output: np.ndarray
+    output_farads: np.ndarray
+    gate_farads: np.ndarray
+    vdd: float
+    driver: "Driver | None" = None
+
+    def __post_init__(self):
+        for name, grid in (("gate", self.gate), ("output", self.output),
+                           ("capacitance gate", self.cap_gate),
+                           ("capacitance output", self.cap_output)):
+            if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0):
+                raise ModelError(f"switch table's {name} voltages must rise, at least 2 of them")
+        if self.current.shape != (COUNT, self.gate.size, self.output.size):
+            raise ModelError(f"switch table has shape {self.current.shape}, expected "
+                             f"{(COUNT, self.gate.size, self.output.size)}")
+        shape = (COUNT, self.cap_gate.size, self.cap_output.size)
+        if self.output_farads.shape != shape or self.gate_farads.shape != shape:
+            raise ModelError(f"switch capacitances need shape {shape}")
+        for table in (self.current, self.output_farads, self.gate_farads):
+            if not np.all(np.isfinite(table)):
+                raise ModelError("switch table holds a non-finite value")
+        if self.gate[0] > 0.05 * self.vdd or self.gate[-1] < 0.95 * self.vdd:
+            raise ModelError("switch table's gate voltages must span both rails")
+        if self.output[0] > 0.05 * self.vdd or self.output[-1] < 0.95 * self.vdd:
+            raise ModelError("switch table's output voltages must span both rails")
+        if self.driver is not None and self.driver.node_farads.shape != shape:
+            raise ModelError(f"gate capacitances need shape {shape}")
+
+    def switches(self, swing=0.2):
+        """The DC sweeps near each rail that the present model's resistances come from."""
+        up = self.output >= (1 - swing) * self.vdd * (1 - 1e-9)
+        down = self.output <= swing * self.vdd * (1 + 1e-9)
+        up_voltage = self.output[up]
+        down_voltage = self.output[down]
+        if up_voltage[-1] < self.vdd * (1 - 1e-9):
+            up_voltage = np.append(up_voltage, self.vdd)
+        pull_up = np.array([np.interp(up_voltage, self.output, row) for row in self.current[:, 0]])
+        pull_down = -self.current[:, -1][:, down]
+        return Switches(up_voltage, pull_up, down_voltage, pull_down, self.vdd)
+
+    def evaluate(self, gate, output):
+        """Current, its slopes over output and gate voltage, output capacitance and
+        gate-to-output capacitance of every cell, for voltages of shape (..., COUNT)."""
+        current, slope, gate_slope = _bilinear(self.current, self.gate, self.output, gate, output)
+        c_out, _, _ = _bilinear(self.output_farads, self.cap_gate, self.cap_output, gate, output,
+                                hold=True)
+        c_gate, _, _ = _bilinear(self.gate_farads, self.cap_gate, self.cap_output, gate, output,
+                                 hold=True)
+        return current, slope, gate_slope, c_out, c_gate
+
+    def gate_node(self, gate, output):
+        """The gate's own capacitance and the output-to-gate capacitance."""
+        node, _, _ = _bilinear(self.driver.node_farads, self.cap_gate, self.cap_output,
+                               gate, output, hold=True)
+        miller, _, _ = _bilinear(self.driver.miller_farads, self.cap_gate, self.cap_output,
+                                 gate, output, hold=True)
+        return node, miller
+
+
+def _bilinear(table, rows, columns, row_values, column_values, hold=False):
+    # value and slopes of each cell's table
+    cells = np.arange(COUNT)
+    (r0, r1, fr), (c0, c1, fc) = (_cell(rows, row_values, hold),
+                                  _cell(columns, column_values, hold))
+    a, b = table[cells, r0, c0], table[cells, r0, c1]
+    c, d = table[cells, r1, c0], table[cells, r1, c1]
+    low = a + fc * (b - a)
+    high = c + fc * (d - c)
+    value = low + fr * (high - low)
+    column_slope = ((b - a) * (1 - fr) + (d - c) * fr) / (columns[c1] - columns[c0])
+    row_slope = (high - low) / (rows[r1] - rows[r0])
+    return value, column_slope, row_slope
+
+
+def _cell(grid, values, hold=False):
+    # grid interval and fraction of each value; beyond the grid the end intervals
+    # extrapolate, so that a value and its slope agree, or with hold the ends are held
+    if hold:
+        values = np.clip(values, grid[0], grid[-1])
+    upper = np.clip(np.searchsorted(grid, values, side="right"), 1, grid.size - 1)
+    lower = upper - 1
+    return lower, upper, (values - grid[lower]) / (grid[upper] - grid[lower])
+
+
+@dataclass
+class Gates:
+    """Each cell's gate voltage over one LO period for either sign (positive, negative),
+    sampled from LO phase 0, from the same driver transient as Drive, with the switch
+    output of that transient (open). reference turns a phasor taken on these samples into
+    one against LO0's fundamental."""
+    waveform: np.ndarray
+    reference: complex
+    output: np.ndarray | None = None
+
+    def __post_init__(self):
+        if self.waveform.ndim != 3 or self.waveform.shape[:2] != (2, COUNT) \
+                or self.waveform.shape[2] < 64:
+            raise ModelError("gates need at least 64 samples a period of every cell and sign")
+        driven = np.all(np.isfinite(self.waveform), axis=2)
+        if np.any(driven[0] != driven[1]) or not np.any(driven):
+            raise ModelError("a cell's gate was sampled with one sign only, or none at all")
+        if self.output is not None and (self.output.shape != self.waveform.shape or np.any(
+                np.all(np.isfinite(self.output), axis=2) != driven)):
+            raise ModelError("the open outputs need the gates' own samples")
+        if abs(abs(self.reference) - 1) > 1e-9:
+            raise ModelError("the phase reference must have unit magnitude")
+
+    def of(self, signs, vdd):
+        """Gate and open output samples of each cell at its sign; an idle cell's gate
+        stays at vdd, which holds its plate on the pull-down at 0 V."""
+        signs = np.asarray(signs)
+        row = (signs < 0).astype(int)
+        active = (signs != 0)[:, None]
+        gate = np.where(active, self.waveform[row, range(COUNT)], vdd)
+        if self.output is None:
+            return gate, None
+        return gate, np.where(active, self.output[row, range(COUNT)], 0.0)
+
+
+@dataclass
 class Wiring:
     """Wiring that pa_core adds between switch and plate: each cell's route
     resistance and plate capacitance, and the top plate's capacitance."""
@@ -194,6 +363,12 @@ class Match:
 
 # the model
 
+# steps a period and the least and most periods of the settled solve
+SETTLE_STEPS = 256
+SETTLE_PERIODS = (4, 40)
+SETTLE_TOLERANCE = 1e-5
+
+
 @dataclass
 class Model:
     switches: Switches
@@ -202,6 +377,8 @@ class Model:
     wiring: Wiring
     match: Match
     freq: float = LO_FREQ
+    table: SwitchTable | None = None
+    gates: Gates | None = None
 
     def source_resistance(self, signs):
         """Thevenin resistance of each cell: an active cell spends its duty on the
@@ -225,25 +402,189 @@ class Model:
         y[load, load] += 1j * w * self.match.shunt_farads + 1.0 / self.match.load_ohms
         return y, branch
 
-    def output(self, i, q):
-        """Load voltage phasor against LO0 for code (i, q).
-
-        Every cell is its open-circuit source E_k behind its resistance, so the
-        array is linear at the fundamental: Y V = sum_k E_k / R_k at node bp_k.
-        """
-        signs = cell_signs(i, q)
-        undriven = (signs != 0) & ~self.drive.driven()
-        if np.any(undriven):
-            names = ", ".join(CELLS[k].name for k in np.flatnonzero(undriven))
-            raise ModelError(f"code ({i}, {q}) enables {names}, whose drive was not simulated")
+    def linear_output(self, i, q):
+        """Load voltage phasor against LO0 for code (i, q) with every cell its
+        open-circuit source E_k behind its resistance, so the array is linear at the
+        fundamental: Y V = sum_k E_k / R_k at node bp_k."""
+        signs = self._signs(i, q)
         y, branch = self.admittance(signs)
         phasor, _ = self.drive.of(signs)
         current = np.zeros(COUNT + 3, dtype=complex)
         current[:COUNT] = np.where(signs != 0, phasor, 0) * branch
         return np.linalg.solve(y, current)[-1]
 
+    def _signs(self, i, q):
+        signs = cell_signs(i, q)
+        undriven = (signs != 0) & ~self.drive.driven()
+        if np.any(undriven):
+            names = ", ".join(CELLS[k].name for k in np.flatnonzero(undriven))
+            raise ModelError(f"code ({i}, {q}) enables {names}, whose drive was not simulated")
+        return signs
+
+    def settles(self):
+        return self.table is not None and self.gates is not None
+
+    def linear(self):
+        """The present model alone: sources behind resistances, no switching edges."""
+        return replace(self, table=None, gates=None)
+
+    def output(self, i, q):
+        return self.outputs([(i, q)])[0]
+
     def outputs(self, codes):
-        return np.array([self.output(i, q) for i, q in codes])
+        """Load phasors of the codes, settled over the period where the switch table and
+        gates are known and from the linear model otherwise."""
+        if not self.settles():
+            return np.array([self.linear_output(i, q) for i, q in codes])
+        return self.settled_outputs(codes)
+
+    def settled_outputs(self, codes, steps=SETTLE_STEPS):
+        """Load phasors of the codes, every switch taken from its table and driven by its
+        own gate, integrated over whole periods until the load's fundamental settles.
+        Where the table carries its driver, each gate follows its driver's open-circuit
+        drive plus the charge that the loaded output pulls through the switch's
+        gate-drain capacitance; otherwise the gate follows its open-circuit waveform."""
+        if not self.settles():
+            raise ModelError("the settled model needs the switch table and the gates")
+        gates, outputs = zip(*(self._gate_samples(i, q, steps) for i, q in codes))
+        gates = np.array(gates)
+        outputs = None if outputs[0] is None else np.array(outputs)
+        load, _ = self._settle(gates, outputs, steps)
+        return load * self.gates.reference
+
+    def _gate_samples(self, i, q, steps):
+        gate, output = self.gates.of(self._signs(i, q), self.table.vdd)
+        if not np.all(np.isfinite(gate)):
+            raise ModelError(f"code ({i}, {q}) enables a cell whose gate was not sampled")
+        grid = np.arange(steps) / steps
+        sampled = np.linspace(0, 1, gate.shape[1], endpoint=False)
+
+        def resample(waves):
+            return np.array([np.interp(grid, sampled, wave, period=1) for wave in waves])
+
+        return resample(gate), (None if output is None else resample(output))
+
+    def network(self):
+        """Capacitance and conductance matrices (C dx/dt + G x = injected current) of the
+        switch outputs bs_0..bs_11, the plates bp_0..bp_11, top, the coil's inner node,
+        the load and the coil's current."""
+        size = 2 * COUNT + 4
+        switch, plate = np.arange(COUNT), np.arange(COUNT, 2 * COUNT)
+        top, inner, load, coil = 2 * COUNT, 2 * COUNT + 1, 2 * COUNT + 2, 2 * COUNT + 3
+        w = 2 * math.pi * self.freq
+        c = np.zeros((size, size))
+        g = np.zeros((size, size))
+        nodes = np.append(plate, top)
+        c[np.ix_(nodes, nodes)] += self.array.admittance.imag / w
+        g[np.ix_(nodes, nodes)] += self.array.admittance.real
+        c[plate, plate] += self.wiring.plate_farads
+        c[top, top] += self.wiring.top_farads
+        for k in range(COUNT):
+            _stamp(g, switch[k], plate[k], 1.0 / self.wiring.route_ohms[k])
+        _stamp(g, inner, load, 1.0 / self.match.coil_ohms)
+        c[load, load] += self.match.shunt_farads
+        g[load, load] += 1.0 / self.match.load_ohms
+        # the coil's current leaves top and enters the inner node
+        g[top, coil] += 1
+        g[inner, coil] -= 1
+        c[coil, coil] = self.match.coil_henry
+        g[coil, top] -= 1
+        g[coil, inner] += 1
+        return c, g
+
+    def _settle(self, gates, outputs, steps):
+        """Second-order backward differences over whole periods, with the linear nodes
+        folded into the switch outputs (Schur complement) and Newton on the switch
+        outputs and, where the driver is known, the gates."""
+        c, g = self.network()
+        dt = 1.0 / (self.freq * steps)
+        a = 1.5 * c / dt + g
+        out, rest = slice(0, COUNT), slice(COUNT, None)
+        inverse = np.linalg.inv(a[rest, rest])
+        fold = a[out, rest] @ inverse
+        reduced = a[out, out] - fold @ a[rest, out]
+        c_rest = c[rest, :]
+        load = 2 * COUNT + 2
+        driver = self.table.driver if outputs is not None else None
+
+        def slope(waves, m):
+            return (1.5 * waves[:, :, m] - 2 * waves[:, :, m - 1] + 0.5 * waves[:, :, m - 2]) / dt
+
+        if driver is not None:
+            # the driver's open-circuit current into each gate, and which side of it is on
+            gate_slope = np.stack([slope(gates, m) for m in range(steps)], axis=2)
+            output_slope = np.stack([slope(outputs, m) for m in range(steps)], axis=2)
+            rising = gate_slope > 0
+            moving = np.abs(gate_slope) * (steps * dt) > 0.05 * self.table.vdd
+            pull_up = np.where(moving, rising, gates > self.table.vdd / 2)
+            open_current = np.empty_like(gates)
+            for m in range(steps):
+                node, miller = self.table.gate_node(gates[:, :, m], outputs[:, :, m])
+                open_current[:, :, m] = node * gate_slope[:, :, m] - miller * output_slope[:, :, m]
+
+        count = gates.shape[0]
+        x = np.zeros((count, c.shape[0]))
+        previous = x.copy()
+        gate_now = gates[:, :, -1].copy()
+        gate_before = gates[:, :, -2].copy()
+        turn = np.exp(-2j * math.pi * np.arange(steps) / steps)
+        load_wave = np.zeros((count, steps))
+        last = None
+        low, high = SETTLE_PERIODS
+        identity = np.eye(COUNT)
+        for period in range(high):
+            for m in range(steps):
+                history = 2 * x - 0.5 * previous
+                gate_history = 2 * gate_now - 0.5 * gate_before
+                rhs = history @ c_rest.T / dt
+                drive = rhs @ fold.T
+                v = x[:, out].copy()
+                vg = gates[:, :, m].copy() if driver is None else gate_now.copy()
+                if driver is not None:
+                    up = pull_up[:, :, m]
+                    held, _ = driver.current(up, gates[:, :, m])
+                for _ in range(30):
+                    current, di, di_gate, c_out, c_gate = self.table.evaluate(vg, v)
+                    gate_rate = (1.5 * vg - gate_history) / dt
+                    injected = current + c_gate * gate_rate \
+                        - c_out * (1.5 * v - history[:, out]) / dt
+                    residual = v @ reduced.T + drive - injected
+                    jacobian = reduced - (di - 1.5 * c_out / dt)[:, :, None] * identity
+                    if driver is not None:
+                        node, miller = self.table.gate_node(vg, v)
+                        pushed, pushed_slope = driver.current(up, vg)
+                        gate_residual = node * gate_rate - miller * (1.5 * v - history[:, out]) / dt \
+                            - open_current[:, :, m] - (pushed - held)
+                        gate_by_gate = 1.5 * node / dt - pushed_slope
+                        gate_by_output = -1.5 * miller / dt
+                        output_by_gate = -(di_gate + 1.5 * c_gate / dt)
+                        # fold each gate's own row into its output's
+                        ratio = output_by_gate / gate_by_gate
+                        residual = residual - ratio * gate_residual
+                        jacobian = jacobian - (ratio * gate_by_output)[:, :, None] * identity
+                    delta = np.linalg.solve(jacobian, residual[:, :, None])[:, :, 0]
+                    v -= delta
+                    step = np.max(np.abs(delta))
+                    if driver is not None:
+                        gate_delta = (gate_residual - gate_by_output * delta) / gate_by_gate
+                        vg -= gate_delta
+                        step = max(step, np.max(np.abs(gate_delta)))
+                    if step < 1e-9:
+                        break
+                else:
+                    raise ModelError("the switch outputs did not converge in a time step")
+                previous = x
+                x = np.empty_like(previous)
+                x[:, out] = v
+                x[:, rest] = (rhs - v @ a[rest, out].T) @ inverse.T
+                gate_before, gate_now = gate_now, vg
+                load_wave[:, m] = x[:, load]
+            fundamental = 2 * load_wave @ turn / steps
+            if last is not None and period + 1 >= low and np.max(np.abs(fundamental - last)) \
+                    <= SETTLE_TOLERANCE * np.max(np.abs(fundamental)):
+                return fundamental, x
+            last = fundamental
+        raise ModelError(f"the load did not settle within {high} periods")
 
     def with_capacitor_mismatch(self, sigma_unit, seed):
         """A copy whose cells carry a normal draw of independent unit errors:

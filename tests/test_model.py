@@ -1,5 +1,6 @@
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -317,15 +318,38 @@ def test_wired_without_its_definition_fails(tmp_path):
 
 def test_block_deck_keeps_the_definition_and_gate_loads(monkeypatch, tmp_path):
     core = tmp_path / "pa_core.spice"
-    core.write_text((ROOT / "spice" / "pa_core.spice").read_text()
-                    + "\n".join(f"xcg_{cell.name} g_{k} VSS cparasitic C=20f"
-                                for k, cell in enumerate(CELLS)) + "\n")
+    text = (ROOT / "spice" / "pa_core.spice").read_text()
+    loads = "\n".join(f"xcg_{cell.name} g_{k} VSS cparasitic C=20f" for k, cell in enumerate(CELLS))
+    core.write_text(text.replace("\n.ends", "\n" + loads + "\n.ends"))
     monkeypatch.setattr(blocks, "PA_CORE", core)
     lines = blocks.drive_cells(axes=("I",))
     assert lines[0].startswith(".func wired(")
     assert "xcg_u0 g_0 VSS cparasitic C=20f" in lines
     assert not any(line.startswith(("xcg_u3", "xrg_u3", "xsel_u3")) for line in lines)
     assert "ridle_u3 g_3 vdd_drv 10" in lines
+
+
+def test_session_deck_holds_the_whole_core_with_the_plates_apart():
+    lines = blocks.drive_cells()
+    # the code logic drives the enables, and its continuation lines stay with it
+    logic = next(line for line in lines if line.startswith("xlogic"))
+    assert logic.endswith("code_logic") and "\n+ " in logic
+    array = next(line for line in lines if line.startswith("xarray"))
+    assert array.split()[1:14] == [f"pin_{k}" for k in range(11, -1, -1)] + ["pin_top"]
+    assert any(line.startswith("xrb_u0 bs_0 bp_0 ") for line in lines)
+    assert not any(".include" in line and "swrow" in line for line in lines)
+    harness = blocks.harness_lines()
+    assert not any(line.startswith("xdut") or "pa_core" in line for line in harness)
+    assert any(line.startswith("lmatch top coil") for line in harness)
+
+
+def test_session_deck_without_an_array_fails(monkeypatch, tmp_path):
+    core = tmp_path / "pa_core.spice"
+    text = (ROOT / "spice" / "pa_core.spice").read_text()
+    core.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xarray")))
+    monkeypatch.setattr(blocks, "PA_CORE", core)
+    with pytest.raises(ModelError, match="no array"):
+        blocks.drive_cells()
 
 
 # both signs
@@ -458,3 +482,236 @@ def test_stepped_run_cut_short_fails(tmp_path):
                          [0, 0, 0, 0], periods=13.5)
     with pytest.raises(measure.MeasurementError, match="outside the data"):
         blocks.read_stepped(path, VDD, 4, 3)
+
+
+# the switching edges
+
+def linear_table(unit_ohms, vdd=VDD, output=None):
+    # each switch a resistor to vdd with its gate low and to ground with its gate high
+    output = np.linspace(-vdd, 2 * vdd, 151) if output is None else output
+    gate = np.array([0.0, vdd])
+    current = np.zeros((COUNT, 2, output.size))
+    current[:, 0] = np.outer(UNITS / unit_ohms, vdd - output)
+    current[:, 1] = np.outer(UNITS / unit_ohms, -output)
+    zero = np.zeros((COUNT, 2, 2))
+    return model.SwitchTable(gate, output, current, gate, np.array([0.0, vdd]), zero, zero, vdd)
+
+
+def stepped_gates(steps=model.SETTLE_STEPS, duty=0.4):
+    # gate low (pull-up on) for duty of the period, I centred on LO phase 0, Q a quarter later
+    t = np.arange(steps) / steps
+    waves = np.zeros((2, COUNT, steps))
+    for k, cell in enumerate(CELLS):
+        centre = 0.0 if cell.axis == "I" else 0.75
+        for row, shift in ((0, 0.0), (1, 0.5)):
+            phase = np.mod(t - centre - shift + 0.5, 1) - 0.5
+            waves[row, k] = np.where(np.abs(phase) < duty / 2, 0.0, VDD)
+    return waves
+
+
+def edge_model(unit_ohms=200.0, route=1.0):
+    waves = stepped_gates()
+    high = VDD - waves
+    steps = waves.shape[2]
+    phasor = 2 * high @ np.exp(-2j * np.pi * np.arange(steps) / steps) / steps
+    drive = model.Drive(phasor, np.mean(high, axis=2) / VDD)
+    pa = ideal_model(unit_ohms)
+    return model.Model(pa.switches, drive, pa.array,
+                       model.Wiring(np.full(COUNT, route), np.zeros(COUNT), 0.0), pa.match,
+                       FREQ, linear_table(unit_ohms), model.Gates(waves, 1.0 + 0j))
+
+
+def test_instantaneous_edges_give_the_linear_model():
+    # a gate that steps between the rails makes each switch a resistor to one rail or
+    # the other, so with equal pull-up and pull-down the settled model is the linear one,
+    # to within the integration's own lag of about 0.07 degree at 256 steps a period
+    pa = edge_model()
+    codes = [(31, 31), (3, 3), (-17, 5), (31, 0)]
+    settled = pa.settled_outputs(codes)
+    linear = np.array([pa.linear_output(i, q) for i, q in codes])
+    assert np.allclose(np.abs(settled / linear), 1, rtol=0, atol=1e-4)
+    assert np.allclose(np.degrees(np.angle(settled / linear)), 0, atol=0.1)
+    assert np.allclose(pa.outputs(codes), settled) and \
+        np.allclose(pa.linear().outputs(codes), linear)
+
+
+def test_slow_gate_edges_delay_and_weaken_the_output():
+    # a gate that ramps over a tenth of the period through a switch that conducts in
+    # proportion to its gate drive: the output turns later and drops
+    pa = edge_model()
+    waves = pa.gates.waveform.copy()
+    kernel = np.ones(51) / 51
+    smooth = np.array([[np.convolve(np.tile(wave, 3), kernel, "same")[wave.size:2 * wave.size]
+                        for wave in row] for row in waves])
+    slow = replace(pa, gates=model.Gates(smooth, 1.0 + 0j))
+    sharp, late = pa.settled_outputs([(31, 31)])[0], slow.settled_outputs([(31, 31)])[0]
+    assert abs(late) < abs(sharp)
+    assert math.isclose(np.degrees(np.angle(late / sharp)), 0, abs_tol=1.0)
+
+
+def test_table_interpolates_between_its_points():
+    vdd = VDD
+    gate = np.linspace(0, vdd, 5)
+    output = np.linspace(-0.3, 1.5, 10)
+    current = np.array([[[0.01 * (k + 1) * (vdd - o) - 0.02 * g for o in output] for g in gate]
+                        for k in range(COUNT)])
+    caps = np.array([[[1e-15 * (k + 1) + 2e-15 * g + 3e-15 * o for o in (0.0, vdd)] for g in (0.0, vdd)]
+                     for k in range(COUNT)])
+    table = model.SwitchTable(gate, output, current, np.array([0.0, vdd]), np.array([0.0, vdd]),
+                              caps, 2 * caps, vdd)
+    g = np.full((3, COUNT), 0.37)
+    v = np.full((3, COUNT), 0.81)
+    i, slope, gate_slope, c_out, c_gate = table.evaluate(g, v)
+    k = np.arange(COUNT)
+    assert np.allclose(i, 0.01 * (k + 1) * (vdd - 0.81) - 0.02 * 0.37, atol=1e-15)
+    assert np.allclose(slope, -0.01 * (k + 1)) and np.allclose(gate_slope, -0.02)
+    assert np.allclose(c_out, 1e-15 * (k + 1) + 2e-15 * 0.37 + 3e-15 * 0.81, rtol=1e-12)
+    assert np.allclose(c_gate, 2 * c_out)
+    # extrapolated beyond the grid, where the capacitances are held
+    far = table.evaluate(g, np.full((3, COUNT), 9.0))
+    assert np.allclose(far[0], 0.01 * (k + 1) * (vdd - 9.0) - 0.02 * 0.37, atol=1e-15)
+    assert np.allclose(far[3], 1e-15 * (k + 1) + 2e-15 * 0.37 + 3e-15 * vdd, rtol=1e-12)
+
+
+def test_table_gives_the_linear_models_resistances():
+    table = linear_table(200.0)
+    r_up, r_down = table.switches().on_resistance()
+    assert np.allclose(r_up, 200.0 / UNITS) and np.allclose(r_down, 200.0 / UNITS)
+
+
+def test_table_that_misses_a_rail_fails():
+    with pytest.raises(ModelError, match="span both rails"):
+        linear_table(200.0, output=np.linspace(0.1, VDD, 5))
+
+
+def test_idle_gate_holds_its_plate_down():
+    gates = model.Gates(stepped_gates(), 1.0 + 0j)
+    samples, _ = gates.of(model.cell_signs(8, 0), VDD)
+    assert np.all(samples[1:] == VDD)
+    assert np.any(samples[0] == 0)
+
+
+def test_gates_of_one_sign_fail():
+    waves = stepped_gates()
+    waves[1, 3] = np.nan
+    with pytest.raises(ModelError, match="one sign"):
+        model.Gates(waves, 1.0 + 0j)
+
+
+# reading the session
+
+def write_session(folder, routes):
+    vdd = VDD
+    names = "frequency " + " ".join(f"i(vsense_{k}) i(vsense_{k})" for k in range(COUNT))
+    row = " ".join(f"{1 / r:.9e} 0" for r in routes)
+    (folder / "route.txt").write_text(f"{names}\n9.15e8 {row}\n")
+    output = blocks._series(*blocks.SWEEP_OUTPUT) * vdd
+    gate = blocks._series(*blocks.SWEEP_GATE) * vdd
+    lines = ["v-sweep " + " ".join(f"i(vsense_{k})" for k in range(COUNT))]
+    for g in gate:
+        for o in output:
+            lines.append(f"{o / vdd:.6e} " + " ".join(
+                f"{(k + 1) * 1e-3 * ((vdd - o) * (1 - g / vdd) - o * g / vdd):.9e}"
+                for k in range(COUNT)))
+    (folder / "switch.txt").write_text("\n".join(lines) + "\n")
+    # drivers of 100 ohm to their own rail
+    for name, rail in (("driver_up", vdd), ("driver_down", 0.0)):
+        lines = ["v-sweep " + " ".join(f"i(vgsense_{k})" for k in range(COUNT))]
+        lines += [f"{g / vdd:.6e} " + " ".join(f"{(rail - g) / 100:.9e}" for _ in range(COUNT))
+                  for g in gate]
+        (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+    names = "frequency " + " ".join(f"i(vsense_{k}) i(vsense_{k}) i(vgsense_{k}) i(vgsense_{k})"
+                                    for k in range(COUNT))
+    w = 2 * math.pi * 915e6
+    for i in range(len(blocks.CAP_GATE)):
+        for j in range(len(blocks.CAP_OUTPUT)):
+            # 300 fF at every output and 100 fF from it to the gate, 800 fF at every gate
+            # and 200 fF from it to the output
+            out = " ".join(f"0 {-300e-15 * w * vdd:.9e} 0 {100e-15 * w * vdd:.9e}"
+                           for _ in range(COUNT))
+            gate_row = " ".join(f"0 {200e-15 * w * vdd:.9e} 0 {-800e-15 * w * vdd:.9e}"
+                                for _ in range(COUNT))
+            (folder / f"cap_output_{i}_{j}.txt").write_text(f"{names}\n9.15e8 {out}\n")
+            (folder / f"cap_gate_{i}_{j}.txt").write_text(f"{names}\n9.15e8 {gate_row}\n")
+
+
+class FakeRun:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = VDD
+
+
+def test_session_table_and_routes_are_read(tmp_path):
+    wiring = model.read_wiring(ROOT / "spice" / "pa_core.spice", "0")
+    hot = wiring.route_ohms * 1.346
+    write_session(tmp_path, hot + 2e-3)
+    table = blocks.read_table(FakeRun(tmp_path))
+    r_up, r_down = table.switches().on_resistance()
+    assert np.allclose(r_up, 1 / ((np.arange(COUNT) + 1) * 1e-3), rtol=1e-6)
+    *_, c_out, c_gate = table.evaluate(np.full(COUNT, 0.3), np.full(COUNT, 0.4))
+    assert np.allclose(c_out, 300e-15) and np.allclose(c_gate, 200e-15)
+    node, miller = table.gate_node(np.full(COUNT, 0.3), np.full(COUNT, 0.4))
+    assert np.allclose(node, 800e-15) and np.allclose(miller, 100e-15)
+    up = np.array([[True] * COUNT, [False] * COUNT])
+    current, slope = table.driver.current(up, np.full((2, COUNT), 0.3))
+    assert np.allclose(current, [[0.009], [-0.003]]) and np.allclose(slope, -0.01)
+    assert np.allclose(blocks.read_routes(FakeRun(tmp_path), wiring).route_ohms, hot)
+
+
+def test_session_route_far_from_pa_core_fails(tmp_path):
+    wiring = model.read_wiring(ROOT / "spice" / "pa_core.spice", "0")
+    write_session(tmp_path, wiring.route_ohms * 4)
+    with pytest.raises(ModelError, match="stray"):
+        blocks.read_routes(FakeRun(tmp_path), wiring)
+
+
+def test_session_missing_a_capacitance_fails(tmp_path):
+    write_session(tmp_path, np.ones(COUNT))
+    (tmp_path / "cap_gate_1_2.txt").unlink()
+    with pytest.raises(ModelError, match="cap_gate_1_2.txt: cannot read"):
+        blocks.read_table(FakeRun(tmp_path))
+
+
+def test_session_sweep_cut_short_fails(tmp_path):
+    write_session(tmp_path, np.ones(COUNT))
+    path = tmp_path / "switch.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-5]) + "\n")
+    with pytest.raises(ModelError, match="sweeps of"):
+        blocks.read_table(FakeRun(tmp_path))
+
+
+def driven_model(driver_ohms, miller):
+    # the edge model with each gate on a driver of driver_ohms to its rail, a gate node of
+    # 500 fF and miller farads from the output, and the outputs of a loaded switch as
+    # the open-circuit outputs
+    pa = edge_model()
+    table = pa.table
+    grid = np.linspace(0, VDD, 13)
+    up = np.tile((VDD - grid) / driver_ohms, (COUNT, 1))
+    down = np.tile(-grid / driver_ohms, (COUNT, 1))
+    shape = table.output_farads.shape
+    driver = model.Driver(grid, up, down, np.full(shape, 500e-15), np.full(shape, miller))
+    gates = model.Gates(pa.gates.waveform, 1.0 + 0j, VDD - pa.gates.waveform)
+    return replace(pa, table=replace(table, driver=driver), gates=gates)
+
+
+def test_gate_without_miller_follows_its_open_waveform():
+    codes = [(31, 31), (-9, 20)]
+    forced = edge_model().settled_outputs(codes)
+    assert np.allclose(driven_model(100.0, 0.0).settled_outputs(codes), forced, rtol=1e-9)
+
+
+def test_stiff_driver_holds_its_gate_against_the_miller_current():
+    forced = edge_model().settled_outputs([(31, 31)])[0]
+    weak = driven_model(100.0, 200e-15).settled_outputs([(31, 31)])[0]
+    stiff = driven_model(0.01, 200e-15).settled_outputs([(31, 31)])[0]
+    assert abs(stiff / forced - 1) < 1e-4
+    assert abs(weak / forced - 1) > 10 * abs(stiff / forced - 1)
+
+
+def test_driver_that_pulls_the_wrong_way_fails():
+    grid = np.linspace(0, VDD, 5)
+    up = np.tile(-(grid + 0.1) / 100, (COUNT, 1))
+    shape = (COUNT, 2, 2)
+    with pytest.raises(ModelError, match="own rail"):
+        model.Driver(grid, up, up, np.zeros(shape), np.zeros(shape))

@@ -129,21 +129,23 @@ own, AM-PM at ss_cold spreads from 1.73 to 3.50 degrees (design notes, Mismatch)
 Model
 -----
 
-The model takes each cell as its open-circuit output, a pulse of the LO frequency with the duty
-that its driver gives, behind the cell's switch resistance, and solves the switched array into
-the L-match at the fundamental for each code. At each corner it is built from short simulations:
-one deck that sweeps the extracted switch row in both states and runs the selectors, drivers and
-switch row with their outputs open for both signs, on one draw of the row's mismatch, and an AC
-run of the extracted capacitor array. The model has no trim and no fitted term. It leaves out
-the switch while its gate moves, which is why it reads up to 0.49 dB high at the slow corners
-(design notes, Model).
+The model solves the switched array into the L-match over the LO period for each code. Every
+switch is its DC current over gate and output voltage with its capacitances, every gate follows
+its own driver, and the array, routes and match are linear. At each corner it is built from one
+ngspice session of the whole circuit, which sweeps the extracted switch row and the drivers,
+measures the capacitances, the plate routes and the extracted array by AC runs, and runs the
+selectors, drivers and switch row at full code of either sign with the plates off the array. The
+same session runs the stepped transient of the diagonal codes that the model is judged against,
+so a mismatch sample draws every device once for both. The model has no trim and no fitted term.
+Its earlier form, each cell an open-circuit source behind its switch resistance, is kept as the
+limit of an instantaneous gate edge. It left out the switch while its gate moves and read up to
+0.49 dB high at the slow corners (design notes, Model).
 
-INL and the plain ACLR come from the model, so they cover quantization and mismatch only. They
-leave out the whole circuit's amplitude-dependent bow and phase: the model bench's own stepped
-transient puts the transistors' diagonal codes 3, 8 and 16 0.04, 0.10 and 0.14 LSB above the
-line through 0 and 31 at tt with 1.6 degrees of AM-PM, and 0.15, 0.35 and 0.47 LSB above it at
-ss_cold with 2.6 degrees. With these measured AM-AM and AM-PM applied, the ACLR is 53.4 dB at
-tt and 50.6 dB at ss_cold.
+On this model (``signoff sim``, after the CI run that the table quotes) the full-code output is
+within 0.014 to 0.037 dB of the transistors at the four corners, and the diagonal codes 3, 8 and
+16 within 0.06 LSB and 0.34 degree. INL comes from it, with the bow of the transistors that it
+now carries. The plain ACLR comes from the earlier form, so it covers quantization and mismatch
+only; the bench prints a second ACLR with the transistors' measured AM-AM and AM-PM applied.
 
 The ACLR is that of 4096 QPSK symbols (seed 1) at 1 Msymbol/s with a root-raised-cosine pulse of
 roll-off 0.35, sampled at the benches' f_LO/7 and quantized to the 6-bit codes, with a seeded

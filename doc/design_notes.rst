@@ -425,6 +425,26 @@ Pulse stretched to 59%
    pulse at ss_hot grew from 48% to 59%, which cost 0.24 dB and 0.7 point of efficiency. The
    stretch follows every load on that node, so the driver's second stage was left as it was.
 
+Failures in the model round
+---------------------------
+
+Negative drive in the wrong window
+   The first session with the enables from the code logic measured the open-circuit drive in
+   the fourth period. The clock edge at 2 periods enables the cells, and at ss_cold the negative
+   I cells' first whole pulse ends in the fifth, so their E_k read 0.33 V with a duty of 16% and
+   the linear model's ACLR fell to 32 dB. The drive runs 5.1 periods and is measured in the fifth.
+
+Forcing switches in the AC runs
+   ngspice's voltage-controlled switch conducts as its off resistance in an AC analysis,
+   whatever its control, so the first AC runs of the switch row measured 1 pA. The session forces
+   its nodes through resistors that the control section sets to 1 mohm or 1 tohm.
+
+Table ends held under Newton
+   The settled model first held the switch and driver tables at their grid's ends but gave
+   Newton the end interval's slope. A gate pushed past VDD by its output's charge then met a
+   wrong Jacobian, and with a stiff driver a time step did not converge. The current tables now
+   extrapolate their end intervals, and only the capacitances are held.
+
 Bench timing
 ------------
 
@@ -646,10 +666,17 @@ model against transistors at ss_hot, dB         0.49       0.49    0.41 to 0.68 
 Five of the ten samples miss 3 degrees of AM-PM at ss_cold (3.54, 3.60, 3.92, 3.95 and 3.58),
 as six of ten did on the previous design, and one misses 12% efficiency at ss_hot (11.98%).
 Supply power at tt and the switch ratio at ss_cold hold in every sample. The model's agreement
-at ss_hot misses 0.5 dB in four samples of ten (0.51 to 0.68). There the model's decks and the
-bench's stepped transient are different circuits, which draw their mismatch each in their own
-order, so a sample compares the model with another draw of the transistors; the transistors'
-output power alone spreads by 0.058 dB (sigma).
+at ss_hot missed 0.5 dB in four samples of ten (0.51 to 0.68) while the model's decks and the
+bench's stepped transient were different circuits, which drew their mismatch each in their own
+order, so that a sample compared the model with another draw of the transistors (the
+transistors' output power alone spreads by 0.058 dB, sigma). The model bench now runs one
+session a sample (Model). ``signoff sim signoff/dubscpa.toml model --corner ss_hot --samples 2``
+gave 0.0365 and 0.0372 dB, with the transistors at 5.359 and 5.425 dBm. A scratch copy of each
+sample's session repeated the route AC run and the switch sweep with the gates low after the
+stepped transient and both open-circuit transients, and matched the first to the last digit,
+while the two samples' pull-up currents at 0.8 VDD differ by 0.7% for u0 and 1.0% for bi1. The
+session therefore keeps one draw through all its analyses, and the stepped transient is one of
+them.
 The specification's rows hold at the nominal corners, and neither row is set on mismatch; the
 margin targets under mismatch are listed as missed in ``signoff/pending``.
 
@@ -701,82 +728,179 @@ the pull-down (11.2% for crsw alone, against the plan's 12% budget), because the
 Model
 -----
 
-The model (dubscpa/model.py) treats every cell as its own open-circuit output E_k behind a
-resistance R_k, so the array is linear at the fundamental and each code's load phasor is one
-nodal solve, Y V = sum_k E_k / (R_k + R_route,k) at bp_k. Its inputs come from block simulations
-at the corner, run by the bench itself. One deck (benches/model_blocks.spice) sweeps the
-extracted switch row in both states, with the gates and outputs held by switches (R_k is the
-chord over the first 20% of the swing from the cell's own rail, where an on switch works), then
-opens them and runs the selectors, drivers and switch row with every cell enabled and the
-outputs open, for both signs, so the LO180 and LO90 paths and the sign gates enter the model.
-The third period of each transient gives every cell's E_k and duty D_k. An active cell's R_k is
-D_k R_up + (1 - D_k) R_down. An AC run of the extracted carray gives its 13-node admittance at
-915 MHz. pa_core's route resistances at the run's interconnect corner, its rails and gate loads,
-and the harness's match are read from their netlists. Nothing is trimmed.
+The model (dubscpa/model.py) solves the switched array over the LO period. Every cell is its
+switch, taken from DC sweeps over gate and output voltage and from its capacitances, with its
+gate on its own driver. The switch outputs, the plate routes, the extracted array, the plate and
+top-plate wiring and the off-chip match form one linear network, which is integrated with
+second-order backward differences at 256 steps a period, with Newton on the switch outputs and
+gates at each step, until the load's fundamental changes by less than 1e-5 from one period to
+the next. That fundamental, against LO0, is the code's output. Nothing is trimmed or fitted.
 
-The sweeps and the transients share one deck so that a mismatch sample draws the switch row
-once: a scratch copy with sample 1's header repeated the pull-up sweep after both transients
-and matched the first sweep to 5e-11. The array stays a deck of its own, because every AC
-analysis in the joined circuit would need a full operating point of the selectors and drivers.
-KLU failed the operating point of the joined deck with the forcing switches in place and fell
-back to gmin and source stepping at every point (about six minutes a run), so that deck uses
-ngspice's Sparse solver.
+Its inputs come from one ngspice session at the corner, run by the bench itself:
 
-The bench also runs a stepped transient of the diagonal codes 3, 8, 16 and 31 on the extracted
-core at its own corner (benches/model_codes.spice), with each code held 6 LO periods and the
-last one measured. Against 7-period holds at tt this moved the amplitudes by 0.013 to 0.033 dB
-and the phases by at most 0.052 degree. The code-31 window gives agree_db, the full-code row,
-and the other codes the model's error against the transistors, each side against its own line
-through 0 and 31 and its own phase at code 31 (the CI run, below).
+==========================  ==============================================  ==========================
+Input                       Analysis                                        Used as
+==========================  ==============================================  ==========================
+Switch current              DC, gates from 0 to VDD and outputs from -0.25  current of each switch
+                            to 1.25 VDD, both in steps of 0.05 VDD
+Switch capacitances         AC at 915 MHz, gate and output at 0, 0.5 and 1  output capacitance and
+                            VDD, output and then gate excited, current at   gate-to-output
+                            the output                                      capacitance
+Gate capacitances           the same AC runs, current at the gate           gate node and
+                                                                            output-to-gate capacitance
+Driver current              DC, gates swept with the drivers' outputs high  each driver's pull-up and
+                            (selectors idle) and low (selectors' outputs    pull-down
+                            forced high)
+Plate routes                AC, every plate at 1 V into the forced outputs  route resistance
+Array                       AC, one pin at a time                           13-node admittance
+Gate and open output        transient, full code of either sign, plates     gate drive, and E_k and
+                            off the array, 5.1 periods, the fifth measured  D_k of the linear model
+==========================  ==============================================  ==========================
 
-The CI run of 2026-12-21 on commit e3021b8 gave:
+Each driver is taken as the current that it pushed into its gate in the open-circuit transient,
+found from the gate and output waveforms and the gate's capacitances, changed by its DC current's
+dependence on the gate voltage on the side that is on (the side towards which the open gate
+moves, or at whose rail it rests). Under load the output moves later than with the outputs open,
+and the charge that it pulls through the switch's gate-drain capacitance moves the gate. An idle
+cell's gate stays at VDD. The match and the plate and top-plate capacitances are read from the
+harness and pa_core. The route resistances are simulated, because pa_core gives them at 27 C and
+the kit's Rparasitic has a temperature coefficient of 3.53e-3/K (0.76 times at -40 C, 1.35 times
+at 125 C).
 
-=========  ==========  ============  ========  =====================  =====================
-Corner     Model Pout  Transistors   agree_db  error at 3, 8, 16,     error at 3, 8, 16,
-           dBm         Pout, dBm               LSB                    degrees
-=========  ==========  ============  ========  =====================  =====================
-tt         7.61        7.45          0.16      -0.04, -0.10, -0.14    1.93, 0.79, 0.52
-ss_hot     5.89        5.39          0.49      -0.11, -0.23, -0.31    2.14, 1.80, 1.21
-ss_cold    6.83        6.37          0.46      -0.15, -0.35, -0.47    2.86, 2.08, 1.45
-ff_cold    8.38        8.40          0.01      -0.03, -0.04, -0.05    1.36, 0.43, 0.21
-=========  ==========  ============  ========  =====================  =====================
+The linear model stays as the settled model's limit: every cell its open-circuit output E_k
+behind R_k = D_k R_up + (1 - D_k) R_down, with R_up and R_down the chord over the first 20% of
+the swing from each rail, so that the array is linear at the fundamental. A gate that steps
+between the rails, with equal pull-up and pull-down, gives the linear model's output, which a
+pytest case holds to 1e-4 and 0.1 degree (the integration's own lag is 0.07 degree at 256 steps).
+The bench prints its agreement as linear_agree_db, and the ACLR's table of all 3969 code pairs
+comes from it.
 
-The row is met with only 0.007 dB to spare at ss_hot, where it had 0.11 dB before this round:
-the 1 um rsil and the weaker last driver PMOS lengthened the pulse at ss_hot to 50%, and the
-model, which takes each cell's edges from open outputs, gains more from that than the loaded
-transistors do. The bench's CPU time went from about 100 to about 195 s a corner, 155 s of it
-the stepped transient.
+The session runs on one netlist (benches/model_circuit.spice): the harness and pa_core's body at
+the top level, which blocks.harness_lines and blocks.drive_cells take from their files, and
+resistors that the control section sets to 1 mohm or 1 tohm to force the switch row's gates and
+outputs, to force the selectors' outputs high, to take the plates off the array and to tie the
+array's pins to its AC sources. It runs the sweeps and AC analyses first, then the stepped
+transient of the diagonal codes 3, 8, 16 and 31 on the whole circuit with the plates on the
+array (each code held 6 LO periods and the last one measured), then the open-circuit
+transients. ngspice draws each device's mismatch once, as it expands the netlist, so in a
+mismatch sample the model and the transistors that it is judged against share one draw. The
+enables and signs come from the code logic, as in the transistor benches, because its flip-flops'
+outputs bounce by 40 mV as the selectors switch, which delays one edge of the selectors' outputs
+by about 2 ps at ss_cold. The transients integrate with gear at a step of at most 5 ps. At 20 ps, the step of the
+other transistor benches, the stepped transient at ss_cold read 0.072 dB low and 1.4 to 1.9
+degrees early, differently at each code:
 
-The model reads high where the switch is slowest, and its amplitude is nearly linear in code
-(its bow is under 0.01 LSB) while the transistors' codes 3, 8 and 16 stand above the line. A
-scratch copy of the full-code deck at ss_cold (8-period hold), saving more nodes, put the bottom
-plates of u0, u3, bi4 and bi1 within 1% of the model's amplitudes, but u0's phase 3.2 degrees
-earlier in the model than in the transistors, against 0.6 degree for u3, and the top plate 4.3%
-high. A scratch version of the model that solves 15 harmonics and iterates each switch to the
-resistance that dissipates the same power over its drop waveform, from DC sweeps widened to
--30% and 130% of VDD, moved the four figures by at most 0.02 dB. The conductance's dependence on
-voltage is therefore not the cause. The likely cause, not tested by a run of its own, is what
-the model leaves out: the switch while its gate moves, when the turning-on transistor is still in
-saturation, the same mechanism that sets the AM-PM (Margin at the specification's conditions).
-A block run that forces each cell's plate against a sinusoidal top plate at the code's
-amplitude could put it in the model; it was not built.
+==================  ========================  ==================================
+Step                Code 31 against 5 ps, dB  Codes 3, 8, 16, 31 against 5 ps, deg
+==================  ========================  ==================================
+20 ps               -0.072                    -1.94, -1.56, -1.60, -1.42
+10 ps               -0.008                    -0.40, -0.39, -0.39, -0.38
+2 ps                +0.002                    +0.16, +0.16, +0.16, +0.16
+==================  ========================  ==================================
 
-INL runs the same model over the 63 codes of I at Q = 0, against the end-point line through -31
-and +31, with the row's 10 fixed-seed samples at tt. The samples take the kit's mismatch in the
-carray units, one by one, and in the merged switch row and the m={S} selectors and drivers,
-whose width and length terms are drawn once a cell (Mismatch). model_inl simulates only the I
-cells' selectors and drivers, which never see a Q code. INL covers mismatch and quantization
-only, because the model leaves out the transistors' bow.
+The transistors' spread of phase over the diagonal in the bench's own stepped transient falls
+from 1.59 to 0.63 degree at tt, from 2.57 to 2.06 at ss_cold, from 1.55 to 1.45 at ss_hot and
+from 1.13 to 0.49 at ff_cold with the 5 ps step. That spread is not the ampm row's figure (a
+7-period hold in its own bench), but that bench integrates at 20 ps.
+
+Cause of the earlier error
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The linear model read 0.49 dB high at ss_hot and 0.46 dB at ss_cold, with u0's plate 3.4
+degrees early at ss_cold against 0.9 degree late for u3. A block run found the cause: the
+selectors, drivers, switch row, routes and array, both halves driven at full code, with the top
+plate forced by 80 series sine sources that repeat the transistors' own top plate over the last
+period at code 31 of the stepped transient (scratch decks, not in the project). Each cell then
+carries the current that it carries in the whole circuit. The plates against the transistors at
+ss_cold, in dB and degrees:
+
+=========================================================  ==============  ==============  ==============
+Block run                                                  u0              u3              bi1
+=========================================================  ==============  ==============  ==============
+enables from ideal sources, trapezoidal at 10 ps           -0.019, +1.93   +0.056, +0.95   -0.025, +1.58
+enables from the code logic                                -0.028, +1.55   +0.037, +0.67   -0.027, +1.50
+and gear at 20 ps, as the stepped transient                -0.002, +0.05   -0.001, +0.03   -0.002, +0.05
+and ideal rails                                            +0.009, +0.16   +0.007, -0.01   +0.009, +0.16
+and the gates replaying the open-output run                +0.033, -2.48   +0.010, +0.28   +0.033, -2.60
+the linear model, routes at the corner's temperature       -0.081, +4.01   -0.013, -0.81   -0.080, +3.74
+=========================================================  ==============  ==============  ==============
+
+The third row reproduces the transistors at every plate, and did so at ss_hot too (within 0.003
+dB and 0.02 degree). Each cell's output and current under load there give an effective source
+behind its R_k, and with those sources in place of E_k the linear model's full-code output
+against the transistors' moves as follows (load, dB and degrees):
+
+==========================================================  ==============  ==============
+Linear model                                                ss_hot          ss_cold
+==========================================================  ==============  ==============
+as it was, routes at 27 C                                   +0.493, +0.92   +0.458, +1.79
+routes at the corner's temperature                          +0.364, +0.99   +0.558, +1.73
+E_k from an open-circuit run with the code logic, gear      +0.348, +0.04   +0.537, +0.48
+E_k from the loaded block run                               +0.042, +0.44   +0.073, +0.55
+==========================================================  ==============  ==============
+
+The switch while its gate moves is worth 0.31 dB at ss_hot and 0.46 dB at ss_cold. It does not
+shrink each cell's own source much (0.07 to 0.12 dB), but it turns the halves apart. At ss_cold
+the I cells' effective sources lag E_k by 3.5 to 3.7 degrees and the Q cells' lead by 1.4, so
+the diagonal, the sum of the two halves at 90 degrees, loses 0.4 dB. Where a cell sits on the
+LO lines and rails does not set the split: u0 and u1, at the two ends of the row, agree within
+0.01 degree, and ideal rails move the plates by at most 0.16 degree and 0.01 dB (the supply's IR
+drop). The route resistance's temperature coefficient is worth 0.13 dB at ss_hot and -0.10 dB at
+ss_cold, the enables and the drive deck's integration about 0.02 dB, and the remaining 0.04 and
+0.07 dB are the stepped transient's own error at its 20 ps step. The replayed gates show that
+the gate also answers its load, through the switch's gate-drain capacitance, by 2.5 degrees on
+the I cells at ss_cold.
+
+A per-cell version of the settled model, against the same forced top plate, put u0's loaded plate
+2.6 degrees late with the gate from the open-output run and within 0.1 degree (0.012 dB) with
+the driver and gate node described above. With the DC table and the output capacitance alone,
+its open-circuit output was 5.6 degrees early; the gate-to-output capacitance brought it within
+0.7 degree.
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/dubscpa.toml model --corner CORNER`` on commit b3b2ce5 (outside CI), against
+the CI run of 2026-12-21 on commit e3021b8 (before):
+
+=======  =============  ========  ============  ======================  ==========================
+Corner   agree_db       linear    Transistors,  error at 3, 8, 16, LSB  error at 3, 8, 16, degrees
+         before, after  agree_db  dBm, before,  before; after           before; after
+                                  after
+=======  =============  ========  ============  ======================  ==========================
+tt       0.16, 0.029    0.188     7.45, 7.44    -0.04, -0.10, -0.14;    1.93, 0.79, 0.52;
+                                                +0.007, +0.002, -0.007  +0.09, +0.06, +0.06
+ss_hot   0.49, 0.037    0.348     5.39, 5.44    -0.11, -0.23, -0.31;    2.14, 1.80, 1.21;
+                                                +0.007, -0.001, -0.011  -0.10, -0.02, +0.02
+ss_cold  0.46, 0.025    0.528     6.37, 6.44    -0.15, -0.35, -0.47;    2.86, 2.08, 1.45;
+                                                +0.035, +0.055, +0.060  -0.34, -0.22, -0.10
+ff_cold  0.01, 0.014    0.072     8.40, 8.37    -0.03, -0.04, -0.05;    1.36, 0.43, 0.21;
+                                                -0.004, +0.006, +0.001  +0.33, +0.11, +0.05
+=======  =============  ========  ============  ======================  ==========================
+
+The model reads 0.014 to 0.037 dB from the transistors at full code, high at every corner but
+ss_cold, and within 0.06 LSB and 0.34 degree at the lower codes. The bench costs 5.1 to 5.6 CPU
+minutes a corner on a shared machine. At tt the stepped transient takes 3.0 of them, the sweeps
+and AC runs 1.1, the two open-circuit transients 1.25 and the settled solve 6 s.
+
+INL runs the settled model over the 63 codes of I at Q = 0, against the end-point line through
+-31 and +31, with the row's 10 fixed-seed samples at tt. The samples take the kit's mismatch in
+the carray units, one by one, and in the merged switch row, the m={S} selectors and drivers,
+whose width and length terms are drawn once a cell (Mismatch), and the code logic. model_inl
+simulates only the I cells' selectors and drivers, which never see a Q code, and leaves out the
+stepped transient. ``signoff sim signoff/dubscpa.toml model_inl --corner tt --samples 2`` gave
+0.043 and 0.061 LSB, which now carry the bow of the switches as well as mismatch and
+quantization.
 
 ACLR is that of a 1 Msymbol/s QPSK signal with a root-raised-cosine pulse (roll-off 0.35, 32
 symbols long, 4096 symbols of seed 1) sampled at the benches' f_LO/7, quantized to the 6-bit codes
-and sent through the model with a seeded draw of the units' capacitance (sigma 1% over the
+and sent through the linear model with a seeded draw of the units' capacitance (sigma 1% over the
 square root of the area in um^2, the kit's cap_cmim mismatch, seed 1), in 1.35 MHz channels at
 +-2 MHz. Quantization noise sets it. The rounding error of a signal oversampled this much is not
 white and stands about 2.7 dB above white noise next to the channel (1.5 dB at f_LO/10, where the
 pytest case holds it). The bench prints a second figure, aclr_ampm_db, with the transistors'
-gain at the diagonal codes (amplitude and phase, interpolated linearly in magnitude and held
-below code 3) applied to every sample.
+gain over the linear model's at the diagonal codes (amplitude and phase, interpolated linearly in
+magnitude and held below code 3) applied to every sample.
 
 Logic bench and flow
 --------------------
@@ -840,3 +964,9 @@ minutes. The run on commit e3021b8, with the model's stepped transient (about 95
 corner) and the drawn routes and 1 um rsil, took 1028 s and 73 CPU minutes. Why it took less
 than the run before was not measured bench by bench. A 2-core machine would need about 40
 minutes.
+
+The model bench that solves every switch over the period costs 5.1 to 5.6 CPU minutes a corner
+(``signoff sim`` on a machine shared with other runs) against about 3.3 before, and model_inl,
+which now runs the same session without the stepped transient, about 2 CPU minutes a sample
+against 13 s. A CI run should grow by about 25 CPU minutes, most of it model_inl's ten samples;
+no CI run has measured it yet.

@@ -824,22 +824,6 @@ def read_columns(path, scale):
     return names, table
 
 
-def read_sweep(pull_up_path, pull_down_path, vdd):
-    """Switches from the pull-up and pull-down sweeps, one current column a cell."""
-    tables = []
-    for path in (pull_up_path, pull_down_path):
-        names, table = read_columns(path, "v-sweep")
-        wanted = [f"i(vsense_{k})" for k in range(COUNT)]
-        missing = [name for name in wanted if name not in names]
-        if missing:
-            raise ModelError(f"{path}: missing columns {', '.join(missing)}")
-        tables.append((table[:, 0] * vdd, np.array([table[:, names.index(n)] for n in wanted])))
-    (up_voltage, up), (down_voltage, down) = tables
-
-    # the sense sources report current from the switch into the forced output
-    return Switches(up_voltage, up, down_voltage, -down, vdd)
-
-
 def read_array(paths):
     """Array admittance from one AC run for each driven node (bp_0..bp_11, top):
     column j is minus the source currents with node j at 1 V."""

@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -167,53 +169,6 @@ def test_aclr_takes_the_worse_adjacent_channel():
 
 
 # reading the block simulations
-
-def write_sweep(folder, name, rows=51, columns=COUNT, garble=None):
-    path = folder / name
-    names = ["v-sweep"] + [f"i(vsense_{k})" for k in range(columns)]
-    lines = ["  ".join(names)]
-    for x in np.linspace(0, 1, rows):
-        lines.append("  ".join(f"{value:.6e}" for value in [x] + [1e-3 * (k + 1) for k in range(columns)]))
-    if garble:
-        lines[rows // 2] = lines[rows // 2].replace(lines[rows // 2].split()[3], garble)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_sweep_reads_both_states(tmp_path):
-    up = write_sweep(tmp_path, "pullup.txt")
-    down = write_sweep(tmp_path, "pulldown.txt")
-    switches = model.read_sweep(up, down, VDD)
-    assert switches.pull_up.shape == (COUNT, 51)
-    assert np.all(switches.pull_down < 0)
-
-
-def test_missing_sweep_fails(tmp_path):
-    up = write_sweep(tmp_path, "pullup.txt")
-    with pytest.raises(ModelError, match="pulldown.txt: cannot read"):
-        model.read_sweep(up, tmp_path / "pulldown.txt", VDD)
-
-
-def test_garbled_sweep_fails(tmp_path):
-    up = write_sweep(tmp_path, "pullup.txt")
-    down = write_sweep(tmp_path, "pulldown.txt", garble="1.2e-3x")
-    with pytest.raises(ModelError, match="garbled"):
-        model.read_sweep(up, down, VDD)
-
-
-def test_sweep_missing_a_cell_fails(tmp_path):
-    up = write_sweep(tmp_path, "pullup.txt", columns=COUNT - 1)
-    down = write_sweep(tmp_path, "pulldown.txt")
-    with pytest.raises(ModelError, match="missing columns i\\(vsense_11\\)"):
-        model.read_sweep(up, down, VDD)
-
-
-def test_short_sweep_fails(tmp_path):
-    up = write_sweep(tmp_path, "pullup.txt", rows=3)
-    down = write_sweep(tmp_path, "pulldown.txt", rows=3)
-    with pytest.raises(ModelError, match="at least 5"):
-        model.read_sweep(up, down, VDD)
-
 
 def test_switch_that_does_not_conduct_fails():
     pa = ideal_model()
@@ -672,6 +627,16 @@ def test_session_missing_a_capacitance_fails(tmp_path):
         blocks.read_table(FakeRun(tmp_path))
 
 
+def test_session_garbled_sweep_fails(tmp_path):
+    write_session(tmp_path, np.ones(COUNT))
+    path = tmp_path / "switch.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="switch.txt: garbled"):
+        blocks.read_table(FakeRun(tmp_path))
+
+
 def test_session_sweep_cut_short_fails(tmp_path):
     write_session(tmp_path, np.ones(COUNT))
     path = tmp_path / "switch.txt"
@@ -715,3 +680,35 @@ def test_driver_that_pulls_the_wrong_way_fails():
     shape = (COUNT, 2, 2)
     with pytest.raises(ModelError, match="own rail"):
         model.Driver(grid, up, up, np.zeros(shape), np.zeros(shape))
+
+
+# failures of the session
+
+def fake_run(tmp_path, monkeypatch, script):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    ngspice = tools / "ngspice"
+    ngspice.write_text("#!/bin/sh\n" + script + "\n")
+    ngspice.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    run = blocks.Run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                      "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.2"})
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    return run, deck
+
+
+@pytest.mark.parametrize("script", ["exit 1", "echo 'Error: no such vector i(vsense_0)'"])
+def test_failed_simulation_fails(tmp_path, monkeypatch, script):
+    run, deck = fake_run(tmp_path, monkeypatch, script)
+    with pytest.raises(ModelError, match="ngspice failed on deck.sp"):
+        run.simulate(deck)
+
+
+def test_model_bench_outside_signoff_exits_non_zero():
+    environ = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], env=environ,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "run under signoff" in result.stderr

@@ -59,17 +59,18 @@ schematic" because the selectors and drivers are not drawn.
 
 Under the specification's conditions (match at 8.5 ohm, wiring resistance at its corner, every
 route between the drawn blocks drawn) the efficiency row is met with 0.16 point to spare at ss_hot
-(11.97% with the match re-centred for 8.0 ohm), the AM-PM row with 0.33 degree at ss_cold, and the
-model's agreement with only 0.007 dB at ss_hot, where the model reads high because it leaves out
-the switch while its gate moves. The margin targets set for this work are partly missed, with their
+(11.97% with the match re-centred for 8.0 ohm) and the AM-PM row with 0.33 degree at ss_cold. The
+model row in the table is that of the CI run, before the model took in the switch while its gate
+moves; the model now solves every switch and gate over the period and reads within 0.014 to
+0.037 dB of the transistors at the four corners (``signoff sim``, design notes, Model). The margin targets set for this work are partly missed, with their
 best figures: 13% efficiency and 5.5 dBm at ss_hot (12.16%, 5.40 dBm), 2.5 degrees of AM-PM at
 ss_cold (2.67), and at most 3 degrees in every one of ten fixed-seed mismatch samples at ss_cold
 (five of ten miss, 2.24 to 3.95 degrees, with the drivers' width and length mismatch drawn once a
 cell; 1.73 to 3.50 with every slice drawn on its own). Supply power at tt is within its 38 mW
 target (37.1) and the switch ratio within 1.5 at every corner (1.39). Ten mismatch samples of
-fullcode at ss_hot give 11.98% to 12.43% efficiency, and ten of the model bench there give 0.41 to
-0.68 dB of model error, four of them past 0.5 (the model's decks and the stepped transient draw
-their mismatch separately). Supply power at tt (36.95 to 37.26 mW) and the switch ratio at ss_cold
+fullcode at ss_hot give 11.98% to 12.43% efficiency. The model and the transistors that it is
+judged against now share one draw of every device, and two samples of the model bench at ss_hot
+give 0.037 dB each. Supply power at tt (36.95 to 37.26 mW) and the switch ratio at ss_cold
 (at most 1.41) hold in every sample. The analysis and every attempt are in the design notes,
 section Margin at the specification's conditions. The AM-PM stretch goal of 1 degree at tt is
 missed (1.60). The pulse at ss_hot is 50.1% of the period, 0.1 point past the budget, where the

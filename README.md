@@ -61,7 +61,7 @@ Under the specification's conditions (match at 8.5 ohm, wiring resistance at its
 route between the drawn blocks drawn) the efficiency row is met with 0.16 point to spare at ss_hot
 (11.97% with the match re-centred for 8.0 ohm) and the AM-PM row with 0.33 degree at ss_cold. The
 model row in the table is that of the CI run, before the model took in the switch while its gate
-moves; the model now solves every switch and gate over the period and reads within 0.014 to
+moves. The model now solves every switch and gate over the period and reads within 0.014 to
 0.037 dB of the transistors at the four corners (``signoff sim``, design notes, Model). The margin targets set for this work are partly missed, with their
 best figures: 13% efficiency and 5.5 dBm at ss_hot (12.16%, 5.40 dBm), 2.5 degrees of AM-PM at
 ss_cold (2.67), and at most 3 degrees in every one of ten fixed-seed mismatch samples at ss_cold

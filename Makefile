@@ -103,7 +103,7 @@ crossings: all
 # mismatch of record, run by hand and recorded in doc/design_notes.rst. build/slices holds a
 # configuration whose netlists give every slice of the m={S} cells and of swrow's merged
 # extraction an instance of its own; nominal runs stay on signoff/dubscpa.toml. The model bench
-# builds its decks from pa_core itself, so it still draws its cells with m={S}.
+# takes the variants from the netlist that signoff hands it and points pa_core at them.
 
 SLICES := $(BUILD)/slices
 
@@ -117,7 +117,7 @@ MISMATCH_CORES ?= 2
 mismatch: slices
 	$(SIGNOFF) sim -j $(MISMATCH_CORES) $(SLICES)/dubscpa.toml ampm --corner ss_cold --samples 10
 	$(SIGNOFF) sim -j $(MISMATCH_CORES) $(SLICES)/dubscpa.toml fullcode --corner ss_hot --samples 10
-	$(SIGNOFF) sim -j $(MISMATCH_CORES) signoff/dubscpa.toml model --corner ss_hot --samples 10
+	$(SIGNOFF) sim -j $(MISMATCH_CORES) $(SLICES)/dubscpa.toml model --corner ss_hot --samples 10
 
 # datasheet figures from the last sign-off run; name that run in RUN_LABEL
 

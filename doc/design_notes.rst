@@ -391,6 +391,106 @@ Attempts
    half the supply is capacitance that scales with the switch width, and the switch width is
    bounded from below by AM-PM at ss_cold.
 
+Driver energy by stage
+----------------------
+
+At ss_hot the selectors and drivers drew 11.1 mW of the 28.5 mW supply, where the plan had
+budgeted 1.4 C_g VDD^2 f. To find what the structure itself spends, every stage of a scratch
+copy of fullcode was put on 0 V sources of its own, one for its PMOS (source and bulk) and one
+for its NMOS, with a further 0 V source in series with the gates of the next stage. Over the
+measured period the ledger then books each stage's supply against the charge that its load
+takes from it: the next stage's input (the switch gates, their bus and route for the last
+stage), the estimated wire load (C V^2 f), the crowbar (the overlap of the PMOS and NMOS
+currents) and the rest, which is the stage's own drains and the Miller charge of its input. Each
+stage figure is summed over the twelve cells.
+
+Before (the design of Margin at the specification's conditions, match at 8.5 ohm, the benches'
+old 20 ps step), in mW:
+
+======================  ========  =========  ======  =======  ==========  ========
+Stage                   Corner    Supply     Next    Wiring   Crowbar     Own and
+                                             input                        rest
+======================  ========  =========  ======  =======  ==========  ========
+selectors (4:1)         ss_hot    1.570      0.241   0.033    .           1.295
+driver stage 1          ss_hot    0.613      0.500   0.033    0.018       0.062
+driver stage 2          ss_hot    2.240      2.012   0.033    0.031       0.164
+driver stage 3          ss_hot    6.678      5.846   0.132    0.079       0.620
+selectors (4:1)         tt        1.996      0.316   0.041    .           1.639
+driver stage 1          tt        0.807      0.669   0.041    0.023       0.074
+driver stage 2          tt        2.929      2.656   0.041    0.026       0.206
+driver stage 3          tt        8.628      7.726   0.163    0.065       0.674
+======================  ========  =========  ======  =======  ==========  ========
+
+The four stages add up to 11.10 mW at ss_hot and 14.36 mW at tt, against 11.13 and 14.41 mW
+that the bench reads on VDD_DRV. Three things follow. The crowbar is small everywhere (31 uW in
+the second stage at ss_hot), so the slow edge that the weak first-stage pull-up makes costs
+almost nothing, because the second stage's NMOS and PMOS overlap only over a narrow band of
+input voltage at 1.08 V. Each driver stage spends 82% to 90% of its supply on its load, and most
+of the rest on its own drains. The selector is the exception: 1.3 mW at ss_hot (1.6 mW at tt)
+beyond the charge that its output load needs, because the 4:1 gate switches four inner nodes an
+edge. So the structure can win about 1.3 mW in the selector and little in the driver, and the
+supply that scales with the switch width is the charge of the switch gates with their bus and route (5.8 mW at ss_hot).
+
+After (the 2:1 selector of Phase selector, bi1 and bq1 with a second slice, match at 8.5 ohm,
+10 ps step), in mW:
+
+======================  ========  =========  ======  =======  ==========  ========
+Stage                   Corner    Supply     Next    Wiring   Crowbar     Own and
+                                             input                        rest
+======================  ========  =========  ======  =======  ==========  ========
+selectors (2:1)         ss_hot    1.037      0.244   0.033    .           0.760
+driver stage 1          ss_hot    0.625      0.511   0.033    0.020       0.061
+driver stage 2          ss_hot    2.299      2.056   0.033    0.030       0.180
+driver stage 3          ss_hot    6.698      5.837   0.132    0.075       0.654
+selectors (2:1)         tt        1.352      0.332   0.041    .           0.979
+driver stage 1          tt        0.819      0.683   0.041    0.021       0.074
+driver stage 2          tt        2.940      2.680   0.041    0.025       0.194
+driver stage 3          tt        8.732      7.736   0.163    0.078       0.755
+======================  ========  =========  ======  =======  ==========  ========
+
+The stages add up to 10.66 mW at ss_hot and 13.84 mW at tt (10.71 and 13.93 mW on VDD_DRV). The
+selector saves 0.53 mW at ss_hot and 0.64 mW at tt. The driver stages include the second
+drivers of bi1 and bq1 (about 0.06 mW at ss_hot), whose wire loads are booked under the rest.
+What the selector still spends beyond its load is its own two switching nodes (mb and sel) and
+the AOI's inner nodes.
+
+Driver attempts
+   Each lever was run on the design of Margin at the specification's conditions in scratch
+   copies of the benches with the match re-centred for 8.0 ohm, at the benches' 20 ps step
+   (fullcode at ss_hot and tt, ampm at ss_cold). Row 0 is that design.
+
+   ===  ========================================================  ======  =====  ======  ======  =====  ======
+   #    Change                                                    eff at  Pout,  pdrv,   pdc at  AM-PM  pulse
+                                                                  ss_hot  dBm    ss_hot  tt, mW  ss_    ss_hot,
+                                                                  %              mW              cold   %
+   ===  ========================================================  ======  =====  ======  ======  =====  ======
+   0    attempt 17 of the margin round                            11.97   5.37   11.13   37.52   2.73   50.1
+   1    sharp stretch: first stage (pull-up 0.5/0.9 um) into a    11.74   5.38   11.75   38.15   2.98   52.1
+        small inverter pair (0.5/0.3 and 1.2/0.6 um), so the
+        second stage sees a sharp edge
+   2    longer taper: first and second stage 1.5 times wider       11.75   5.39   11.72   38.23   2.71   49.2
+        (fanout 2.9 into the last stage)
+   3    first-stage pull-up 0.30 um long (shorter pulse)           .      .      .       .       2.82   .
+   4    first-stage pull-up 0.36 um long (longer pulse)            .      .      .       .       2.74   .
+   ===  ========================================================  ======  =====  ======  ======  =====  ======
+
+   The sharp stretch costs more than it saves. The pair of inverters switches every period,
+   and the crowbar that it removes was 31 uW. The longer taper buys no AM-PM (2.71 against
+   2.73) for 0.6 mW more at ss_hot. The pulse at ss_cold was 43.8% and 47.2% in attempts 3 and
+   4, against 45.5%, and AM-PM moved by +0.09 and +0.01 degree, so the stretch's strength is not
+   a lever either. The skew of the last stage toward one edge was recorded in the margin round
+   (attempts 6, 7, 17 and 18). None of these was kept, and the drivers keep their sizes.
+
+Bench time step
+   The transient benches ran ``tran 20p``, and ngspice then limits its step to the 20 ps print
+   step. That is not converged for the switch's edges. On the design with the small cells' second
+   slice (4:1 selector, match at 8.0 ohm), AM-PM at ss_cold read 2.77, 2.21 and 2.18 degrees at
+   a 20, 10 and 5 ps step, and efficiency at ss_hot 11.90%, 11.99% and 12.03% (scratch copies of
+   the benches; a 4 ps and a 2 ps step gave the same AM-PM to 0.004 degree on the 4:1 gate, in
+   the selector's runs). The benches now hold the step to 10 ps, which costs 8% more CPU time
+   than 20 ps, where 5 ps cost 47%. Every figure before this section was read at 20 ps, and the
+   figures of this round's attempts are compared at one step.
+
 Phase selector
 --------------
 
@@ -471,11 +571,60 @@ Attempts
    selector. At the match's 8.5 ohm it gives 12.46% and 5.42 dBm at ss_hot
    (12.16% and 5.40 dBm with the 4:1 gate), and its pulse is 40.4%, 48.8%, 44.2% and 35.1% at
    tt, ss_hot, ss_cold and ff_cold (``signoff sim``). function at tt gives 2.80% of vector error
-   and 0.28 ps of delay spread. ampm at ss_cold reads 3.42 degrees at the benches' step, past the
-   3 degree row, and 2.34 degrees at 4 ps, where the 4:1 gate reads 2.11. A 4 ps step takes
-   about 1.7 times the CPU time of an ampm run. The step moves fullcode less: at 4 ps the 4:1
-   gate gives 12.11% and 5.42 dBm at ss_hot (match at 8.0 ohm) and the selector above 12.36% and
-   5.42 dBm, so the gain in efficiency is the same at either step.
+   and 0.28 ps of delay spread. At the 20 ps step ampm at ss_cold read 3.42 degrees, past the
+   3 degree row, and at 4 ps 2.34 degrees, where the 4:1 gate reads 2.11. The benches now step
+   at 10 ps (Driver energy by stage, Bench time step). There the selector with the small cells' second slice
+   (Small cells) gives 2.41 degrees with the match at 8.0 ohm and 2.36 at 8.5 ohm, and 12.25%
+   and 12.44% at ss_hot. The step moves fullcode less than ampm: at 4 ps the 4:1 gate gives
+   12.11% and 5.42 dBm at ss_hot (match at 8.0 ohm) and this selector 12.36% and 5.42 dBm, so
+   the gain in efficiency is the same at either step.
+
+Small cells
+-----------
+
+Code 3 is made by bi2, bi1, bq2 and bq1 alone, and bi1 and bq1, one slice each, have the largest
+phase spread under mismatch. Each now has a second slice of its selector and first driver stage.
+Its selector is psel with S=2, and a second drv of one slice (xdrv_bi1_load, xdrv_bq1_load)
+shares the first stage's output a with the real driver. The second driver's own second and last
+stages are its load, a copy of what the real first stage drives, and its output is left open.
+The selector's and the first stage's mismatch are then averaged over two slices, and the delay
+follows the other cells' by construction, because each first-stage slice drives exactly one
+second stage.
+
+The first attempts joined the slices one stage later, at the second stage's output, which would
+also have averaged the second stage's PMOS, the largest single term. They did not track. The
+copy of the last stage, whose output is open, swings its output during its input's edge and
+takes more Miller charge than the real last stage, whose output is held back by the switch
+gate. A copy made of the last stage's transistors as gate capacitors (drains on their own rail)
+takes less. Scratch copies of the benches (4:1 selector, match at 8.0 ohm, 20 ps step) gave:
+
+===  =============================================  ======  ======  ======  =====================
+#    Extra slices of bi1 and bq1                    eff at  pdrv,   pdc at  bi1 against u0,
+                                                    ss_hot  ss_hot  tt, mW  ss_cold
+                                                    %       mW
+===  =============================================  ======  ======  ======  =====================
+0    none                                           11.97   11.13   37.52   plates within 1.8 ps,
+                                                                            function 1.34 ps
+1    three, joined at stage 2's output, open last   11.79   11.67   38.20   function spread
+     stage                                                                  8.51 ps, ampm 4.01
+2    one, joined at stage 2's output, open last     11.94   11.31   37.74   function spread
+     stage                                                                  5.11 ps
+3    three, joined at stage 2's output, last stage  11.83   11.52   38.05   rising plate 8.5 ps
+     as gate capacitors                                                     early (4.4 ps at tt)
+4    three, joined at the first stage's output      11.80   11.67   38.21   plates within 1.4 ps
+5    one, joined at the first stage's output        11.90   11.31   37.75   plates within 1.6 ps
+     (chosen)
+===  =============================================  ======  ======  ======  =====================
+
+The plate delays come from fullcode's bottom plates (u0, bi4, bi2 and bi1
+against LO0, rising and falling, the Q cells likewise) at ss_cold, ss_hot, tt and ff_cold. Each
+extra slice costs about 0.09 mW at ss_hot, so three a cell, which would halve the threshold
+terms of the selector and first stage, cost 0.54 mW, about what the selector's redesign won,
+and one a cell was kept. With the 2:1 selector, every cell's plate lies within 0.8 ps of u0's
+(u3's for Q) on both edges at the four corners, and function gives a delay spread of 0.35 ps at
+ss_cold and 0.28 ps at tt (``signoff sim``, match at 8.0 ohm in a scratch copy). The 4:1
+selector's spread at ss_cold (1.34 ps) came from its enable kick, which delayed the unary cells
+(Phase selector).
 
 Failures in the margin round
 ----------------------------

@@ -6,8 +6,9 @@ specification and the plan. Each finding below is a failing case worked by hand 
 plan, its severity, what was changed, and the testbench or run that now covers it. A second
 review of the plan added findings 12 to 14, which were also worked by hand and not simulated
 by the reviewers. Where a finding is not covered yet, the table says so, and the open item
-stands in ``signoff/pending``. Three later reviews follow the first table: one of the first whole
-circuit, one of the changes that it led to, and one of the drawn core.
+stands in ``signoff/pending``. Five later reviews follow the first table: one of the first whole
+circuit, one of the changes that it led to, one of the drawn core, one of the margin round and
+one of the plan change that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -378,3 +379,122 @@ fix below was then run as the last column says; the figures are in the design no
        transistors leave triode. switch_dc prints the incremental ratio beside it, and the
        datasheet gives both.
      - switch_dc (g_ratio, g_inc_ratio).
+
+Review of the margin round
+--------------------------
+
+The design of the margin round (the match at 8.5 ohm, the wiring at its corner, the routes
+drawn) was reviewed by running its CI in a fresh clone, fullcode at ss_hot and ampm at ss_cold on
+ten fixed seeds that the project had not run, fullcode at ss_hot and tt with the match re-centred
+for 7.5 ohm, and by reading the full-code waveforms at the four corners, pa_core, the driver, the
+model's agreement figure and the supply split. What was done is in the design notes, sections
+Driver energy by stage, Phase selector, Small cells, Model and Mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The model's agreement at ss_hot was 0.493 dB against the 0.5 dB row. The model left
+       out the switch while its gate moves, and under mismatch its decks and the stepped
+       transient drew different devices, so four samples of ten passed 0.5 dB.
+     - high
+     - A forced-plate block run found the cause (the switch while its gate moves, which pushes
+       the I and Q halves apart, and the routes' temperature coefficient). The model now solves
+       the array over the period with each switch from its DC table over gate and output
+       voltage and its capacitances, each gate driven by its own driver, and every analysis of
+       a corner or sample runs in one ngspice session, so the model and the transistors share
+       one draw.
+     - model row at every corner; model at ss_hot with ten samples on the netlist of record,
+       outside CI.
+   * - M2
+     - The efficiency row held only at the 8.5 ohm end of "about 8 ohms": 12.16% at 8.5,
+       11.97% at 8.0 and 11.74% at 7.5 ohm. The selectors and drivers burnt about
+       2.0 C_g VDD^2 f at ss_hot.
+     - high
+     - A ledger of each stage's supply against its load put the structure's overhead in the
+       4:1 selector (1.3 mW at ss_hot) and little in the drivers. The 2:1 selector saves
+       0.53 mW. At ss_hot the design gives 12.01%, 12.25% and 12.44% at 7.5, 8.0 and 8.5 ohm.
+       The 12.5% target at 8.0 ohm is missed, and the harness stays at 8.5 ohm.
+     - fullcode at ss_hot with the match at 7.5, 8.0 and 8.5 ohm (design notes); pending item
+       margin_efficiency.
+   * - M3
+     - AM-PM at ss_cold under mismatch as the benches drew it (m={S}) passed 3 degrees in five
+       samples of ten, and eight of ten on a second set of seeds.
+     - high
+     - The mismatch of record is drawn slice by slice (``make mismatch``). The benches' 20 ps
+       step read AM-PM 0.6 degree high and now holds 10 ps. bi1 and bq1 have a second slice of
+       their selector and first driver stage.
+     - ampm at ss_cold, ten samples on the netlist of record, outside CI.
+   * - M4
+     - Efficiency at ss_hot under mismatch: one sample of ten below 12%.
+     - medium
+     - As M2.
+     - fullcode at ss_hot, ten samples on the netlist of record, outside CI.
+   * - M5
+     - Read, no fault: the plates sit 0.3 to 0.4 V off the rail under load at the slow
+       corners, and dip when the other half falls.
+     - none
+     - None needed. Both are conduction and I/Q charge sharing, which the supply split carries.
+     - fullcode waveforms.
+
+Review of the plan change after the margin round
+------------------------------------------------
+
+The change (stage ledger, driver and selector structure, small cells, mismatch drawn slice by
+slice, the model's switch edges) was reviewed by one reviewer who read the specification, the
+plan, the design notes, pa_core and the leaf schematics; nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A sharp-edged stretch sized to a 30% to 36% pulse loses 0.7 to 0.9 dB at ss_hot, where
+       the output power rests on the 50% pulse.
+     - high
+     - Pulse window: at least 46% at ss_hot, at most 43% at tt, at most 55% at every corner and
+       crossing. The sharp stretch was tried and not kept (it cost power). The 2:1 selector
+       keeps the window: 48.8% at ss_hot, 40.4% at tt, 44.2% at ss_cold and 35.1% at ff_cold.
+     - fullcode's pulse_pct at the four corners and at the crossings.
+   * - S2
+     - Structure wins about 1.1 mW at ss_hot where 12.5% at 8.0 ohm needs 1.22 mW, and the small
+       cells and a delay line cost some of it back.
+     - high
+     - The ledger came first and booked every lever. It showed 0.53 mW won in the selector and
+       the small cells costing 0.18 mW, and the harness stays at 8.5 ohm.
+     - design notes, Driver energy by stage; fullcode at ss_hot at three matches.
+   * - S3
+     - Small cells rebuilt at the same delay with longer channels or a dummy load matched at one
+       corner drift by 2 to 4 ps a percent.
+     - high
+     - The extra slices are identical unit slices. Joined at the second stage's output they did
+       not track (4 to 8.5 ps at ss_cold, from the Miller charge of an open copy of the last
+       stage), so they are joined at the first stage's output, which tracks.
+     - function's delay spread at the four corners in CI and at the crossings.
+   * - S4
+     - A quasi-static term from DC sweeps and one open-output gate waveform carries neither
+       charge effects nor code dependence, and cannot tell u0 from u3.
+     - medium
+     - The forced-plate block run reproduced the transistors' plates within 0.003 dB and 0.06
+       degree and found the cause first. The model's term is driven by every cell's own gate
+       and solved with the array over the period, so it sees the code.
+     - model row at every corner, with the diagonal errors printed.
+   * - S5
+     - A netlist of separate slices is not the layout: swrow's drain bars join a cell's slices.
+     - medium
+     - Every m={S} and merged device is expanded into S instances on the same nodes, so a
+       cell's inner nodes stay joined. signoff's LVS of the split row against swrow's schematic
+       matches, and the nominal figures of the two netlists agree to within the solver's
+       tolerance.
+     - tests/test_slices.py; the nominal comparison in the design notes.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, stimulus
+from . import measure, model, slices, stimulus
 from .model import (CELLS, COUNT, Drive, Model, ModelError, read_array, read_columns,
                     read_match, read_wiring)
 
@@ -44,6 +44,10 @@ class Run:
                 raise ModelError(f"{path} does not exist")
         self.cells = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(),
                                     re.IGNORECASE | re.MULTILINE))
+        # the netlist of record under mismatch supplies each sliced cell as one variant a
+        # slice count (psel_s8), and pa_core's instances are pointed at them
+        self.sliced = {match.group(1): 1 for match in
+                       (re.match(rf"^(\w+)_s\d+$", cell) for cell in self.cells) if match}
 
     def deck(self, source, name):
         """The bench deck with the corner's header and cells after its title line,
@@ -357,7 +361,13 @@ def build_model(run, axes=("I", "Q"), steps=None, hold=STEP_HOLD):
     drive_stop = DRIVE_STOP / measure.LO_FREQ
     (run.folder / "model_codes_sources.spice").write_text(
         "\n".join(code_sources(steps or (FULL,), hold)) + "\n")
-    (run.folder / "model_core.spice").write_text("\n".join(drive_cells(axes)) + "\n")
+    core = drive_cells(axes)
+    if run.sliced:
+        try:
+            core, _ = slices.rename_instances(core, run.sliced)
+        except slices.SliceError as error:
+            raise ModelError(f"pa_core on the sliced netlist: {error}") from None
+    (run.folder / "model_core.spice").write_text("\n".join(core) + "\n")
     (run.folder / "model_harness.spice").write_text("\n".join(harness_lines()) + "\n")
     (run.folder / "model_control.spice").write_text(
         "\n".join(control_lines(run.vdd, axes, bool(steps), drive_stop)) + "\n")

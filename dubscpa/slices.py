@@ -512,6 +512,16 @@ def build(config_path, out, root=Path(".")):
         (root / target).write_text("\n".join(expand_cell(texts[cell], cell, count)) + "\n")
         entries.append({"name": variant(cell, count), "schematic": str(target)})
 
+    # command benches that simulate sliced cells (the model) take the variants in their place
+    variants = [variant(cell, count) for cell, count in sorted(used)]
+    for bench in config.get("bench", []):
+        listed = bench.get("cell")
+        if "command" not in bench or not isinstance(listed, list):
+            continue
+        if not any(name in cells for name in listed):
+            continue
+        benches.append({**bench, "cell": [name for name in listed if name not in cells] + variants})
+
     sliced = {key: value for key, value in config.items()
               if key not in ("cell", "bench", "fault", "name")}
     sliced["name"] = f"{config.get('name', config_path.stem)}-slices"
@@ -519,7 +529,8 @@ def build(config_path, out, root=Path(".")):
     sliced["bench"] = benches
     path = out / config_path.name
     comment = [f"{config_path} with every slice of {', '.join(sorted(cells))} drawn on its own,",
-               "written by dubscpa/slices.py. Command benches and faults stay in the original."]
+               "written by dubscpa/slices.py. Faults, and command benches of no sliced cell,",
+               "stay in the original."]
     path.write_text(toml_text(sliced, comment))
     return path
 

@@ -101,12 +101,6 @@ The logic bench reports no failed check over all 4096 codes and 4000 random peri
 and no unknown output after reset in the RTL or the gate netlist. The routed logic has no DRC or
 antenna violation.
 
-Ten fixed-seed mismatch samples at the corners where the rows are thinnest, outside CI, gave
-AM-PM at ss_cold from 2.24 to 3.95 degrees (mean 3.15, nominal 2.67), so five of ten miss
-3 degrees, and efficiency at ss_hot from 11.98% to 12.43% (nominal 12.16%). The drivers' and
-selectors' width and length mismatch is drawn once a cell there; with every slice drawn on its
-own, AM-PM at ss_cold spreads from 1.73 to 3.50 degrees (design notes, Mismatch).
-
 .. figure:: fullcode_tt.png
 
    Full code at tt over the measured LO period and the two before it: LO0, the bottom plate of u0
@@ -125,6 +119,42 @@ own, AM-PM at ss_cold spreads from 1.73 to 3.50 degrees (design notes, Mismatch)
 .. figure:: qpsk_spectrum.png
 
    Output spectrum of the QPSK signal at tt, with the main and adjacent channels (model).
+
+Supply split
+------------
+
+Each stage of the selectors and drivers on a supply of its own (scratch copy of fullcode, match
+at 8.5 ohm), summed over the twelve cells, against the charge that its load takes from it. The
+next input of the last stage is the switch gates with their bus and route. The rest is the
+stage's own drains and the Miller charge of its input.
+
+=================  ======  ========  ===========  ========  ========  ========
+Stage              Corner  Supply,   Next input,  Wiring,   Crowbar,  Rest,
+                           mW        mW           mW        mW        mW
+=================  ======  ========  ===========  ========  ========  ========
+selectors          ss_hot  1.037     0.244        0.033     .         0.760
+driver stage 1     ss_hot  0.625     0.511        0.033     0.020     0.061
+driver stage 2     ss_hot  2.299     2.056        0.033     0.030     0.180
+driver stage 3     ss_hot  6.698     5.837        0.132     0.075     0.654
+selectors          tt      1.352     0.332        0.041     .         0.979
+driver stage 1     tt      0.819     0.683        0.041     0.021     0.074
+driver stage 2     tt      2.940     2.680        0.041     0.025     0.194
+driver stage 3     tt      8.732     7.736        0.163     0.078     0.755
+=================  ======  ========  ===========  ========  ========  ========
+
+The switch supply (VDD_SW) carries the power into the match, the switch and wiring conduction,
+the charge shared between the I and Q halves (C_tot VDD^2 f / 2, at its floor for pulses wider
+than a third of the period) and the charge of the switch drains, rsil bodies and plates.
+
+Mismatch
+--------
+
+Ten fixed seeds at the corner that bounds each row, outside CI, on the netlist in which every
+slice of the selectors, drivers and switch row is an instance of its own, as silicon draws it
+(``make mismatch``; design notes, Mismatch runs of record). The match presents 8.5 ohm unless
+stated.
+
+MISMATCH_TABLE
 
 Model
 -----

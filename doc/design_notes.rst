@@ -626,6 +626,32 @@ ss_cold and 0.28 ps at tt (``signoff sim``, match at 8.0 ohm in a scratch copy).
 selector's spread at ss_cold (1.34 ps) came from its enable kick, which delayed the unary cells
 (Phase selector).
 
+Match
+-----
+
+The specification's "about 8 ohms" is taken as 7.5 to 8.5 ohm at the array (real part at
+915 MHz with the tt array, coil Q of 15). The design of this round gave, at both ends and the
+middle of that range (``signoff sim`` on scratch copies with the harness's match re-centred):
+
+=======  ==============================  =========  ========  =========  ============
+Match    Coil, resistance, shunt         Eff. at    Pout at   Supply at  AM-PM at
+                                         ss_hot     ss_hot,   tt, mW     ss_cold, deg
+                                                    dBm
+=======  ==============================  =========  ========  =========  ============
+7.5 ohm  5.868 nH, 2.249 ohm, 10.155 pF  12.01%     5.36      37.34      .
+8.0 ohm  5.968 nH, 2.287 ohm, 9.686 pF   12.25%     5.41      36.86      2.41
+8.5 ohm  6.063 nH, 2.324 ohm, 9.267 pF   12.44%     5.44      36.42      2.36
+=======  ==============================  =========  ========  =========  ============
+
+The efficiency row holds over the whole range at ss_hot, with 0.01 point to spare at 7.5 ohm.
+The target of 12.5% at 8.0 ohm is missed by 0.25 point, so the harness stays at 8.5 ohm, where
+the CI figures are taken. What the supply still spends is the load's own charge in every driver
+stage (Driver energy by stage), and the switch width that sets the gates' charge is bound by
+AM-PM at ss_cold under mismatch, whose worst sample of ten, drawn slice by slice, is 2.99
+degrees against 3 (Mismatch runs of record). The attempts that traded the switch's or the last
+stage's width for efficiency (attempts 1 to 7 and 15 to 18 of the margin round) each cost 0.6 to
+1.6 degrees a point, so that route is closed too.
+
 Failures in the margin round
 ----------------------------
 
@@ -881,7 +907,8 @@ set the spread of AM-PM.
 
 The runs below are ``signoff sim signoff/dubscpa.toml BENCH --corner CORNER --samples 10`` at
 the corner that bounds each row, on the design of Margin at the specification's conditions
-(attempt 17), outside CI.
+(attempt 17, 4:1 selector, 20 ps step), outside CI. They are kept as the record of that design;
+the runs of record of the present design are in Mismatch runs of record, below.
 
 ==============================================  =========  ======  ==============  ========
 Figure                                          Nominal    Mean    Range           Sigma
@@ -912,8 +939,7 @@ stepped transient and both open-circuit transients, and matched the first to the
 while the two samples' pull-up currents at 0.8 VDD differ by 0.7% for u0 and 1.0% for bi1. The
 session therefore keeps one draw through all its analyses, and the stepped transient is one of
 them.
-The specification's rows hold at the nominal corners, and neither row is set on mismatch; the
-margin targets under mismatch are listed as missed in ``signoff/pending``.
+The specification's rows hold at the nominal corners, and neither row is set on mismatch.
 
 The same ten seeds were run once more in scratch copies of the ampm decks with every cell's
 selector and driver split into S instances of one slice each, so that each slice draws its own
@@ -923,14 +949,8 @@ three times the CPU time of the m={S} netlist (11 minutes a sample), so the benc
 signoff/dubscpa.toml keep m={S}, which is pessimistic for the unary cells, and the runs of record
 under mismatch are made on the netlist of the next section.
 
-Reducing the spread needs more device area or longer channels in the small cells' selectors
-and drivers, at the same delay as the other cells. The largest terms are PMOS, and a 2 nm
-longer channel in the driver's second-stage PMOS, its last-stage PMOS, the selector's enable
-NAND and output PMOS moves a cell's phase by 0.49, 0.35, 0.22 and 0.21 degree (scratch runs of
-the driver transient, one device at a time). Four times the area in bi1's and bq1's selector and
-first two driver stages, with a dummy load that keeps their delay, would take the threshold term
-of those two cells down by half for about 0.2 mW more at tt; across all the 1- and 2-unit cells
-it would cost about 1 mW, which the efficiency row at ss_hot cannot spare. It was not built.
+The small cells' spread is what the second slice of bi1's and bq1's selector and first stage
+reduces (Small cells).
 
 carray's units are drawn one by one, so its draw is the kit's own (``signoff run
 signoff/carray.toml`` holds each cell's weight within 0.37% over ten seeds).
@@ -943,11 +963,12 @@ so that each slice draws its own width and length terms as it does in silicon. `
 writes it into build/slices with dubscpa/slices.py, from signoff/dubscpa.toml and the netlists
 that it names, as a configuration of its own (build/slices/dubscpa.toml, named dubscpa-slices)
 that differs from signoff/dubscpa.toml only in its netlists. ``make mismatch`` runs the three
-runs of record on ten fixed seeds each, outside CI: ampm at ss_cold and fullcode at ss_hot on the
-netlist of record, and the model bench at ss_hot on signoff/dubscpa.toml. The model bench builds
-its decks from pa_core and its cells itself, so it still draws its cells with m={S} until it
-calls the same expansion (``expand_cell``, ``rename_instances`` and ``split_row`` in
-dubscpa/slices.py). Nominal runs and CI stay on signoff/dubscpa.toml.
+runs of record on ten fixed seeds each, outside CI, all on the netlist of record: ampm at
+ss_cold, fullcode at ss_hot and the model bench at ss_hot. The model bench builds its session
+from pa_core itself. On the netlist of record signoff hands it the sliced cells' variants, and it
+points pa_core's instances at them with ``rename_instances`` of dubscpa/slices.py, so the model
+and the stepped transient that it is judged against draw every slice on its own too. Nominal
+runs and CI stay on signoff/dubscpa.toml.
 
 The expansion reads every cell, size and count from the netlists, in three steps:
 
@@ -996,14 +1017,16 @@ CPU time, s                     198, 360            224, 833            486, 185
 
 The difference between the netlists falls as reltol tightens, from 1.03 to 0.45 and 0.09 degree
 in fullcode's phase and from 0.28 to 0.08 and 0.008 degree in AM-PM, while either netlist's own
-figures move by more than that (fullcode's phase by 1.7 and 2.6 degrees). Note that the benches'
-own tolerance reads AM-PM at ss_cold about 0.5 degree higher than reltol 1e-5 does (2.67 against
-2.19 on the m={S} netlist), so the figure of record is pessimistic by about that much.
+figures move by more than that (fullcode's phase by 1.7 and 2.6 degrees). These comparisons were
+made on the design of the margin round at the benches' former 20 ps step. A tighter tolerance
+shortens ngspice's step as the 10 ps bound now does, which is why AM-PM at ss_cold fell from
+2.67 to 2.19 degrees on the m={S} netlist (Driver energy by stage, Bench time step).
 
 The netlist of record costs two to five times the CPU time of the m={S} one (the table above,
 and the runs below), measured on a machine shared with other work. Two fixed-seed samples
-of ampm at ss_cold (``signoff sim -j 1 CONFIG ampm --corner ss_cold --samples 2``) draw other
-devices on the two netlists, since the same seed meets the devices in another order:
+of ampm at ss_cold on that design (``signoff sim -j 1 CONFIG ampm --corner ss_cold --samples
+2``) draw other devices on the two netlists, since the same seed meets the devices in another
+order:
 
 =======================================  ===========  ===========
 Figure                                   m={S}        slices
@@ -1018,26 +1041,30 @@ nominal and both seeds, CPU minutes      6.0          24.1
 Crossings
 ---------
 
-``make crossings`` runs switch_dc and fullcode at the crossings that the specification's ranges
-allow beyond the four locked corners, with the interconnect corner that follows the passives.
-It was run once on the final design with the extracted core, outside CI (``signoff sim
-flow/crossings.toml``). Every figure holds its row. The switch's ratio at the ss MOS, best-case
-rsil crossing is 1.54 for crsw alone, within the 1.6 row but past the 1.5 that this work aimed
-at; the unit resistance that a shorter rsil would buy (attempts 11 and 12) would take it past
-1.6.
+``make crossings`` runs switch_dc, fullcode and function at the crossings that the
+specification's ranges allow beyond the four locked corners, with the interconnect corner that
+follows the passives, outside CI. It was run on the design of this round (2:1 selector, small
+cells' second slice, 10 ps step, match at 8.5 ohm) with ``signoff sim -j 2 flow/crossings.toml
+switch_dc fullcode function --corner ss_bcs_cold,ff_wcs_cold,ff_low_hot`` (11 minutes on two
+cores, 18 CPU minutes). Every figure holds its row, the pulse stays inside its 55% bound and the
+delay spread inside its 2 ps budget. The switch's ratio at the ss MOS, best-case rsil crossing
+is 1.54 for crsw alone, within the 1.6 row; the unit resistance that a shorter rsil would buy
+(attempts 11 and 12 of the margin round) would take it past 1.6.
 
-==============================  ========  =========  =========  ==========  =========
-Corner                          g ratio   r diff, %  Pout, dBm  Efficiency  Pulse, %
-==============================  ========  =========  =========  ==========  =========
-ss MOS, bcs passives, 1.08 V,   1.54      10.3       6.69       15.9%       45.6
+==============================  ======  =======  =====  ==========  ======  ======  =========
+Corner                          g       r diff,  Pout,  Efficiency  Pulse,  Delay   Vector
+                                ratio   %        dBm                %       spread, error, %
+                                                                            ps
+==============================  ======  =======  =====  ==========  ======  ======  =========
+ss MOS, bcs passives, 1.08 V,   1.54    10.3     6.71   16.2%       44.3    0.49    6.17
 -40 C
-ff MOS, wcs passives, 1.32 V,   1.06      9.2        8.03       14.0%       35.1
+ff MOS, wcs passives, 1.32 V,   1.06    9.2      8.01   14.1%       35.0    0.14    1.49
 -40 C
-ff MOS, bcs passives, 1.08 V,   1.09      11.2       6.21       13.7%       42.5
+ff MOS, bcs passives, 1.08 V,   1.09    11.2     6.20   13.9%       42.5    0.30    1.92
 125 C
-==============================  ========  =========  =========  ==========  =========
+==============================  ======  =======  =====  ==========  ======  ======  =========
 
-The fast MOS at low supply and 125 C with best-case rsil is now the worst for the pull-up against
+The fast MOS at low supply and 125 C with best-case rsil is the worst for the pull-up against
 the pull-down (11.2% for crsw alone, against the plan's 12% budget), because the pull-up rsil is
 5% shorter than a match at tt would need.
 

@@ -154,7 +154,28 @@ slice of the selectors, drivers and switch row is an instance of its own, as sil
 (``make mismatch``; design notes, Mismatch runs of record). The match presents 8.5 ohm unless
 stated.
 
-MISMATCH_TABLE
+==============================================  =========  ======  ================  ========
+Figure                                          Nominal    Mean    Range             Sigma
+==============================================  =========  ======  ================  ========
+AM-PM at ss_cold, codes 3 to 31, degrees        2.36       2.65    2.47 to 2.99      0.16
+phase of code 3 at ss_cold, degrees             163.93     163.8   163.4 to 164.5    0.41
+phase of code 31 at ss_cold, degrees            166.29     166.3   165.9 to 166.6    0.21
+efficiency at ss_hot, %                         12.44      12.42   12.30 to 12.52    0.067
+output power at ss_hot, dBm                     5.44       5.44    5.38 to 5.48      0.029
+supply power at ss_hot, mW                      28.14      28.13   28.07 to 28.18    0.033
+pulse width at ss_hot, %                        48.8       49.0    48.6 to 49.5      0.30
+efficiency at ss_hot, match at 7.5 ohm, %       12.01      11.99   11.87 to 12.09    0.064
+output power at ss_hot, match at 7.5 ohm, dBm   5.36       5.36    5.30 to 5.40      0.029
+model against transistors at ss_hot, dB         0.043      0.042   0.041 to 0.043    0.0006
+==============================================  =========  ======  ================  ========
+
+Every sample holds the specification's rows. AM-PM at ss_cold stays within 3 degrees in every
+sample, with 0.01 degree to spare in the worst. With the match at 7.5 ohm six samples of ten fall
+below 12% at ss_hot, which the specification's rows do not cover but the design's own margin
+target does (``signoff/pending``). With the devices of more than one slice drawn once a cell
+(m={S}, the benches' nominal netlist) the same seeds give AM-PM from 1.87 to 4.68 degrees and
+efficiency from 12.21% to 12.76%, because that netlist draws the width and length terms of a
+whole cell once.
 
 Model
 -----

@@ -170,8 +170,9 @@ All three use the symmetric selector. Quick AM-PM bench figures are at ss_cold, 
 =  ============================================  ==============  ==========  ======================
 #  Change                                        AM-PM ss_cold   Power tt    Outcome
 =  ============================================  ==============  ==========  ======================
-1  unit 174 ohm, driver 8/4 um                   3.79 (3.43 in   38.9 mW     ampm missed at ss_cold
-                                                 ``signoff run``)
+1  unit 174 ohm, driver 8/4 um                   3.79 (3.43      38.9 mW     ampm missed at ss_cold
+                                                 in a signoff
+                                                 run)
 2  driver and selector output stage twice as     2.73            43.0 mW     pdc missed at tt
    wide
 3  unit 210 ohm (pull-up 39 um, pull-down        2.63            38.2 mW     chosen
@@ -214,13 +215,14 @@ corner named, with carray's first estimate.
 #  Change (schematic)                                     ss_hot      tt          AM-PM ss_cold
 =  =====================================================  ==========  ==========  ==============
 0  first circuit; with 14 flip-flops and 8-period holds   12.2%       14.3%       2.55; 2.78
-1  switch and last two driver stages 10% narrower          12.6%       14.7%       3.30
+1  switch and last two driver stages 10% narrower         12.6%       14.7%       3.30
    (35.1 and 17.55 um, rsil 41.5 and 48 um)               5.49 dBm    36.3 mW
-2  1 with a 2:1 selector on each cell's LO pair (a         12.8%       15.4%       3.80
+2  1 with a 2:1 selector on each cell's LO pair (a        12.8%       15.4%       3.80
    reviewed change of architecture)                       5.48 dBm    35.8 mW
 3  2 with a faster or narrower driver edge: second-stage  12.4% to    .           3.05 to 3.82
-   NMOS twice as wide, first-stage pull-up 0.7 to 1.2 um, 12.8%, or
-   stronger selector output, last stage 1.3 times wider   4.8 dBm
+   NMOS twice as wide, first-stage pull-up 0.7 to 1.2     12.8%, or
+   um, stronger selector output, last stage 1.3 times     4.8 dBm
+   wider
 =  =====================================================  ==========  ==========  ==============
 
 Separate runs split the AM-PM cost. At the first sizes the 2:1 selector gave 3.23 degrees
@@ -459,20 +461,20 @@ Driver attempts
    copies of the benches with the match re-centred for 8.0 ohm, at the benches' 20 ps step
    (fullcode at ss_hot and tt, ampm at ss_cold). Row 0 is that design.
 
-   ===  ========================================================  ======  =====  ======  ======  =====  ======
-   #    Change                                                    eff at  Pout,  pdrv,   pdc at  AM-PM  pulse
-                                                                  ss_hot  dBm    ss_hot  tt, mW  ss_    ss_hot,
-                                                                  %              mW              cold   %
-   ===  ========================================================  ======  =====  ======  ======  =====  ======
-   0    attempt 17 of the margin round                            11.97   5.37   11.13   37.52   2.73   50.1
-   1    sharp stretch: first stage (pull-up 0.5/0.9 um) into a    11.74   5.38   11.75   38.15   2.98   52.1
+   ===  ========================================================  ======  =====  ======  ======  =======  ======
+   #    Change                                                    eff at  Pout,  pdrv,   pdc at  AM-PM    pulse
+                                                                  ss_hot  dBm    ss_hot  tt, mW  ss_cold  ss_hot,
+                                                                  %              mW                       %
+   ===  ========================================================  ======  =====  ======  ======  =======  ======
+   0    attempt 17 of the margin round                            11.97   5.37   11.13   37.52   2.73     50.1
+   1    sharp stretch: first stage (pull-up 0.5/0.9 um) into a    11.74   5.38   11.75   38.15   2.98     52.1
         small inverter pair (0.5/0.3 and 1.2/0.6 um), so the
         second stage sees a sharp edge
-   2    longer taper: first and second stage 1.5 times wider       11.75   5.39   11.72   38.23   2.71   49.2
+   2    longer taper: first and second stage 1.5 times wider      11.75   5.39   11.72   38.23   2.71     49.2
         (fanout 2.9 into the last stage)
-   3    first-stage pull-up 0.30 um long (shorter pulse)           .      .      .       .       2.82   .
-   4    first-stage pull-up 0.36 um long (longer pulse)            .      .      .       .       2.74   .
-   ===  ========================================================  ======  =====  ======  ======  =====  ======
+   3    first-stage pull-up 0.30 um long (shorter pulse)          .       .      .       .       2.82     .
+   4    first-stage pull-up 0.36 um long (longer pulse)           .       .      .       .       2.74     .
+   ===  ========================================================  ======  =====  ======  ======  =======  ======
 
    The sharp stretch costs more than it saves. The pair of inverters switches every period,
    and the crowbar that it removes was 31 uW. The longer taper buys no AM-PM (2.71 against
@@ -1038,6 +1040,47 @@ phase of code 3, seed 2, degrees         123.83       121.51
 nominal and both seeds, CPU minutes      6.0          24.1
 =======================================  ===========  ===========
 
+Mismatch runs of record
+-----------------------
+
+The design of this round (2:1 selector, second slice in bi1 and bq1, 10 ps step, match at
+8.5 ohm) was run on the netlist of record with ten fixed seeds (1 to 10), outside CI. The
+commands, each with its wall and CPU time from ``/usr/bin/time`` (the nominal run and the ten
+samples, several side by side):
+
+- ``signoff sim -j 4 build/slices/dubscpa.toml ampm --corner ss_cold --samples 10``: 15.6 min,
+  56.6 CPU min.
+- ``signoff sim -j 3 build/slices/dubscpa.toml fullcode --corner ss_hot --samples 10``: 5.6 min,
+  15.2 CPU min; the same on a copy whose harness presents 7.5 ohm: 9.5 min, 17.4 CPU min.
+- ``signoff sim -j 4 build/slices/dubscpa.toml model --corner ss_hot --samples 10``: 23.2 min,
+  83.5 CPU min.
+- For comparison, on the m={S} netlist: ``signoff sim -j 3 signoff/dubscpa.toml ampm --corner
+  ss_cold --samples 10`` (6.7 min, 18.1 CPU min) and the same with fullcode at ss_hot and ``-j 2``
+  (3.9 min, 7.1 CPU min).
+
+===============================================  =======  ======  ==============  =======  ==============
+Figure                                           Nominal  Mean    Range           Sigma    m={S}, range
+===============================================  =======  ======  ==============  =======  ==============
+AM-PM at ss_cold, codes 3 to 31, degrees         2.36     2.65    2.47 to 2.99    0.16     1.87 to 4.68
+phase of code 3 at ss_cold, degrees              163.93   163.8   163.4 to 164.5  0.41     161.6 to 165.0
+phase of code 31 at ss_cold, degrees             166.29   166.3   165.9 to 166.6  0.21     165.9 to 166.7
+efficiency at ss_hot, %                          12.44    12.42   12.30 to 12.52  0.067    12.21 to 12.76
+output power at ss_hot, dBm                      5.44     5.44    5.38 to 5.48    0.029    5.35 to 5.58
+pulse width at ss_hot, %                         48.8     49.0    48.6 to 49.5    0.30     48.0 to 49.1
+efficiency at ss_hot, match at 7.5 ohm, %        12.01    11.99   11.87 to 12.09  0.064    .
+model against transistors at ss_hot, dB          0.043    0.042   0.041 to 0.043  0.0006   .
+transistors' output power in the model, dBm      5.44     5.43    5.38 to 5.47    0.029    .
+===============================================  =======  ======  ==============  =======  ==============
+
+AM-PM at ss_cold holds 3 degrees in every sample, with 0.013 degree to spare in the worst
+(seed 1), so the margin target under mismatch is met with nothing to trade. Efficiency at ss_hot
+holds 12% in every sample at 8.5 ohm. With the match at 7.5 ohm six samples of ten fall below
+12% (11.87% to 11.99%), which misses that margin target. The model's agreement stays at 0.041 to
+0.043 dB in every sample, where it read 0.41 to 0.68 dB when the model and the transistors drew
+their devices separately. The m={S} netlist draws each cell's width and length terms once, so
+its AM-PM spreads four times as wide and two samples pass 3 degrees; its spread is that of the
+bench, not of the silicon, and it is kept only for nominal runs.
+
 Crossings
 ---------
 
@@ -1051,18 +1094,18 @@ delay spread inside its 2 ps budget. The switch's ratio at the ss MOS, best-case
 is 1.54 for crsw alone, within the 1.6 row; the unit resistance that a shorter rsil would buy
 (attempts 11 and 12 of the margin round) would take it past 1.6.
 
-==============================  ======  =======  =====  ==========  ======  ======  =========
-Corner                          g       r diff,  Pout,  Efficiency  Pulse,  Delay   Vector
-                                ratio   %        dBm                %       spread, error, %
+==============================  ======  =======  =====  ==========  ======  =======  =========
+Corner                          g       r diff,  Pout,  Efficiency  Pulse,  Delay    Vector
+                                ratio   %        dBm                %       spread,  error, %
                                                                             ps
-==============================  ======  =======  =====  ==========  ======  ======  =========
-ss MOS, bcs passives, 1.08 V,   1.54    10.3     6.71   16.2%       44.3    0.49    6.17
+==============================  ======  =======  =====  ==========  ======  =======  =========
+ss MOS, bcs passives, 1.08 V,   1.54    10.3     6.71   16.2%       44.3    0.49     6.17
 -40 C
-ff MOS, wcs passives, 1.32 V,   1.06    9.2      8.01   14.1%       35.0    0.14    1.49
+ff MOS, wcs passives, 1.32 V,   1.06    9.2      8.01   14.1%       35.0    0.14     1.49
 -40 C
-ff MOS, bcs passives, 1.08 V,   1.09    11.2     6.20   13.9%       42.5    0.30    1.92
+ff MOS, bcs passives, 1.08 V,   1.09    11.2     6.20   13.9%       42.5    0.30     1.92
 125 C
-==============================  ======  =======  =====  ==========  ======  ======  =========
+==============================  ======  =======  =====  ==========  ======  =======  =========
 
 The fast MOS at low supply and 125 C with best-case rsil is the worst for the pull-up against
 the pull-down (11.2% for crsw alone, against the plan's 12% budget), because the pull-up rsil is

@@ -106,20 +106,15 @@ make test    # pytest, then signoff run on every configuration in signoff/
 Both build what they need first: the leaf-cell netlists from xschem, the code logic through
 Yosys onto the kit's standard cells (simulated at transistor level), the drawn core (carray and
 swrow) from its Magic scripts, swrow's extraction with parallel devices merged, and the
-testbenches' code sources. `make crossings` runs switch_dc and fullcode at the corners beyond the locked ones
-(transistors against passives, fast and hot at low supply), outside CI. `make mismatch` runs the
-mismatch runs of record outside CI, ten fixed seeds each: ampm at ss_cold and fullcode at ss_hot
-on the netlist that `make slices` writes into build/slices, in which every slice of the selectors,
-drivers and switch row is an instance of its own, and the model at ss_hot, whose bench still
-draws them with m={S}. `make flow` runs the code logic through the stock OpenROAD flow into
-build/flow, and `make plots` (which needs matplotlib)
-redraws the datasheet figures from the last sign-off run. `.ci/run` installs
-what CI needs and calls `make test`. Its run on commit e3021b8 (2026-12-21), which the table
-above quotes, took 17 minutes (1028 s) on 8 cores in a fresh clone with an empty HOME, and 73 CPU
-minutes in all (the `times` line that it prints). The last run, on commit 7bca52f, after changes to documents,
-`signoff/pending` and a refactor of the model's code file that writes the same files, took
-17 minutes (1014 s) and 73 CPU minutes, with the same figures, so a 2-core machine would need
-about 40 minutes of CI's 120. All three configurations ended SIGNOFF PASS in both runs.
+testbenches' code sources. Three targets run outside CI and their results are recorded in the
+design notes. `make crossings` runs switch_dc, fullcode and function at the corners beyond the
+locked ones (transistors against passives, fast and hot at low supply). `make mismatch` runs the
+mismatch runs of record, ten fixed seeds each of ampm at ss_cold and of fullcode and the model
+at ss_hot, on the netlist that `make slices` writes into build/slices, in which every slice of
+the selectors, drivers and switch row is an instance of its own. `make flow` runs the code logic
+through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
+redraws the datasheet figures from a sign-off run. `.ci/run` installs what CI needs and calls
+`make test`. CI_TIME_SENTENCE
 
 ## Layout of the repository
 

@@ -67,31 +67,35 @@ Performance
 -----------
 
 Full code (I = Q = 31) unless stated, from ``signoff run signoff/dubscpa.toml`` in the CI run of
-this design on 2026-12-21 (commit e3021b8). Corners: tt (1.2 V, 27 C, typical interconnect),
-ss_hot (1.08 V, 125 C, worst-case passives, high-resistance interconnect), ss_cold (1.08 V,
--40 C, worst-case passives, high-resistance interconnect), ff_cold (1.32 V, -40 C, best-case
-passives, low-resistance interconnect).
+commit 33fba00 on 2026-12-21. Corners: tt (1.2 V, 27 C, typical interconnect), ss_hot (1.08 V,
+125 C, worst-case passives, high-resistance interconnect), ss_cold (1.08 V, -40 C, worst-case
+passives, high-resistance interconnect), ff_cold (1.32 V, -40 C, best-case passives,
+low-resistance interconnect).
 
 ===============================================  =========  ==============  ======  ======  =======  =======
 Parameter                                        Source     Limit           tt      ss_hot  ss_cold  ff_cold
 ===============================================  =========  ==============  ======  ======  =======  =======
-Output power into 50 ohm, dBm                    extracted  at least 5      7.45    5.40    6.38     8.40
-Efficiency, drivers and match included, %        extracted  at least 12     15.0    12.16   14.9     15.5
-Supply power, mW                                 extracted  at most 40, tt  37.1    28.5    29.2     44.7
-Switch supply (VDD_SW), mW                       extracted                  22.6    17.4    17.9     26.4
-Selectors and drivers (VDD_DRV), mW              extracted                  14.4    11.1    11.3     18.3
+Output power into 50 ohm, dBm                    extracted  at least 5      7.40    5.44    6.41     8.37
+Efficiency, drivers and match included, %        extracted  at least 12     15.1    12.44   15.2     15.6
+Supply power, mW                                 extracted  at most 40, tt  36.4    28.1    28.8     43.9
+Switch supply (VDD_SW), mW                       extracted                  22.5    17.4    18.0     26.2
+Selectors and drivers (VDD_DRV), mW              extracted                  13.9    10.7    10.8     17.6
 Logic (VDD_DIG), mW                              extracted                  0.04    0.03    0.03     0.05
-AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       1.60    1.53    2.67     0.90
-Vector error of the function codes, %            extracted  at most 10      2.76    3.91    6.08     1.81
+AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       0.72    1.49    2.36     0.63
+Vector error of the function codes, %            extracted  at most 10      2.50    4.14    6.13     2.10
 Switch conductance ratio, DC (I/V)               schematic  at most 1.6     1.13    1.17    1.39     1.11
 Switch conductance ratio, incremental (dI/dV)    schematic                  1.51    1.69    3.23     1.38
-Bottom-plate pulse width, % of period            extracted                  40.9    50.1    45.6     35.2
-Delay spread between cell sizes, ps              extracted                  0.24    0.61    1.42     0.17
-Model against transistors, full-code power, dB   model      at most 0.5     0.16    0.49    0.46     0.01
-INL of the I axis, 10 mismatch samples, LSB      model      at most 0.5     0.078
-ACLR, 1 Msymbol/s QPSK, dB                       model                      53.6    53.4    53.6     53.6
-ACLR with the measured AM-AM and AM-PM, dB       model                      53.4    52.4    50.6     53.5
+Bottom-plate pulse width, % of period            extracted                  40.4    48.8    44.2     35.1
+Delay spread between cell sizes, ps              extracted                  0.28    0.45    0.35     0.23
+Model against transistors, full-code power, dB   model      at most 0.5     0.033   0.043   0.015    0.011
+INL of the I axis, 10 mismatch samples, LSB      model      at most 0.5     0.053
+ACLR, 1 Msymbol/s QPSK, dB                       model                      53.5    53.3    53.6     53.5
+ACLR with the measured AM-AM and AM-PM, dB       model                      53.3    52.6    51.0     53.5
 ===============================================  =========  ==============  ======  ======  =======  =======
+
+With the match at 8.0 ohm (5.968 nH, 2.287 ohm, 9.686 pF) the efficiency at ss_hot is 12.25%
+and at 7.5 ohm (5.868 nH, 2.249 ohm, 10.155 pF) 12.01% (extracted, ``signoff sim`` on a copy of
+the harness, design notes, Match).
 
 The switch ratio row reads DC conductance, current over voltage, as the specification's model
 sentence does; the incremental ratio is given beside it, and shows the transistors leaving
@@ -192,11 +196,12 @@ Its earlier form, each cell an open-circuit source behind its switch resistance,
 limit of an instantaneous gate edge. It left out the switch while its gate moves and read up to
 0.49 dB high at the slow corners (design notes, Model).
 
-On this model (``signoff sim``, after the CI run that the table quotes) the full-code output is
-within 0.014 to 0.037 dB of the transistors at the four corners, and the diagonal codes 3, 8 and
-16 within 0.06 LSB and 0.34 degree. INL comes from it, with the bow of the transistors that it
-now carries. The plain ACLR comes from the earlier form, so it covers quantization and mismatch
-only; the bench prints a second ACLR with the transistors' measured AM-AM and AM-PM applied.
+In the CI run that the table quotes the full-code output is within 0.011 to 0.043 dB of the
+transistors at the four corners (the earlier form reads 0.07 to 0.52 dB off), and the diagonal
+codes 3, 8 and 16 within 0.052 LSB and 0.63 degree. INL comes from it, with the bow of the
+transistors that it now carries. The plain ACLR comes from the earlier form, so it covers
+quantization and mismatch only; the bench prints a second ACLR with the transistors' measured
+AM-AM and AM-PM applied.
 
 The ACLR is that of 4096 QPSK symbols (seed 1) at 1 Msymbol/s with a root-raised-cosine pulse of
 roll-off 0.35, sampled at the benches' f_LO/7 and quantized to the 6-bit codes, with a seeded

@@ -1265,7 +1265,9 @@ ff_cold  0.01, 0.014    0.072     8.40, 8.37    -0.03, -0.04, -0.05;    1.36, 0.
 =======  =============  ========  ============  ======================  ==========================
 
 The model reads 0.014 to 0.037 dB from the transistors at full code, high at every corner but
-ss_cold, and within 0.06 LSB and 0.34 degree at the lower codes. The bench costs 5.1 to 5.6 CPU
+ss_cold, and within 0.06 LSB and 0.34 degree at the lower codes. On this round's design (2:1
+selector, 10 ps step) the CI run of commit 33fba00 gave 0.033, 0.043, 0.015 and 0.011 dB at tt,
+ss_hot, ss_cold and ff_cold, with the lower codes within 0.052 LSB and 0.63 degree. The bench costs 5.1 to 5.6 CPU
 minutes a corner on a shared machine. At tt the stepped transient takes 3.0 of them, the sweeps
 and AC runs 1.1, the two open-circuit transients 1.25 and the settled solve 6 s.
 
@@ -1319,7 +1321,7 @@ Fault (tests/faults/)                 Row aimed at            Seen when planted 
 ====================================  ======================  ===================================
 crsw_shorted_pulldown_resistor        switch_g_ratio          2.97 to 4.14 over the four corners
 carray_unit_on_neighbour_route        carray's LVS            netlists do not match
-carray_bi2_three_units                inl                     0.85 to 0.87 LSB over the 10 samples
+carray_bi2_three_units                inl                     0.84 to 0.87 LSB over the 10 samples
 code_logic_q_unary_from_u0            logic_bench             280007 failed checks
 ====================================  ======================  ===================================
 
@@ -1351,8 +1353,12 @@ corner) and the drawn routes and 1 um rsil, took 1028 s and 73 CPU minutes. Why 
 than the run before was not measured bench by bench. A 2-core machine would need about 40
 minutes.
 
-The model bench that solves every switch over the period costs 5.1 to 5.6 CPU minutes a corner
-(``signoff sim`` on a machine shared with other runs) against about 3.3 before, and model_inl,
-which now runs the same session without the stepped transient, about 2 CPU minutes a sample
-against 13 s. A CI run should grow by about 25 CPU minutes, most of it model_inl's ten samples;
-no CI run has measured it yet.
+The model bench that solves every switch over the period cost 5.1 to 5.6 CPU minutes a corner at
+its first 5 ps step, against about 3.3 before, and model_inl, which runs the same session
+without the stepped transient, about 2 CPU minutes a sample against 13 s. At the benches' 10 ps
+step the model bench takes about 3 CPU minutes a corner (184 s at ss_hot, ``signoff sim``) and
+model_inl about 50 s a sample. The CI run on commit 33fba00, with the 2:1 selector, the 10 ps
+step and that model, took 868 s on 8 cores and 64 CPU minutes, every check passing. The 2:1
+selector has 22 devices a slice where the 4:1 gate had 56, which shortens every whole-circuit
+run; how much of the saving comes from it was not measured bench by bench. A 2-core machine
+would need about 35 minutes.

@@ -35,60 +35,42 @@ Figures are from the extracted core: carray and swrow simulated from their drawn
 (capacitance extracted, wiring resistance computed from the drawn geometry at each corner's
 interconnect corner, the bottom-plate routes drawn), with the selectors, drivers and logic as
 transistor-level schematics, and the match presenting 8.5 ohm. The switch ratio is crsw's
-schematic, where the specification sets that row, and the last three rows come from the model,
-built at each corner from simulations of the extracted blocks. The run is `signoff run
-signoff/dubscpa.toml` in the CI run of this design on 2026-12-21 on commit e3021b8 (fresh clone,
-SIGNOFF PASS for all three configurations, project items in `signoff/pending`); signoff's report calls these rows "on the
-schematic" because the selectors and drivers are not drawn.
+schematic, where the specification sets that row, and the last four rows come from the model,
+built at each corner from one simulation session of the extracted circuit. The run is `signoff
+run signoff/dubscpa.toml` in the CI run of commit 33fba00 on 2026-12-21 (fresh clone, empty
+HOME, SIGNOFF PASS for all three configurations, project items in `signoff/pending`); signoff's
+report calls these rows "on the schematic" because the selectors and drivers are not drawn.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Switch conductance ratio, 10% to 90% swing (schematic) | at most 1.6 | 1.13 | 1.17 | 1.39 | 1.11 |
-| Incremental (dI/dV) ratio of the same sweep, printed | | 1.51 | 1.69 | 3.23 | 1.38 |
-| Full-code output power into 50 ohm, dBm | at least 5 | 7.45 | 5.40 | 6.38 | 8.40 |
-| Full-code efficiency, drivers and match included | at least 12% | 15.0% | 12.16% | 14.9% | 15.5% |
-| Full-code supply power, mW | at most 40 at tt | 37.1 | 28.5 | 29.2 | 44.7 |
-| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 | 1.60 | 1.53 | 2.67 | 0.90 |
-| Worst vector error of the function codes | at most 10% | 2.76% | 3.91% | 6.08% | 1.81% |
-| Bottom-plate pulse width (plan's budget) | 33% to 50% | 40.9% | 50.1% | 45.6% | 35.2% |
-| Delay spread between cell sizes, ps (budget) | 2 | 0.24 | 0.61 | 1.42 | 0.17 |
-| Pull-up against pull-down unit resistance, crsw alone (budget) | within 12% | 1.9% | 2.5% | 6.1% | 6.4% |
-| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.16 | 0.49 | 0.46 | 0.01 |
-| INL of the I axis, 10 mismatch samples, LSB (model) | at most 0.5 | 0.078 | | | |
-| ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.6 | 53.4 | 53.6 | 53.6 |
+| Full-code output power into 50 ohm, dBm | at least 5 | 7.40 | 5.44 | 6.41 | 8.37 |
+| Full-code efficiency, drivers and match included | at least 12% | 15.1% | 12.44% | 15.2% | 15.6% |
+| Full-code supply power, mW | at most 40 at tt | 36.4 | 28.1 | 28.8 | 43.9 |
+| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 (1 at tt, stretch) | 0.72 | 1.49 | 2.36 | 0.63 |
+| Worst vector error of the function codes | at most 10% | 2.50% | 4.14% | 6.13% | 2.10% |
+| Bottom-plate pulse width (budget) | at least 46% at ss_hot, at most 43% at tt, 55% anywhere | 40.4% | 48.8% | 44.2% | 35.1% |
+| Delay spread between cell sizes, ps (budget) | 2 | 0.28 | 0.45 | 0.35 | 0.23 |
+| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.033 | 0.043 | 0.015 | 0.011 |
+| INL of the I axis, 10 mismatch samples, LSB (model) | at most 0.5 | 0.053 | | | |
+| ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.5 | 53.3 | 53.6 | 53.5 |
+| ACLR with the transistors' AM-AM and AM-PM, dB (model, printed) | | 53.3 | 52.6 | 51.0 | 53.5 |
 
-Under the specification's conditions (match at 8.5 ohm, wiring resistance at its corner, every
-route between the drawn blocks drawn) the efficiency row is met with 0.16 point to spare at ss_hot
-(11.97% with the match re-centred for 8.0 ohm) and the AM-PM row with 0.33 degree at ss_cold. The
-model row in the table is that of the CI run, before the model took in the switch while its gate
-moves. The model now solves every switch and gate over the period and reads within 0.014 to
-0.037 dB of the transistors at the four corners (``signoff sim``, design notes, Model). The margin targets set for this work are partly missed, with their
-best figures: 13% efficiency and 5.5 dBm at ss_hot (12.16%, 5.40 dBm), 2.5 degrees of AM-PM at
-ss_cold (2.67), and at most 3 degrees in every one of ten fixed-seed mismatch samples at ss_cold
-(five of ten miss, 2.24 to 3.95 degrees, with the drivers' width and length mismatch drawn once a
-cell; 1.73 to 3.50 with every slice drawn on its own). Supply power at tt is within its 38 mW
-target (37.1) and the switch ratio within 1.5 at every corner (1.39). Ten mismatch samples of
-fullcode at ss_hot give 11.98% to 12.43% efficiency. The model and the transistors that it is
-judged against now share one draw of every device, and two samples of the model bench at ss_hot
-give 0.037 dB each. Supply power at tt (36.95 to 37.26 mW) and the switch ratio at ss_cold
-(at most 1.41) hold in every sample. The analysis and every attempt are in the design notes,
-section Margin at the specification's conditions. The AM-PM stretch goal of 1 degree at tt is
-missed (1.60). The pulse at ss_hot is 50.1% of the period, 0.1 point past the budget, where the
-fundamental is at its flat maximum and the I and Q edges stay more than 80 degrees apart.
+Every row of the specification is met at every corner, and the AM-PM stretch goal of 1 degree
+at tt is met too. Efficiency at ss_hot is 12.44% at 8.5 ohm, 12.25% at 8.0 ohm and 12.01% at
+7.5 ohm (the ends of "about 8 ohms", `signoff sim` on copies of the harness). Ten fixed-seed
+mismatch samples with every slice drawn on its own (the runs of `make mismatch`, outside CI) give AM-PM at ss_cold from 2.47 to 2.99 degrees, efficiency at ss_hot from
+12.30% to 12.52% and the model within 0.041 to 0.043 dB of the transistors on the same draw. The
+margin targets still missed are listed with their best figures in `signoff/pending`: 12.5%
+efficiency at 8.0 ohm, 12% at 7.5 ohm in every sample, 13% and 5.5 dBm at ss_hot. The gate
+routes from the drivers are still estimates. The datasheet gives the full figures, the supply
+split and the mismatch runs; the design notes give every attempt.
 
-The code logic passes its own bench (0 failed checks over all 4096 codes and 4000 random periods
-with resets, 0 unknown outputs after reset in the RTL and the gate netlist) and routes through
-the kit's stock OpenROAD flow at the benches' 7.65 ns clock with 3.034 ns of setup slack,
-0.275 ns of hold slack (slow and fast corners, 5% derate) and no violation. All four planted
-faults are caught: a shorted pull-down rsil (switch ratio), a carray unit on its neighbour's
-route (carray's LVS), bi2 drawn with three units (INL) and Q's unary cells allocated from u0
-(logic bench).
-
-The crossings of process, passives, supply and temperature beyond the four corners were run
-outside CI and hold every row (design notes). The drawn core is in `signoff/carray.toml` and
-`signoff/swrow.toml`, both SIGNOFF PASS in the same CI run. The gate routes from the drivers are
-not drawn yet and stand in `signoff/pending` as estimates, with the stretch goal and the missed
-margin targets.
+The code logic passes its own bench (0 failed checks, 0 unknown outputs after reset) and routes
+through the kit's stock OpenROAD flow at the benches' 7.65 ns clock with 3.034 ns of setup slack
+and 0.275 ns of hold slack. All four planted faults are caught: a shorted pull-down rsil (switch
+ratio 2.97 to 4.14), a carray unit on its neighbour's route (carray's LVS), bi2 drawn with three
+units (INL 0.84 to 0.87 LSB) and Q's unary cells allocated from u0 (280007 failed checks).
 
 ## Set-up and use
 
@@ -114,7 +96,9 @@ at ss_hot, on the netlist that `make slices` writes into build/slices, in which 
 the selectors, drivers and switch row is an instance of its own. `make flow` runs the code logic
 through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
 redraws the datasheet figures from a sign-off run. `.ci/run` installs what CI needs and calls
-`make test`. CI_TIME_SENTENCE
+`make test`. Its run on commit 33fba00 (2026-12-21), which the table above quotes, took
+14.5 minutes (868 s) on 8 cores in a fresh clone with an empty HOME, and 64 CPU minutes in all
+(the `times` line that it prints), so a 2-core machine would need about 35 minutes of CI's 120.
 
 ## Layout of the repository
 

@@ -461,26 +461,26 @@ Driver attempts
    copies of the benches with the match re-centred for 8.0 ohm, at the benches' 20 ps step
    (fullcode at ss_hot and tt, ampm at ss_cold). Row 0 is that design.
 
-   ===  ========================================================  ======  =====  ======  ======  =======  ======
-   #    Change                                                    eff at  Pout,  pdrv,   pdc at  AM-PM    pulse
-                                                                  ss_hot  dBm    ss_hot  tt, mW  ss_cold  ss_hot,
-                                                                  %              mW                       %
-   ===  ========================================================  ======  =====  ======  ======  =======  ======
-   0    attempt 17 of the margin round                            11.97   5.37   11.13   37.52   2.73     50.1
-   1    sharp stretch: first stage (pull-up 0.5/0.9 um) into a    11.74   5.38   11.75   38.15   2.98     52.1
+   ===  ========================================================  ======  =====  ======  ======  =======  ======================
+   #    Change                                                    eff at  Pout,  pdrv,   pdc at  AM-PM    pulse at tt, ss_hot,
+                                                                  ss_hot  dBm    ss_hot  tt, mW  ss_cold  ss_cold, ff_cold, %
+                                                                  %              mW
+   ===  ========================================================  ======  =====  ======  ======  =======  ======================
+   0    attempt 17 of the margin round                            11.97   5.37   11.13   37.52   2.73     40.9, 50.1, 45.5, 35.2
+   1    sharp stretch: first stage (pull-up 0.5/0.9 um) into a    11.74   5.38   11.75   38.15   2.98     40.0, 52.1, 44.4, 33.7
         small inverter pair (0.5/0.3 and 1.2/0.6 um), so the
         second stage sees a sharp edge
-   2    longer taper: first and second stage 1.5 times wider      11.75   5.39   11.72   38.23   2.71     49.2
+   2    longer taper: first and second stage 1.5 times wider      11.75   5.39   11.72   38.23   2.71     40.8, 49.2, 45.4, 35.2
         (fanout 2.9 into the last stage)
-   3    first-stage pull-up 0.30 um long (shorter pulse)          .       .      .       .       2.82     .
-   4    first-stage pull-up 0.36 um long (longer pulse)           .       .      .       .       2.74     .
-   ===  ========================================================  ======  =====  ======  ======  =======  ======
+   3    first-stage pull-up 0.30 um long (shorter pulse)          11.92   5.35   11.15   37.30   2.82     39.5, 47.8, 43.8, 34.3
+   4    first-stage pull-up 0.36 um long (longer pulse)           11.95   5.35   11.11   37.69   2.74     42.4, 52.6, 47.2, 36.1
+   ===  ========================================================  ======  =====  ======  ======  =======  ======================
 
    The sharp stretch costs more than it saves. The pair of inverters switches every period,
    and the crowbar that it removes was 31 uW. The longer taper buys no AM-PM (2.71 against
-   2.73) for 0.6 mW more at ss_hot. The pulse at ss_cold was 43.8% and 47.2% in attempts 3 and
-   4, against 45.5%, and AM-PM moved by +0.09 and +0.01 degree, so the stretch's strength is not
-   a lever either. The skew of the last stage toward one edge was recorded in the margin round
+   2.73) for 0.6 mW more at ss_hot. A weaker or stronger stretch (attempts 3 and 4) moves the pulse
+   by about 2 points at every corner and AM-PM by +0.09 and +0.01 degree, so the stretch's
+   strength is not a lever either. The skew of the last stage toward one edge was recorded in the margin round
    (attempts 6, 7, 17 and 18). None of these was kept, and the drivers keep their sizes.
 
 Bench time step

@@ -52,33 +52,14 @@ class Run:
     def deck(self, source, name):
         """The bench deck with the corner's header and cells after its title line,
         its includes inlined, and the leaf cells' own copies left to the netlist."""
-        lines = Path(source).read_text().splitlines()
-        body = [lines[0], f".include {self.header}", f".include {self.netlist}"]
-        body += self._inline(lines[1:], Path(source).parent)
+        try:
+            lines = slices.inline(source, self.cells, fallback=self.folder)
+        except slices.SliceError as error:
+            raise ModelError(str(error)) from None
+        body = [lines[0], f".include {self.header}", f".include {self.netlist}", *lines[1:]]
         path = self.folder / name
         path.write_text("\n".join(body) + "\n")
         return path
-
-    def _inline(self, lines, folder):
-        out = []
-        for line in lines:
-            match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
-            if not match:
-                out.append(line)
-                continue
-            target = (folder / match.group(1).strip("'\"")).resolve()
-            if not target.is_file():
-                # written into the run folder by the bench itself
-                target = self.folder / match.group(1)
-            if not target.is_file():
-                raise ModelError(f"{line.strip()}: no such file")
-            text = target.read_text().splitlines()
-            defined = set(re.findall(r"^\.subckt\s+(\S+)", "\n".join(text),
-                                     re.IGNORECASE | re.MULTILINE))
-            if defined and defined <= self.cells:
-                continue
-            out += self._inline(text, target.parent)
-        return out
 
     def simulate(self, deck):
         log = deck.with_suffix(".log")

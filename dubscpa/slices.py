@@ -363,9 +363,10 @@ def split_row(extracted_lines, schematic_lines, defaults=None):
 
 # whole-circuit decks
 
-def inline(path, supplied, seen=()):
+def inline(path, supplied, seen=(), fallback=None):
     """The lines of a deck file with its includes inlined, except files that define only
-    cells that the configuration supplies."""
+    cells that the configuration supplies. An include that is not beside its file is
+    looked for in the fallback folder (a run folder that the bench writes into)."""
     path = Path(path)
     if path in seen:
         raise SliceError(f"{path} includes itself")
@@ -379,7 +380,10 @@ def inline(path, supplied, seen=()):
         if not match:
             out.append(line)
             continue
-        target = path.parent / match.group(1).strip("'\"")
+        name = match.group(1).strip("'\"")
+        target = path.parent / name
+        if not target.is_file() and fallback is not None:
+            target = Path(fallback) / name
         try:
             text = target.read_text()
         except OSError:
@@ -387,7 +391,7 @@ def inline(path, supplied, seen=()):
         defined = set(subckt_blocks(text.splitlines()))
         if defined and defined <= supplied:
             continue
-        out += inline(target, supplied, (*seen, path))
+        out += inline(target, supplied, (*seen, path), fallback)
     return out
 
 

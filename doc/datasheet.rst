@@ -171,6 +171,8 @@ pulse width at ss_hot, %                        48.8       49.0    48.6 to 49.5 
 efficiency at ss_hot, match at 7.5 ohm, %       12.01      11.99   11.87 to 12.09    0.064
 output power at ss_hot, match at 7.5 ohm, dBm   5.36       5.36    5.30 to 5.40      0.029
 model against transistors at ss_hot, dB         0.043      0.042   0.041 to 0.043    0.0006
+supply power at tt, mW                          36.42      36.41   36.36 to 36.45    0.031
+switch conductance ratio at ss_cold             1.387      1.391   1.388 to 1.395    0.0023
 ==============================================  =========  ======  ================  ========
 
 Every sample holds the specification's rows. AM-PM at ss_cold stays within 3 degrees in every

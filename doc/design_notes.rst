@@ -688,6 +688,25 @@ Pulse stretched to 59%
    pulse at ss_hot grew from 48% to 59%, which cost 0.24 dB and 0.7 point of efficiency. The
    stretch follows every load on that node, so the driver's second stage was left as it was.
 
+Failures in the structure round
+-------------------------------
+
+Small cells' extra slices off in delay
+   The second and further slices of bi1 and bq1, first joined at the second stage's output,
+   put bi1 4 to 8.5 ps off u0 at ss_cold and its AM-PM at 4.0 degrees, because an open copy of
+   the last stage takes a different Miller charge from the real one. They are joined at the
+   first stage's output now (Small cells).
+
+AM-PM read high at the benches' step
+   ngspice held its step to the 20 ps print step, which does not resolve the switch's edges,
+   and AM-PM at ss_cold read 0.6 degree high. The benches hold 10 ps now (Driver energy by
+   stage, Bench time step).
+
+Ledger deck's operating point at tt
+   The scratch copy of fullcode with every stage on 0 V sources of its own failed its operating
+   point at tt with KLU (timestep too small), where the same deck at ss_hot ran. It ran with
+   ngspice's Sparse solver, which the ledger at both corners then used.
+
 Failures in the model round
 ---------------------------
 
@@ -1054,6 +1073,9 @@ samples, several side by side):
   15.2 CPU min; the same on a copy whose harness presents 7.5 ohm: 9.5 min, 17.4 CPU min.
 - ``signoff sim -j 4 build/slices/dubscpa.toml model --corner ss_hot --samples 10``: 23.2 min,
   83.5 CPU min.
+- ``signoff sim -j 4 build/slices/dubscpa.toml fullcode --corner tt --samples 10``: 5.3 min,
+  19.2 CPU min, for the supply power at tt, and switch_dc at ss_cold on the same netlist, for the
+  switch ratio (seconds).
 - For comparison, on the m={S} netlist: ``signoff sim -j 3 signoff/dubscpa.toml ampm --corner
   ss_cold --samples 10`` (6.7 min, 18.1 CPU min) and the same with fullcode at ss_hot and ``-j 2``
   (3.9 min, 7.1 CPU min).
@@ -1070,6 +1092,8 @@ pulse width at ss_hot, %                         48.8     49.0    48.6 to 49.5  
 efficiency at ss_hot, match at 7.5 ohm, %        12.01    11.99   11.87 to 12.09  0.064    .
 model against transistors at ss_hot, dB          0.043    0.042   0.041 to 0.043  0.0006   .
 transistors' output power in the model, dBm      5.44     5.43    5.38 to 5.47    0.029    .
+supply power at tt, mW                           36.42    36.41   36.36 to 36.45  0.031    .
+switch conductance ratio at ss_cold              1.387    1.391   1.388 to 1.395  0.0023   .
 ===============================================  =======  ======  ==============  =======  ==============
 
 AM-PM at ss_cold holds 3 degrees in every sample, with 0.013 degree to spare in the worst

@@ -3,6 +3,8 @@
 # farthest apart at the ends of the row
 set row_cells {u0 8 0 u2 8 2 u4 8 4 bi4 4 6 bi2 2 7 bi1 1 8 bq1 1 11 bq2 2 10 bq4 4 9 u5 8 5 u3 8 3 u1 8 1}
 set slice_pitch 7.54
+# x of each slice's driver output, where drvrow's stage 3 meets swrow's gate bus
+set gate_stub_x 5.6
 
 # carray is drawn in swrow's frame moved north by the row's height, so that carray's south edge
 # lies on swrow's north edge and every bp_k pin has the same x in both blocks
@@ -50,4 +52,23 @@ proc elmore {taps pin ohm_per_um} {
         set sum [expr {$sum + $ohm_per_um * ($b - $a) * $n * $n}]
     }
     return $sum
+}
+
+# drawing in um on Magic's 5 nm grid, for the row scripts, which set snap internal
+proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+# labels wait for the flat cell, since flatten -nolabels drops the top cell's own too
+set pins {}
+proc pin {name layer x1 y1 x2 y2} {
+    lappend ::pins [list $name $layer $x1 $y1 $x2 $y2]
 }

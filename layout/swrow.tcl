@@ -24,28 +24,9 @@ set feed_w 0.6
 set source_via_h 0.85
 
 source [file join [file dirname [info script]] floorplan.tcl]
-set cells $row_cells
-
 snap internal
 units microns
-
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
-}
-
-# labels wait for the flat cell, since flatten -nolabels drops the top cell's own too
-set pins {}
-proc pin {name layer x1 y1 x2 y2} {
-    lappend ::pins [list $name $layer $x1 $y1 $x2 $y2]
-}
+set cells $row_cells
 
 # label positions of a generated cell: bbox, first stripe, stripe pitch, gate strip, resistor heads
 proc geometry {cell} {
@@ -217,6 +198,9 @@ foreach {name units k} $cells {
         place $rpcell [expr {$x0 + $xrp}] $yrp
         place $rncell [expr {$x0 + $xrn}] $yrn
 
+        # the driver slice below abuts here: its output lands on the gate bus through a stub of its own
+        rect metal2 [expr {$x0 + $gate_stub_x - 0.3}] 0 [expr {$x0 + $gate_stub_x + 0.3}] $gate_bus_h
+
         # nmos gate onto the gate bus
         rect metal1 [expr {$x0 + $n_first}] [expr {$gate_bus_h - 0.6}] [expr {$x0 + $n_last}] $n_gate
         rect via1 [expr {$x0 + $n_first}] [expr {$gate_bus_h - 0.6}] [expr {$x0 + $n_last}] $gate_bus_h
@@ -369,8 +353,12 @@ foreach corner [dict keys $corners] {
         set bus_w $gate_bus_w($units)
         set gate [expr {$m * ($gate_bus_h - $bus_w) * $units + [elmore $taps $mid [expr {$m / 2 / $bus_w}]] / $units + $gate_unit}]
         set out [expr {[elmore $outs $mid [expr {$tm1 / $out_bus_h}]] / $units + $shared}]
-        puts [format "wiring %-7s S %d: gate R*S %.2f ohm, plate R*S up %.2f, down %.2f, mean %.2f ohm" \
-            $corner $units $gate [expr {$up + $out}] [expr {$down + $out}] [expr {($up + $down) / 2 + $out}]]
+        # with a driver slice under every switch slice, each gate is fed from its own stub
+        set stub [expr {$m * ($gate_bus_h - $bus_w) / 0.6}]
+        set along [expr {($pmos_w * abs($gate_stub_x - ($feed_x1 + $feed_x2) / 2) + $nmos_w * abs($gate_stub_x - ($n_first + $n_last) / 2)) / ($pmos_w + $nmos_w)}]
+        set local [expr {$stub + $m / 2 / $bus_w * $along + $gate_unit}]
+        puts [format "wiring %-7s S %d: gate R*S %.2f ohm from the pin, %.2f from each slice's stub, plate R*S up %.2f, down %.2f, mean %.2f ohm" \
+            $corner $units $gate $local [expr {$up + $out}] [expr {$down + $out}] [expr {($up + $down) / 2 + $out}]]
     }
 }
 

@@ -10,7 +10,6 @@ T {fanout about 3 into the switch gate: fast edges keep am-pm low} 540 -200 0 0 
 T {pmos 0.8 of 2:1: the later nmos turn-on lengthens the pulse,} 540 -170 0 0 0.3 0.3 {}
 T {costs no am-pm at ss_cold and saves drive} 540 -140 0 0 0.3 0.3 {}
 T {m=S on every device, so the delay does not change with S; a is a port for extra slices} -60 240 0 0 0.25 0.25 {}
-T {wire loads} 900 -200 0 0 0.3 0.3 {}
 N -20 0 -20 50 {}
 N -20 50 -20 100 {}
 N 20 30 20 50 {}
@@ -59,12 +58,6 @@ N 330 -80 620 -80 {}
 N 330 180 620 180 {}
 N 620 -80 630 -80 {}
 N 620 180 630 180 {}
-N 920 -30 920 -50 {}
-N 920 30 920 50 {}
-N 1020 -30 1020 -50 {}
-N 1020 30 1020 50 {}
-N 1120 -30 1120 -50 {}
-N 1120 30 1120 50 {}
 C {devices/ipin.sym} -300 -40 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -280 -10 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -280 20 0 0 {name=p3 lab=VDD}
@@ -118,12 +111,3 @@ C {devices/lab_pin.sym} 750 50 2 0 {name=l7 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -120 50 0 0 {name=l8 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} -40 -80 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -40 180 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 920 0 0 0 {name=ca model=cparasitic C=\{S*0.5f\} spiceprefix=X}
-C {devices/lab_pin.sym} 920 -50 0 0 {name=l11 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 920 50 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1020 0 0 0 {name=cb model=cparasitic C=\{S*0.5f\} spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -50 0 0 {name=l13 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1020 50 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 0 0 0 {name=cout model=cparasitic C=\{S*2f\} spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -50 0 0 {name=l15 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1120 50 0 0 {name=l16 sig_type=std_logic lab=VSS}

@@ -14,7 +14,6 @@ T {it switches in idle cells too, so the lo lines' load does not change with the
 T {nor2 with the inverted enable holds sel low when idle} 2040 -260 0 0 0.3 0.3 {}
 T {po1 never switches in an enabled cell, so it is wide at no charge a period} 2040 -225 0 0 0.25 0.25 {}
 T {po2 and no1 give sel 23% of the period at ss_cold, as the 4:1 selector did} 2040 -200 0 0 0.25 0.25 {}
-T {wire load} 2440 -260 0 0 0.3 0.3 {}
 T {m=S on every device, so the cell is S unit slices} -60 500 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -220 -80 0 0 {name=p1 lab=lo_p}
 C {devices/ipin.sym} -220 -50 0 0 {name=p2 lab=lo_n}
@@ -265,6 +264,3 @@ C {devices/lab_pin.sym} 2320 270 2 0 {name=l85 sig_type=std_logic lab=sel}
 C {devices/lab_pin.sym} 2320 330 2 0 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2280 300 0 0 {name=l87 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2320 300 2 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 -100 0 0 {name=csel model=cparasitic C=\{S*0.5f\} spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -130 2 0 {name=l89 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 2500 -70 2 0 {name=l90 sig_type=std_logic lab=VSS}

@@ -15,6 +15,7 @@ FULL = model.FULL_SCALE
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 PA_CORE = ROOT / "spice" / "pa_core.spice"
+DRVROW = ROOT / "spice" / "drvrow.spice"
 HARNESS = BENCHES / "harness.spice"
 
 # diagonal codes of the stepped transient and the LO periods each is held. Six periods
@@ -106,12 +107,24 @@ def _logical(lines):
     return joined
 
 
+def row_ports(path=None):
+    """drvrow's ports in order, from its .subckt line."""
+    path = DRVROW if path is None else path
+    for line in _logical(Path(path).read_text().splitlines()):
+        words = [word for word in line.split() if word != "+"]
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "drvrow":
+            return [word for word in words[2:] if "=" not in word]
+    raise ModelError(f"{path}: no .subckt drvrow")
+
+
 def drive_cells(axes=("I", "Q")):
-    """pa_core's body at the top level of the model's deck: code logic, selectors,
-    drivers, routes, rails, switch row and array, whose pins are renamed pin_k and
-    pin_top so that the deck can take the plates off the array. Cells of other axes
-    lose their selectors and drivers, and their switch gates are held high (idle)
-    through a resistor that the forcing can still pull low."""
+    """pa_core's body at the top level of the model's deck: code logic, selector and
+    driver row, routes, rails, switch row and array, whose pins are renamed pin_k and
+    pin_top so that the deck can take the plates off the array. Cells of other axes keep
+    their selectors and drivers, so the LO lines see their whole load, but each such
+    driver's output goes to a node of its own (open_k) in place of its gate route, and
+    its switch gate is held high (idle) through a resistor that the forcing can still
+    pull low."""
     lines = _logical(PA_CORE.read_text().splitlines())
     heads = [index for index, line in enumerate(lines)
              if re.match(r"^\.subckt\s+pa_core\s", line, re.IGNORECASE)]
@@ -124,8 +137,8 @@ def drive_cells(axes=("I", "Q")):
         include = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
         if include:
             target = (PA_CORE.parent / include.group(1).strip("'\"")).resolve()
-            # the extracted blocks come from signoff's netlist
-            if target.name not in ("swrow.spice", "carray.spice"):
+            # the drawn and listed blocks come from signoff's netlist
+            if target.name not in ("drvrow.spice", "swrow.spice", "carray.spice"):
                 out.append(f".include {target}")
             continue
         if re.match(r"^xarray\s", line, re.IGNORECASE):
@@ -139,12 +152,26 @@ def drive_cells(axes=("I", "Q")):
         raise ModelError(f"{PA_CORE}: no switch row instance")
     if not any(line.startswith("xarray") and "pin_top" in line for line in out):
         raise ModelError(f"{PA_CORE}: no array instance on the plates")
+    rows = [index for index, line in enumerate(out)
+            if re.match(r"^xdrvrow\s", line, re.IGNORECASE)]
+    if len(rows) != 1:
+        raise ModelError(f"{PA_CORE}: expected one driver row instance, found {len(rows)}")
+    ports = row_ports()
+    words = [word for word in out[rows[0]].split() if word != "+"]
+    if len(words) != len(ports) + 2 or words[-1] != "drvrow":
+        raise ModelError(f"{PA_CORE}: xdrvrow does not connect drvrow's {len(ports)} ports")
+
+    idle, routes = [], set()
     for index, cell in enumerate(CELLS):
         if cell.axis in axes:
             continue
-        out = [line for line in out if not re.match(rf"^x(sel|drv|rg|cg)_{cell.name}(_load)?\s", line)]
-        out.append(f"ridle_{cell.name} g_{index} vdd_drv 10")
-    return out
+        if f"out_{index}" not in ports:
+            raise ModelError(f"{DRVROW}: drvrow has no port out_{index}")
+        words[1 + ports.index(f"out_{index}")] = f"open_{index}"
+        routes |= {f"xrg_{cell.name}", f"xcg_{cell.name}"}
+        idle.append(f"ridle_{cell.name} g_{index} vdd_drv 10")
+    out[rows[0]] = " ".join(words)
+    return [line for line in out if line.split()[0] not in routes] + idle
 
 
 def harness_lines():
@@ -254,7 +281,7 @@ def drive_waveforms(run, name, axes):
     return phasors, duties, gates, reference
 
 
-def read_table(run):
+def read_table(run, axes=("I", "Q")):
     """The switch table from the session's sweep and capacitance runs."""
     names, table = read_columns(run.folder / "switch.txt", "v-sweep")
     wanted = [f"i(vsense_{k})" for k in range(COUNT)]
@@ -284,6 +311,14 @@ def read_table(run):
             node_farads[:, i, j] = -gate_row[1]
     up = _sweep(run.folder / "driver_up.txt", gate)
     down = _sweep(run.folder / "driver_down.txt", gate)
+    # the pull-down sweep reaches the selector outputs inside the driver row by name, and a
+    # name that misses makes a new node, so a driven gate at ground that still draws its
+    # pull-up current means the selectors were never forced
+    driven = [k for k, cell in enumerate(CELLS) if cell.axis in axes]
+    unforced = [CELLS[k].name for k in driven if not down[k, 0] < 0.5 * up[k, 0]]
+    if unforced:
+        raise ModelError(f"driver_down.txt: the drivers of {', '.join(unforced)} still pull up "
+                         f"with their selectors forced high")
     driver = model.Driver(gate * run.vdd, up, down, node_farads, miller_farads)
     return model.SwitchTable(gate * run.vdd, output * run.vdd, current,
                              np.array(CAP_GATE) * run.vdd, np.array(CAP_OUTPUT) * run.vdd,
@@ -359,7 +394,7 @@ def build_model(run, axes=("I", "Q"), steps=None, hold=STEP_HOLD):
 def read_session(run, axes=("I", "Q"), steps=None, hold=STEP_HOLD):
     """The model, and the stepped transient's load phasors if steps, from a session's
     files."""
-    table = read_table(run)
+    table = read_table(run, axes)
     nodes = [str(k) for k in range(COUNT)] + ["top"]
     array = read_array([run.folder / f"array_{node}.txt" for node in nodes])
     wiring = read_routes(run, read_wiring(PA_CORE, run.wiring))

@@ -1,6 +1,7 @@
 .func wired(typical, high, low) {wiring > 0.5 ? high : (wiring < -0.5 ? low : typical)}
 
 .subckt pa_core VDD_SW VDD_DRV VDD_DIG VSS lo0 lo90 lo180 lo270 clk rst_n i_s i_m_4 i_m_3 i_m_2 i_m_1 i_m_0 q_s q_m_4 q_m_3 q_m_2 q_m_1 q_m_0 top
+.include drvrow.spice
 .include swrow.spice
 .include carray.spice
 .include ../build/logic/code_logic.spice
@@ -10,46 +11,11 @@ xlogic VDD_DIG VSS clk rst_n i_s i_m_4 i_m_3 i_m_2 i_m_1 i_m_0 q_s q_m_4 q_m_3 q
 + en_11 en_10 en_9 en_8 en_7 en_6 en_5 en_4 en_3 en_2 en_1 en_0 i_sgn q_sgn
 + code_logic
 
-* lo distribution, estimated wire loads
-xclo0 lo0 VSS cparasitic C=40f
-xclo90 lo90 VSS cparasitic C=40f
-xclo180 lo180 VSS cparasitic C=40f
-xclo270 lo270 VSS cparasitic C=40f
-
-* selectors and drivers: each cell's axis is fixed, so its selector sees only that axis's
-* two phases (lo0 and lo180 for u0 to u2 and bi, lo270 and lo90 for u3 to u5 and bq)
-* bi1 and bq1 have a second selector slice and a second driver that shares the first stage's
-* output, so the mismatch of the selector and first stage is averaged over two slices. The
-* second driver's own stages 2 and 3 are its load, a copy of what the real first stage drives,
-* and its output dx is left open. Joining at stage 2's output instead put bi1 4 to 8 ps off
-* the other cells at ss_cold, because an open copy of the last stage loads its input with more
-* Miller charge than the real one, which drives the switch gate.
-xsel_u0 lo0 lo180 en_0 i_sgn sel_0 VDD_DRV VSS psel S=8
-xdrv_u0 sel_0 gd_0 VDD_DRV VSS da_0 drv S=8
-xsel_u1 lo0 lo180 en_1 i_sgn sel_1 VDD_DRV VSS psel S=8
-xdrv_u1 sel_1 gd_1 VDD_DRV VSS da_1 drv S=8
-xsel_u2 lo0 lo180 en_2 i_sgn sel_2 VDD_DRV VSS psel S=8
-xdrv_u2 sel_2 gd_2 VDD_DRV VSS da_2 drv S=8
-xsel_u3 lo270 lo90 en_3 q_sgn sel_3 VDD_DRV VSS psel S=8
-xdrv_u3 sel_3 gd_3 VDD_DRV VSS da_3 drv S=8
-xsel_u4 lo270 lo90 en_4 q_sgn sel_4 VDD_DRV VSS psel S=8
-xdrv_u4 sel_4 gd_4 VDD_DRV VSS da_4 drv S=8
-xsel_u5 lo270 lo90 en_5 q_sgn sel_5 VDD_DRV VSS psel S=8
-xdrv_u5 sel_5 gd_5 VDD_DRV VSS da_5 drv S=8
-xsel_bi4 lo0 lo180 en_6 i_sgn sel_6 VDD_DRV VSS psel S=4
-xdrv_bi4 sel_6 gd_6 VDD_DRV VSS da_6 drv S=4
-xsel_bi2 lo0 lo180 en_7 i_sgn sel_7 VDD_DRV VSS psel S=2
-xdrv_bi2 sel_7 gd_7 VDD_DRV VSS da_7 drv S=2
-xsel_bi1 lo0 lo180 en_8 i_sgn sel_8 VDD_DRV VSS psel S=2
-xdrv_bi1 sel_8 gd_8 VDD_DRV VSS da_8 drv S=1
-xdrv_bi1_load sel_8 dx_8 VDD_DRV VSS da_8 drv S=1
-xsel_bq4 lo270 lo90 en_9 q_sgn sel_9 VDD_DRV VSS psel S=4
-xdrv_bq4 sel_9 gd_9 VDD_DRV VSS da_9 drv S=4
-xsel_bq2 lo270 lo90 en_10 q_sgn sel_10 VDD_DRV VSS psel S=2
-xdrv_bq2 sel_10 gd_10 VDD_DRV VSS da_10 drv S=2
-xsel_bq1 lo270 lo90 en_11 q_sgn sel_11 VDD_DRV VSS psel S=2
-xdrv_bq1 sel_11 gd_11 VDD_DRV VSS da_11 drv S=1
-xdrv_bq1_load sel_11 dx_11 VDD_DRV VSS da_11 drv S=1
+* selectors and drivers
+xdrvrow row_lo0 row_lo90 row_lo180 row_lo270
++ en_11 en_10 en_9 en_8 en_7 en_6 en_5 en_4 en_3 en_2 en_1 en_0 i_sgn q_sgn
++ gd_11 gd_10 gd_9 gd_8 gd_7 gd_6 gd_5 gd_4 gd_3 gd_2 gd_1 gd_0 VDD_DRV VSS
++ drvrow
 
 * wiring, which the capacitance-only extraction leaves out, at the interconnect corner that
 * wiring selects (typical, the kit's high corner, its low corner)
@@ -60,6 +26,12 @@ xdrv_bq1_load sel_11 dx_11 VDD_DRV VSS da_11 drv S=1
 * by the drawn geometry's ratios
 * rails: swrow's VDD and VSS, both fed from both ends of the row, lumped for current spread
 * evenly along it
+* lo: each LO pin's line to drvrow, 1 ohm at every corner until the row's lines are drawn
+
+xrlo0 lo0 row_lo0 Rparasitic R={wired(1, 1, 1)}
+xrlo90 lo90 row_lo90 Rparasitic R={wired(1, 1, 1)}
+xrlo180 lo180 row_lo180 Rparasitic R={wired(1, 1, 1)}
+xrlo270 lo270 row_lo270 Rparasitic R={wired(1, 1, 1)}
 
 xrg_u0 gd_0 g_0 Rparasitic R={wired(0.791, 1.178, 0.588)}
 xcg_u0 g_0 VSS cparasitic C=8f

@@ -280,8 +280,18 @@ def test_block_deck_keeps_the_definition_and_gate_loads(monkeypatch, tmp_path):
     lines = blocks.drive_cells(axes=("I",))
     assert lines[0].startswith(".func wired(")
     assert "xcg_u0 g_0 VSS cparasitic C=20f" in lines
-    assert not any(line.startswith(("xcg_u3", "xrg_u3", "xsel_u3")) for line in lines)
+    assert not any(line.startswith(("xcg_u3", "xrg_u3")) for line in lines)
     assert "ridle_u3 g_3 vdd_drv 10" in lines
+
+    # the Q cells' selectors and drivers stay on the LO lines, their outputs on nodes of
+    # their own; the I cells' outputs still reach their gate routes
+    row = next(line for line in lines if line.startswith("xdrvrow")).split()
+    ports = blocks.row_ports()
+    assert len(row) == len(ports) + 2 and row[-1] == "drvrow"
+    nets = dict(zip(ports, row[1:-1]))
+    assert [nets[f"out_{k}"] for k in range(COUNT)] == \
+        [f"open_{k}" if cell.axis == "Q" else f"gd_{k}" for k, cell in enumerate(CELLS)]
+    assert nets["lo270"] == "row_lo270" and nets["VDD"] == "VDD_DRV"
 
 
 def test_session_deck_holds_the_whole_core_with_the_plates_apart():
@@ -292,7 +302,11 @@ def test_session_deck_holds_the_whole_core_with_the_plates_apart():
     array = next(line for line in lines if line.startswith("xarray"))
     assert array.split()[1:14] == [f"pin_{k}" for k in range(11, -1, -1)] + ["pin_top"]
     assert any(line.startswith("xrb_u0 bs_0 bp_0 ") for line in lines)
-    assert not any(".include" in line and "swrow" in line for line in lines)
+    assert not any(".include" in line and ("swrow" in line or "drvrow" in line)
+                   for line in lines)
+    row = next(line for line in lines if line.startswith("xdrvrow")).split()
+    assert [word for word in row if word.startswith(("gd_", "open_"))] == \
+        [f"gd_{k}" for k in range(11, -1, -1)]
     harness = blocks.harness_lines()
     assert not any(line.startswith("xdut") or "pa_core" in line for line in harness)
     assert any(line.startswith("lmatch top coil") for line in harness)
@@ -304,6 +318,20 @@ def test_session_deck_without_an_array_fails(monkeypatch, tmp_path):
     core.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xarray")))
     monkeypatch.setattr(blocks, "PA_CORE", core)
     with pytest.raises(ModelError, match="no array"):
+        blocks.drive_cells()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\nxdrvrow ", "\n* xdrvrow ", "one driver row instance, found 0"),
+    ("gd_0 VDD_DRV", "VDD_DRV", "does not connect drvrow's 32 ports"),
+])
+def test_session_deck_needs_the_whole_driver_row(monkeypatch, tmp_path, old, new, message):
+    core = tmp_path / "pa_core.spice"
+    text = (ROOT / "spice" / "pa_core.spice").read_text()
+    assert old in text
+    core.write_text(text.replace(old, new))
+    monkeypatch.setattr(blocks, "PA_CORE", core)
+    with pytest.raises(ModelError, match=message):
         blocks.drive_cells()
 
 
@@ -611,6 +639,17 @@ def test_session_table_and_routes_are_read(tmp_path):
     current, slope = table.driver.current(up, np.full((2, COUNT), 0.3))
     assert np.allclose(current, [[0.009], [-0.003]]) and np.allclose(slope, -0.01)
     assert np.allclose(blocks.read_routes(FakeRun(tmp_path), wiring).route_ohms, hot)
+
+
+def test_session_with_unforced_selectors_fails(tmp_path):
+    # a pull-down sweep that reads as the pull-up one: the selectors were never reached
+    write_session(tmp_path, np.ones(COUNT))
+    (tmp_path / "driver_down.txt").write_text((tmp_path / "driver_up.txt").read_text())
+    with pytest.raises(ModelError, match="u0, u1, u2, u3"):
+        blocks.read_table(FakeRun(tmp_path))
+    with pytest.raises(ModelError, match="still pull up") as error:
+        blocks.read_table(FakeRun(tmp_path), axes=("I",))
+    assert "u3" not in str(error.value)
 
 
 def test_session_route_far_from_pa_core_fails(tmp_path):

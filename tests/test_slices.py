@@ -64,6 +64,19 @@ def test_instances_point_at_the_variant_of_their_slice_count():
     assert "xother in_3 VSS cparasitic C=2f" in lines
 
 
+def test_driver_row_points_each_slice_count_at_its_variant():
+    text = (ROOT / "spice" / "drvrow.spice").read_text().splitlines()
+    lines, used = slices.rename_instances(text, {"psel": 1, "drv": 1})
+    assert used == {("psel", 8), ("psel", 4), ("psel", 2),
+                    ("drv", 8), ("drv", 4), ("drv", 2), ("drv", 1)}
+    assert "xsel_u0 lo0 lo180 en_0 i_sgn sel_0 VDD VSS psel_s8 S=8" in lines
+    assert "xsel_bq1 lo270 lo90 en_11 q_sgn sel_11 VDD VSS psel_s2 S=2" in lines
+    assert "xdrv_bi1_load sel_8 dx_8 VDD VSS a_8 drv_s1 S=1" in lines
+    instances = [line for line in lines if line.startswith("x")]
+    assert len(instances) == 26
+    assert not any(line.split()[-2] in ("psel", "drv") for line in instances)
+
+
 # the merged switch row
 
 def test_row_device_splits_into_one_instance_a_slice():

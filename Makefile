@@ -45,11 +45,14 @@ $(SCHEMATIC)/%.spice: xschem/%.sch xschem/%.sym flow/netlist.sh
 # drawn core
 # each script draws one block in Magic and writes NAME.gds into the folder it runs in
 
-LAYOUTS := carray swrow
+LAYOUTS := carray swrow drvrow
 LAYOUT := $(BUILD)/layout
 MAGICRC = $(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(LAYOUTS:%=$(LAYOUT)/%.gds)
+# drvrow is made only on request until layout/drvrow.tcl is in the tree
+UNDRAWN := drvrow
+
+layout: $(filter-out $(UNDRAWN:%=$(LAYOUT)/%.gds),$(LAYOUTS:%=$(LAYOUT)/%.gds))
 
 # magic exits 0 when its script stops on an error, so the old GDS is removed first and a
 # failed script leaves none behind
@@ -72,6 +75,12 @@ extracted: $(EXTRACTED)/swrow_merged.spice
 $(EXTRACTED)/swrow_merged.spice: $(LAYOUT)/swrow.gds $(SCHEMATIC)/crsw.spice spice/swrow.spice flow/merge_parallel.py
 	$(SIGNOFF) extract signoff/swrow.toml swrow
 	$(PYTHON) flow/merge_parallel.py $(EXTRACTED)/swrow.spice $@
+
+# the driver row's fingers and slices merged the same way; extracted stays without it until
+# the row is drawn and signoff/drvrow.toml names its layout
+$(EXTRACTED)/drvrow_merged.spice: $(LAYOUT)/drvrow.gds $(SCHEMATIC)/psel.spice $(SCHEMATIC)/drv.spice spice/drvrow.spice flow/merge_parallel.py
+	$(SIGNOFF) extract signoff/drvrow.toml drvrow
+	$(PYTHON) flow/merge_parallel.py $(EXTRACTED)/drvrow.spice $@
 
 # testbench code sources
 

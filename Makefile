@@ -49,10 +49,7 @@ LAYOUTS := carray swrow drvrow
 LAYOUT := $(BUILD)/layout
 MAGICRC = $(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-# drvrow is made only on request until layout/drvrow.tcl is in the tree
-UNDRAWN := drvrow
-
-layout: $(filter-out $(UNDRAWN:%=$(LAYOUT)/%.gds),$(LAYOUTS:%=$(LAYOUT)/%.gds))
+layout: $(LAYOUTS:%=$(LAYOUT)/%.gds)
 
 # magic exits 0 when its script stops on an error, so the old GDS is removed first and a
 # failed script leaves none behind
@@ -70,14 +67,13 @@ $(LAYOUT)/%.gds: layout/%.tcl layout/floorplan.tcl
 
 EXTRACTED := $(BUILD)/extracted
 
-extracted: $(EXTRACTED)/swrow_merged.spice
+extracted: $(EXTRACTED)/swrow_merged.spice $(EXTRACTED)/drvrow_merged.spice
 
 $(EXTRACTED)/swrow_merged.spice: $(LAYOUT)/swrow.gds $(SCHEMATIC)/crsw.spice spice/swrow.spice flow/merge_parallel.py
 	$(SIGNOFF) extract signoff/swrow.toml swrow
 	$(PYTHON) flow/merge_parallel.py $(EXTRACTED)/swrow.spice $@
 
-# the driver row's fingers and slices merged the same way; extracted stays without it until
-# the row is drawn and signoff/drvrow.toml names its layout
+# the driver row's fingers and slices merged the same way
 $(EXTRACTED)/drvrow_merged.spice: $(LAYOUT)/drvrow.gds $(SCHEMATIC)/psel.spice $(SCHEMATIC)/drv.spice spice/drvrow.spice flow/merge_parallel.py
 	$(SIGNOFF) extract signoff/drvrow.toml drvrow
 	$(PYTHON) flow/merge_parallel.py $(EXTRACTED)/drvrow.spice $@

@@ -80,21 +80,29 @@ def parse_value(text):
 
 
 def device_key(fields):
+    """The key that parallel devices share, their count, and for a MOS its junction areas
+    and perimeters (ad, as, pd, ps) in the key's drain and source order. A finger whose
+    drain is the other's source is the same device turned round, and the junction terms
+    enter the model linearly, so parallel fingers merge with their sums."""
     # X name, nodes..., model, key=value...
     params = [f for f in fields[1:] if "=" in f]
     words = [f for f in fields[1:] if "=" not in f]
     nodes, model = words[:-1], words[-1]
     values = OrderedDict(p.split("=", 1) for p in params)
     multiplier = parse_value(values.pop("m", "1"))
-    if model in SYMMETRIC and all(values.get(a) == values.get(b) for a, b in MOS_SIDES):
+    junction = None
+    if model in SYMMETRIC and all(name in values for side in MOS_SIDES for name in side):
+        junction = [parse_value(values.pop(name)) for side in MOS_SIDES for name in side]
         first, second = SYMMETRIC[model]
         if nodes[second] < nodes[first]:
             nodes[first], nodes[second] = nodes[second], nodes[first]
-    return (tuple(nodes), model, tuple(values.items())), multiplier
+            junction = [junction[1], junction[0], junction[3], junction[2]]
+    return (tuple(nodes), model, tuple(values.items())), multiplier, junction
 
 
 def merge(lines):
     devices = OrderedDict()
+    junctions = {}
     capacitors = OrderedDict()
     floating = set()
     resistors = OrderedDict()
@@ -106,8 +114,12 @@ def merge(lines):
             continue
         kind = fields[0][0].upper()
         if kind == "X" and len(fields) > 3:
-            key, multiplier = device_key(fields)
+            key, multiplier, junction = device_key(fields)
             devices[key] = devices.get(key, 0) + multiplier
+            if junction is not None:
+                sums = junctions.setdefault(key, [0.0] * 4)
+                for index, value in enumerate(junction):
+                    sums[index] += multiplier * value
             nodes, model, _ = key
             if model == "rsil":
                 if len(nodes) != 3:
@@ -132,6 +144,11 @@ def merge(lines):
     out = list(head)
     for number, ((nodes, model, params), multiplier) in enumerate(devices.items()):
         text = " ".join(f"{name}={value}" for name, value in params)
+        sums = junctions.get((nodes, model, params))
+        if sums is not None:
+            area = [f"{name}={value / multiplier * 1e12:.6g}p" for name, value in zip(("ad", "as"), sums)]
+            length = [f"{name}={value / multiplier * 1e6:.6g}u" for name, value in zip(("pd", "ps"), sums[2:])]
+            text = " ".join(area + length + ([text] if text else []))
         count = f" m={multiplier:g}" if multiplier != 1 else ""
         out.append(f"X{number} {' '.join(nodes)} {model} {text}{count}".rstrip())
     if floating & {node for nodes, _, _ in devices for node in nodes}:

@@ -99,13 +99,11 @@ def test_merge_joins_parallel_devices_and_capacitors():
     devices = [line for line in lines if line.startswith("X")]
     capacitors = [line for line in lines if line.startswith("C")]
 
-    # the two fingers with equal sides merge whichever way round they were drawn;
-    # the one with another drain area stays apart, and m adds up
-    assert len(devices) == 3
-    assert any("sg13_lv_pmos" in line and line.endswith("m=2") and "ad=0.5p" in line
-               for line in devices)
-    assert any("sg13_lv_pmos" in line and "ad=0.4p" in line and "m=" not in line
-               for line in devices)
+    # the three fingers merge whichever way round they were drawn, with their junction
+    # areas and perimeters kept as sums (three fingers' mean on the one device), and m adds up
+    assert len(devices) == 2
+    assert any("sg13_lv_pmos" in line and line.endswith("m=3") and "ad=0.5p" in line
+               and "as=0.466667p" in line for line in devices)
     assert any("rsil" in line and line.endswith("m=3") for line in devices)
 
     # capacitors between the same nets add up, and the rsil bodies go with their own

@@ -291,7 +291,7 @@ def test_block_deck_keeps_the_definition_and_gate_loads(monkeypatch, tmp_path):
     nets = dict(zip(ports, row[1:-1]))
     assert [nets[f"out_{k}"] for k in range(COUNT)] == \
         [f"open_{k}" if cell.axis == "Q" else f"gd_{k}" for k, cell in enumerate(CELLS)]
-    assert nets["lo270"] == "row_lo270" and nets["VDD"] == "VDD_DRV"
+    assert nets["lo270"] == "row_lo270" and nets["VDD"] == "vdd_drvrow"
 
 
 def test_session_deck_holds_the_whole_core_with_the_plates_apart():
@@ -323,7 +323,7 @@ def test_session_deck_without_an_array_fails(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("\nxdrvrow ", "\n* xdrvrow ", "one driver row instance, found 0"),
-    ("gd_0 VDD_DRV", "VDD_DRV", "does not connect drvrow's 32 ports"),
+    ("gd_0 vdd_drvrow", "vdd_drvrow", "does not connect drvrow's 32 ports"),
 ])
 def test_session_deck_needs_the_whole_driver_row(monkeypatch, tmp_path, old, new, message):
     core = tmp_path / "pa_core.spice"

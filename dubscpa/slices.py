@@ -295,7 +295,7 @@ def row_cells(schematic_lines, defaults=None):
         for node in element.positional[:-1]:
             users.setdefault(node, set()).add(element.name.lower())
     owners = {node: next(iter(names)) for node, names in users.items() if len(names) == 1}
-    shared = {node for node, names in users.items() if len(names) > 1}
+    shared = {node: names for node, names in users.items() if len(names) > 1}
     return counts, owners, shared
 
 
@@ -342,13 +342,20 @@ def split_row(extracted_lines, schematic_lines, defaults=None):
         if kind != "x":
             raise SliceError(f"line not understood: {stripped}")
         element = Element(line)
-        cells = {owner_of(node, counts, owners, shared) for node in element.positional[:-1]}
+        nodes = element.positional[:-1]
+        cells = {owner_of(node, counts, owners, shared) for node in nodes}
         cells.discard(None)
-        if len(cells) != 1:
-            where = " and ".join(sorted(cells)) if cells else "no cell"
+        if not cells:
+            # a device on shared nets alone, such as the first stage that bi1's two drivers
+            # share: it belongs to every instance that holds all of its nets, a slice each
+            cells = set.intersection(*(shared[node] for node in nodes if node in shared))
+            if not cells or len(cells) == len(counts):
+                raise SliceError(f"{element.name} joins no cell, so it has no slice: {stripped}")
+        elif len(cells) != 1:
+            where = " and ".join(sorted(cells))
             raise SliceError(f"{element.name} joins {where}, so it has no slice: {stripped}")
-        cell = cells.pop()
-        count = counts[cell]
+        count = sum(counts[cell] for cell in cells)
+        cell = " and ".join(sorted(cells))
         key, value = element.param("m")
         total = integer(value, f"m of {element.name}") if value is not None else 1
         if total % count:

@@ -397,9 +397,9 @@ set drv_well_top 4.5
 set drv_vdd_top 0.8
 set drv_vss {9.35 10.05}
 set drv_height 10.4
-# straps: a and b from the first two stages, out under the gate bus
-set drv_track {a 2.0 b 2.6 out 7.1}
-set drv_track_w 0.3
+# straps, far apart because a, b and out swing against each other
+set drv_track {a 1.6 b 4.95 out 8.2}
+set drv_track_w 0.2
 set drv_in_offset 0.55
 
 proc device_geometry {cell} {
@@ -498,9 +498,8 @@ proc drv_slice {x0 y0 {stub 1}} {
         rect metal2 [expr {$xc - 0.15}] [expr {$top(p) - 0.3}] [expr {$xc + 0.15}] $top(n)
         # the last stage's output widens above the input jog and, in a slice that drives a
         # switch, runs on to the gate bus
-        if {$stage == 3} {
-            set column_top [expr {$stub ? $y0 + $drv_height : $top(n)}]
-            rect metal2 [expr {$xc - 0.3}] $bottom(n) [expr {$xc + 0.3}] $column_top
+        if {$stage == 3 && $stub} {
+            rect metal2 [expr {$xc - 0.3}] $top(n) [expr {$xc + 0.3}] [expr {$y0 + $drv_height}]
         }
         # input from the stage before on Metal2, landing on the gate join
         set yin [expr {($gate(p) + $gate(n)) / 2.0}]
@@ -518,7 +517,7 @@ proc drv_slice {x0 y0 {stub 1}} {
         rect via1 [expr {$xc - $drv_in_offset - 0.13}] [expr {$yin - 0.13}] [expr {$xc - $drv_in_offset + 0.13}] [expr {$yin + 0.13}]
         # strap
         set track [dict get $drv_track [lindex {- a b out} $stage]]
-        rect via2 [expr {$xc - 0.13}] [expr {$y0 + $track - 0.13}] [expr {$xc + 0.13}] [expr {$y0 + $track + 0.13}]
+        rect via2 [expr {$xc - 0.145}] [expr {$y0 + $track - 0.1}] [expr {$xc + 0.145}] [expr {$y0 + $track + 0.1}]
         set prev_drain $xc
     }
 }
@@ -528,7 +527,7 @@ load drvrow_drawn
 
 set axis {0 I 1 I 2 I 6 I 7 I 8 I 3 Q 4 Q 5 Q 9 Q 10 Q 11 Q}
 set stacked {bi1 bq1}
-set lines {lo0 lo180 lo270 lo90}
+set lines {lo0 lo180 lo90 lo270}
 set phase {I {lo_p lo0 lo_n lo180 sgn i_sgn} Q {lo_p lo270 lo_n lo90 sgn q_sgn}}
 
 set slice_h [expr {$psel_height + $drv_height}]
@@ -539,28 +538,21 @@ foreach {name units k} $row_cells { incr units_all $units }
 set row_w [expr {$units_all * $slice_pitch}]
 
 # band L lines: LO on TopMetal2, signs on TopMetal1, with 2 um of TopMetal2 to the VSS rail above
+# lo0 and lo180 never switch together, nor lo90 and lo270, so each pair shares a gap and the
+# pairs, whose edges meet, lie 6 um apart with the sign lines on Metal5 midway. Every LO line
+# then has one quiet neighbour and the same load.
 set line_w 2.0
 set line_y {}
-set y 1.0
-foreach line $lines {
-    dict set line_y $line [list $y [expr {$y + $line_w}]]
-    set y [expr {$y + 2 * $line_w}]
+foreach {line y} {lo0 1.0 lo180 5.0 i_sgn 8.75 q_sgn 10.25 lo90 13.0 lo270 17.0} {
+    set width [expr {[string match lo* $line] ? $line_w : 1.0}]
+    dict set line_y $line [list $y [expr {$y + $width}]]
 }
-set sign_w 1.64
-foreach line {i_sgn q_sgn} {
-    dict set line_y $line [list $y [expr {$y + $sign_w}]]
-    set y [expr {$y + 2 * $sign_w}]
-}
-set lines_top [lindex [dict get $line_y q_sgn] 1]
+set lines_top [lindex [dict get $line_y lo270] 1]
+set lo_floor [expr {([lindex [dict get $line_y lo0] 0] + [lindex [dict get $line_y lo0] 1]) / 2.0}]
 if {$lines_top > $band_m - 1.0} { error [format "band L needs %.2f um, the slice gives %.2f" [expr {$lines_top + 1.0}] $band_m] }
 
-# Metal4 columns of a slice: the taps and en, then the joins of a stacked slice's inner nets
-set column_x {lo_p 0.3 lo_n 0.8 sgn 1.3 en 1.8 a 2.3}
-set x 2.8
-foreach net {sb sl enb pa pb mb na nb po sel} {
-    dict set column_x $net $x
-    set x [expr {$x + 0.48}]
-}
+# Metal4 columns of a slice: the taps and en, then the joins of a stacked slice to its cell
+set column_x {lo_p 0.3 lo_n 0.8 sgn 1.3 en 1.8 a 2.3 sel 2.8}
 set column_w 0.24
 
 proc track_y {net base} {
@@ -573,7 +565,7 @@ proc track_y {net base} {
 }
 
 # Via3 onto a 0.2 um track: the cut's endcaps lie along the track
-proc via3_at {x y} { rect via3 [expr {$x - 0.135}] [expr {$y - 0.1}] [expr {$x + 0.135}] [expr {$y + 0.1}] }
+proc via3_at {x y} { rect via3 [expr {$x - 0.12}] [expr {$y - 0.1}] [expr {$x + 0.12}] [expr {$y + 0.1}] }
 proc column {x y1 y2} {
     global column_w
     rect metal4 [expr {$x - $column_w / 2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $column_w / 2}] [expr {max($y1, $y2) + 0.2}]
@@ -639,14 +631,13 @@ foreach {name units k} $row_cells {
                 via3_at $cx $low
                 set bottom [expr {min($bottom, $low)}]
             }
+            # every LO tap reaches down to the lowest line, so that each line's taps are alike
+            if {$net ne "sgn"} { set bottom [expr {min($bottom, $lo_floor)}] }
             column $cx $bottom $top
             via3_at $cx $top
-            rect via4 [expr {$cx - 0.14}] [expr {($l1 + $l2) / 2.0 - 0.14}] [expr {$cx + 0.14}] [expr {($l1 + $l2) / 2.0 + 0.14}]
+            rect via4 [expr {$cx - 0.12}] [expr {($l1 + $l2) / 2.0 - 0.145}] [expr {$cx + 0.12}] [expr {($l1 + $l2) / 2.0 + 0.145}]
             set yc [expr {($l1 + $l2) / 2.0}]
-            if {$net eq "sgn"} {
-                rect metal5 [expr {$cx - 0.5}] [expr {$yc - 0.31}] [expr {$cx + 0.5}] [expr {$yc + 0.31}]
-                rect via5 [expr {$cx - 0.5}] [expr {$yc - 0.31}] [expr {$cx + 0.5}] [expr {$yc + 0.31}]
-            } else {
+            if {$net ne "sgn"} {
                 set px1 [expr {$cx - 0.14}]
                 set px2 [expr {$cx + 1.76}]
                 rect metal6 $px1 [expr {$yc - 0.95}] $px2 [expr {$yc + 0.95}]
@@ -656,9 +647,9 @@ foreach {name units k} $row_cells {
             }
         }
 
-        # joins of a stacked slice's inner nets
+        # a stacked slice joins its cell at the selector's output and the first stage's
         if {$is_stacked} {
-            foreach net {a sb sl enb pa pb mb na nb po sel} {
+            foreach net {a sel} {
                 set cx [expr {$x0 + [dict get $column_x $net]}]
                 set low [track_y $net 0.0]
                 set top [track_y $net $band_m]
@@ -668,14 +659,13 @@ foreach {name units k} $row_cells {
             }
         }
 
-        # supply stacks, left out of the stacked cells, whose columns fill Metal4
-        if {!$is_stacked} {
-            foreach span $vdd_stacks {
-                lassign $span v1 v2
-                rail_stack [expr {$x0 + $v1}] [expr {$x0 + $v2}] [expr {$vdd_m - 0.25}] [expr {$vdd_m + 0.25}] $tm1_vdd
-            }
-            vss_column $x0 [expr {$band_m - 0.9}]
+        # supply stacks; in a stacked cell the join columns take the VSS column's place, and the
+        # selector's bottom rail meets the stacked driver's VSS rail instead
+        foreach span $vdd_stacks {
+            lassign $span v1 v2
+            rail_stack [expr {$x0 + $v1}] [expr {$x0 + $v2}] [expr {$vdd_m - 0.25}] [expr {$vdd_m + 0.25}] $tm1_vdd
         }
+        if {!$is_stacked} { vss_column $x0 [expr {$band_m - 0.9}] }
         rail_stack [expr {$x0 + 0.6}] [expr {$x0 + $gate_stub_x - 0.8}] [expr {$vss_t - 0.3}] [expr {$vss_t + 0.3}] $tm1_vss_t
     }
 
@@ -718,8 +708,8 @@ foreach x0 [list $ext1 $island2] {
     lassign [lindex $vdd_stacks 0] v1
     set sx1 [expr {$x0 + $v1}]
     set sx2 [expr {$sx1 + 1.0}]
-    rail_stack $sx1 $sx2 [expr {$psel_height - 0.5}] [expr {$psel_height + 0.6}]
-    rect metal5 $sx1 [expr {$psel_height - 0.5}] $sx2 [expr {$vdd_m + 0.3}]
+    foreach layer {via1 via2 via3} { rect $layer $sx1 [expr {$psel_height - 0.5}] $sx2 [expr {$psel_height + 0.6}] }
+    rect metal4 $sx1 [expr {$psel_height - 0.5}] $sx2 [expr {$vdd_m + 0.25}]
     vss_column $x0 0.1
 }
 
@@ -731,11 +721,10 @@ foreach line $lines {
 }
 foreach line {i_sgn q_sgn} where [list [expr {$ext1 - $slice_pitch + 3.0}] [expr {$ext2 + 3.0}]] {
     lassign [dict get $line_y $line] l1 l2
-    set yc [expr {($l1 + $l2) / 2.0}]
-    rect metal6 0 $l1 $row_w $l2
-    rect via5 [expr {$where + 0.5}] [expr {$yc - 0.31}] [expr {$where + 1.14}] [expr {$yc + 0.31}]
-    rect metal5 $where 0 [expr {$where + 1.64}] [expr {$yc + 0.31}]
-    pin $line metal5 $where 0 [expr {$where + 1.64}] 0.5
+    rect metal5 0 $l1 $row_w $l2
+    rect via4 $where $l1 [expr {$where + 1.0}] $l2
+    rect metal4 $where 0 [expr {$where + 1.0}] $l2
+    pin $line metal4 $where 0 [expr {$where + 1.0}] 0.5
 }
 
 # supply rails of band M: TopMetal1 under TopMetal2, pins at both ends
@@ -743,7 +732,8 @@ foreach yc [list $tm1_vdd $tm1_vss_t] {
     rect metal6 0 [expr {$yc - 1.05}] $row_w [expr {$yc + 1.05}]
 }
 # TopMetal2 strips this long keep 5 um apart (TM2.bR), from the LO lines too
-set tm2_vdd [list [expr {[lindex [dict get $line_y [lindex $lines end]] 1] + 5.0}] [expr {$tm1_vss_t - 1.05 - 5.0}]]
+set lo_top [tcl::mathfunc::max {*}[lmap line $lines { lindex [dict get $line_y $line] 1 }]]
+set tm2_vdd [list [expr {$lo_top + 5.0}] [expr {$tm1_vss_t - 1.05 - 5.0}]]
 set tm2_vss_t [list [expr {$tm1_vss_t - 1.05}] $row_h]
 foreach {net band} [list VDD $tm2_vdd VSS $tm2_vss_t] {
     lassign $band b1 b2
@@ -784,7 +774,7 @@ foreach corner [dict keys $corners] {
     dict with corners $corner {}
     set ohm_um [expr {$tm2 / $line_w}]
     set half [expr {$ohm_um * $row_w / 2}]
-    set column [expr {$m * ([lindex [dict get $line_y lo90] 1] - 1.0 + [track_y lo_p $band_m] - $band_m) / $column_w}]
+    set column [expr {$m * ([track_y lo_p $band_m] - $lo_floor) / $column_w}]
     set tap [expr {$tv2 + $tv1 + 2 * $via + $column}]
     set lumped [expr {$half / 2 + $tap / $taps_a_line}]
     set taps {}

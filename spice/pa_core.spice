@@ -30,10 +30,10 @@ xdrvrow row_lo0 row_lo90 row_lo180 row_lo270
 * lo: each LO pin's TopMetal2 line, fed in the middle of drvrow, and a tap down to each slice,
 * lumped so that the mean tap's delay is that of the line (the taps' spread is under 0.1 ps)
 
-xrlo0 lo0 row_lo0 Rparasitic R={wired(1.47, 2.49, 0.91)}
-xrlo90 lo90 row_lo90 Rparasitic R={wired(1.47, 2.49, 0.91)}
-xrlo180 lo180 row_lo180 Rparasitic R={wired(1.47, 2.49, 0.91)}
-xrlo270 lo270 row_lo270 Rparasitic R={wired(1.47, 2.49, 0.91)}
+xrlo0 lo0 row_lo0 Rparasitic R={wired(1.59, 2.63, 1.01)}
+xrlo90 lo90 row_lo90 Rparasitic R={wired(1.59, 2.63, 1.01)}
+xrlo180 lo180 row_lo180 Rparasitic R={wired(1.59, 2.63, 1.01)}
+xrlo270 lo270 row_lo270 Rparasitic R={wired(1.59, 2.63, 1.01)}
 
 xrg_u0 gd_0 g_0 Rparasitic R={wired(0.446, 0.713, 0.318)}
 xrb_u0 bs_0 bp_0 Rparasitic R={wired(3.056, 4.682, 2.206)}

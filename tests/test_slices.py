@@ -67,13 +67,13 @@ def test_instances_point_at_the_variant_of_their_slice_count():
 def test_driver_row_points_each_slice_count_at_its_variant():
     text = (ROOT / "spice" / "drvrow.spice").read_text().splitlines()
     lines, used = slices.rename_instances(text, {"psel": 1, "drv": 1})
-    assert used == {("psel", 8), ("psel", 4), ("psel", 2),
+    assert used == {("psel", 8), ("psel", 4), ("psel", 2), ("psel", 1),
                     ("drv", 8), ("drv", 4), ("drv", 2), ("drv", 1)}
     assert "xsel_u0 lo0 lo180 en_0 i_sgn sel_0 VDD VSS psel_s8 S=8" in lines
-    assert "xsel_bq1 lo270 lo90 en_11 q_sgn sel_11 VDD VSS psel_s2 S=2" in lines
+    assert "xsel_bq1_load lo270 lo90 en_11 q_sgn sel_11 VDD VSS psel_s1 S=1" in lines
     assert "xdrv_bi1_load sel_8 dx_8 VDD VSS a_8 drv_s1 S=1" in lines
     instances = [line for line in lines if line.startswith("x")]
-    assert len(instances) == 26
+    assert len(instances) == 28
     assert not any(line.split()[-2] in ("psel", "drv") for line in instances)
 
 
@@ -94,6 +94,25 @@ def test_row_device_splits_into_one_instance_a_slice():
     lines = slices.split_row(ROW, ROW_SCHEMATIC)
     assert sum(int(e.params.get("m", 1)) for e in elements(lines) if e.name.startswith("X1_")) == 40
     assert "C0 xsw_a_dp VDD 0.73f" in lines and "C1 bp_0 bp_1 0.2f" in lines
+
+
+def test_row_device_on_shared_nets_splits_over_the_instances_that_hold_them():
+    schematic = [".subckt pair sel a x y dx VDD VSS",
+                 "xmain sel y VDD VSS a drv S=1",
+                 "xload sel dx VDD VSS a drv S=1",
+                 "xother x a VDD VSS inv S=2",
+                 ".ends"]
+    merged = [".subckt pair sel a x y dx VDD VSS",
+              "X0 VSS sel a VSS sg13_lv_nmos w=0.5u l=0.13u m=4",
+              "X1 y xmain_b VSS VSS sg13_lv_nmos w=3.4u l=0.13u m=2",
+              ".ends"]
+    devices = by_device(slices.split_row(merged, schematic))
+    # the first stage that xmain and xload share is a slice of each; xother also uses a, not sel
+    assert len(devices["X0"]) == 2 and {e.params["m"] for e in devices["X0"]} == {"2"}
+    assert len(devices["X1"]) == 1
+    with pytest.raises(slices.SliceError, match="joins no cell"):
+        slices.split_row([merged[0], "X0 VSS VDD VSS VSS sg13_lv_nmos w=1u l=0.13u", ".ends"],
+                         schematic)
 
 
 # what must fail

@@ -392,13 +392,13 @@ set drv_devices {
 }
 set drv_column [list 1 1.25 2 3.25 3 $gate_stub_x]
 set drv_p_bottom 1.1
-set drv_n_bottom 5.6
+set drv_n_bottom 4.85
 set drv_well_top 4.5
 set drv_vdd_top 0.8
-set drv_vss {9.35 10.05}
-set drv_height 10.4
+set drv_vss {8.6 9.3}
+set drv_height 9.65
 # straps, far apart because a, b and out swing against each other
-set drv_track {a 1.6 b 4.95 out 8.2}
+set drv_track {a 1.6 b 4.6 out 7.45}
 set drv_track_w 0.2
 set drv_in_offset 0.55
 

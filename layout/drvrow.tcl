@@ -8,6 +8,10 @@ units microns
 # selector slice, south part of every slice
 
 set psel_mos_l 0.13
+set psel_width 7.54
+set psel_height 13.06
+set psel_rail 0.6
+
 # every device has two fingers, so each finger is half the schematic's w
 set psel_finger_w {p300 {pmos 0.3} p750 {pmos 0.75} p1500 {pmos 1.5} n150 {nmos 0.15} n400 {nmos 0.4} n500 {nmos 0.5}}
 
@@ -18,7 +22,7 @@ proc psel_makecell {type w up} {
         conn_gates 1 {*}$sides viasrc 0 viadrn 0 viagate 0 m 1]
 }
 
-# stripe offset, contact centre and gate bar centre, in the cell's own frame
+# outer stripe offset, diffusion centre and gate bar centre, in the cell's own frame
 proc psel_geometry {cell} {
     load $cell
     select top cell
@@ -31,351 +35,332 @@ proc psel_geometry {cell} {
     return [list $stripe $mid $gate]
 }
 
-# devices, by finger size and gate bar side
 set psel_cells {}
-foreach {kind up} {p300 0 p300 1 p750 1 p1500 0 n150 0 n150 1 n400 1 n500 1} {
+foreach {kind up} {p300 0 p300 1 p750 0 p1500 0 n150 1 n400 1 n500 1} {
     lassign [dict get $psel_finger_w $kind] type w
     set cell [psel_makecell $type $w $up]
-    lassign [psel_geometry $cell] stripe mid gate
-    # the generator keeps 0.07 of diffusion around the contacts, and 0.3 of diffusion at least
-    set contact [expr {max($w, 0.3) / 2.0 - 0.07}]
-    dict set psel_cells $kind,$up [list $cell $stripe $mid $gate $contact]
+    dict set psel_cells $kind,$up [list $cell {*}[psel_geometry $cell] [expr {max($w, 0.3) / 2.0}]]
 }
 
-# contact centre to gate bar centre, and contact half height
-proc psel_reach {kind} {
-    global psel_cells
-    lassign [dict get $psel_cells [lindex [dict keys $psel_cells $kind,*] 0]] cell stripe mid gate
-    return [expr {abs($mid - $gate)}]
-}
+# slots, and the lanes that carry the gate nets of the pull-up and pull-down columns
+set psel_x {A 0.85 B 2.70 C 4.55 D 6.40}
+set psel_column {A 0.28 B 1.775 C 3.625 D 5.475}
 
-proc psel_contact {kind} {
-    global psel_cells
-    return [lindex [dict get $psel_cells [lindex [dict keys $psel_cells $kind,*] 0]] 4]
-}
-
-# slots and lines
-# every device in a slot takes its gate from the line 0.5 to its left or right, so each line
-# carries one gate net through all rows; the channels between the slots carry the rest
-set psel_width 7.54
-array set psel_slot {A 0.975 B 2.83 C 4.71 D 6.565}
-array set psel_channel {1 1.9 2 3.77 3 5.64}
-set psel_gate_line {A,L lo_p A,R en B,L lo_n B,R enb C,L sb C,R mb D,L sl D,R sgn}
-
-# row stack
-set psel_rail 0.6
-set psel_m1_gap 0.18
-set psel_bar 0.21
-set psel_strap 0.28
-# a gate bar reaches 0.13 from its centre with its via pad, its poly 0.15
-set psel_gate_reach 0.13
-set psel_poly_reach 0.15
-# the drain via pad runs 0.21 from the contact centre towards the far side
-set psel_pad_reach 0.21
-
-set psel_y(gate,7) [expr {0.9 + 0.25 + [psel_reach n500]}]
-set psel_y(jog,67) [expr {$psel_y(gate,7) + $psel_gate_reach + $psel_m1_gap}]
-set psel_y(gate,6) [expr {$psel_y(jog,67) + $psel_bar + $psel_m1_gap + $psel_gate_reach}]
-set psel_y(vss_strap) [expr {$psel_y(gate,6) + [psel_reach n150] + $psel_pad_reach + $psel_m1_gap}]
-set psel_y(hoop,5) [expr {$psel_y(vss_strap) + $psel_strap + $psel_m1_gap}]
-set psel_y(gate,5) [expr {$psel_y(hoop,5) + $psel_bar + $psel_m1_gap + $psel_pad_reach + [psel_reach n400]}]
-# across the well edge the poly of the two gate bars sets the gap
-set psel_y(gate,4) [expr {$psel_y(gate,5) + 2 * $psel_poly_reach + 0.18}]
-set psel_y(hoop,4) [expr {$psel_y(gate,4) + [psel_reach p300] + $psel_pad_reach + $psel_m1_gap}]
-set psel_y(vdd_strap) [expr {$psel_y(hoop,4) + $psel_bar + $psel_m1_gap}]
-set psel_y(hoop,3) [expr {$psel_y(vdd_strap) + $psel_strap + $psel_m1_gap}]
-set psel_y(gate,3) [expr {$psel_y(hoop,3) + $psel_bar + $psel_m1_gap + $psel_pad_reach + [psel_reach p300]}]
-set psel_y(mb_strap) [expr {$psel_y(gate,3) + $psel_gate_reach + $psel_m1_gap}]
-set psel_y(hoop,2) [expr {$psel_y(mb_strap) + $psel_bar + $psel_m1_gap}]
-# po2's drain stripe is taller than its via pad
-set psel_y(gate,2) [expr {$psel_y(hoop,2) + $psel_bar + $psel_m1_gap + [psel_contact p750] + [psel_reach p750]}]
-set psel_y(jog,12) [expr {$psel_y(gate,2) + $psel_gate_reach + $psel_m1_gap}]
-# 0.02 more here keeps the jogs' vias 0.21 from the gate vias on the same lines
-set psel_y(gate,1) [expr {$psel_y(jog,12) + $psel_bar + $psel_m1_gap + 0.02 + $psel_gate_reach}]
-# the rail is wide, so it keeps 0.22 from po1's drain stripe
-set psel_y(vdd_rail) [expr {$psel_y(gate,1) + [psel_reach p1500] + [psel_contact p1500] + 0.22}]
-set psel_height [expr {$psel_y(vdd_rail) + $psel_rail}]
-set psel_y(well) [expr {($psel_y(gate,5) + $psel_y(gate,4)) / 2.0}]
-
-# gate bar centre and side of each row
-foreach {row up} {1 0 2 1 3 1 4 0 5 1 6 0 7 1} {
-    set psel_row($row) [list $psel_y(gate,$row) $up]
-}
-
-# name, kind, slot, row, gate line
+# name, kind, slot, gate side (1 north), diffusion edge on the gate side
+# rows from the north: output pmos, output nmos, pull-up a, pull-up b, pull-down, and the
+# sb to sl inverter in the south-east corner
 set psel_devices {
-    pe p300 A 1 R   po1 p1500 B 1 R   ps2 p300 C 1 L   ps1 p300 D 1 R
-    po2 p750 C 2 R
-    pa1 p300 A 3 L  pa3 p300 B 3 L    pa2 p300 C 3 L   pa4 p300 D 3 L
-    pb3 p300 A 4 L  pb1 p300 B 4 L    pb4 p300 C 4 L   pb2 p300 D 4 L
-    na1 n400 A 5 L  nb1 n400 B 5 L    na2 n400 C 5 L   nb2 n400 D 5 L
-    ns2 n150 C 6 L
-    ne n150 A 7 R   no2 n150 B 7 R    no1 n500 C 7 R   ns1 n150 D 7 R
+    po2 p750 A 0 10.8   po1 p1500 B 0 10.8   pe p300 C 0 10.8   ps1 p300 D 0 10.8
+    no1 n500 A 1 10.02  no2 n150 B 1 10.02   ne n150 C 1 10.02  ns1 n150 D 1 10.02
+    pa3 p300 A 1 8.74   pa4 p300 B 1 8.74    pa1 p300 C 1 8.74  pa2 p300 D 1 8.74
+    pb1 p300 A 0 6.24   pb2 p300 B 0 6.24    pb3 p300 C 0 6.24  pb4 p300 D 0 6.24
+    nb1 n400 A 1 5.32   nb2 n400 B 1 5.32    na1 n400 C 1 5.32  na2 n400 D 1 5.32
+    ps2 p300 D 0 1.84   ns2 n150 D 1 1.06
 }
 
-# metal3 tracks
-proc psel_level {y} { return [list [format %.3f [expr {$y - 0.1}]] [format %.3f [expr {$y + 0.1}]]] }
-set psel_tracks [dict create \
-    sel {0.100 0.300} enb {0.510 0.710} sb {0.920 1.120} \
-    nb [psel_level [expr {$psel_y(vss_strap) + $psel_strap / 2.0}]] \
-    na [psel_level [expr {$psel_y(hoop,5) + $psel_bar / 2.0}]] \
-    mb [psel_level $psel_y(well)] \
-    lo_p [psel_level [expr {$psel_y(gate,4) + [psel_reach p300]}]] \
-    pb [psel_level [expr {$psel_y(hoop,4) + $psel_bar / 2.0}]] \
-    pa [psel_level [expr {$psel_y(hoop,3) + $psel_bar / 2.0}]] \
-    lo_n [psel_level [expr {$psel_y(gate,3) - [psel_reach p300]}]] \
-    en [psel_level [expr {$psel_y(mb_strap) + $psel_bar / 2.0}]] \
-    sgn [psel_level [expr {$psel_y(gate,2) - [psel_reach p750]}]] \
-    po [psel_level [expr {$psel_y(jog,12) + $psel_bar / 2.0}]] \
-    sl [psel_level [expr {$psel_y(gate,1) + [psel_reach p300]}]]]
+# metal3 tracks by centre: the static nets packed at the north edge, the switching nets on the
+# contact lines of their rows or halfway between, at least 0.9 apart
+set psel_track_y {
+    po 12.165 en 11.755 sb 11.345 enb 10.935 sgn 10.525 sel 9.74
+    pa 8.59 mb 7.49 pb 6.39 nb 5.12 na 4.12 lo_p 3.19 lo_n 2.24 sl 1.29
+}
+set psel_tracks {}
+dict for {net y} $psel_track_y {
+    dict set psel_tracks $net [list [format %.3f [expr {$y - 0.1}]] [format %.3f [expr {$y + 0.1}]]]
+}
 
-# for the row: slice height, tracks, and the x range of the sel stub that ends on the top edge
-set psel_frame [dict create height [format %.3f $psel_height] tracks $psel_tracks \
-    sel_stub [list [format %.3f [expr {$psel_channel(3) - 0.1}]] [format %.3f [expr {$psel_channel(3) + 0.1}]]]]
+set psel_sel_stub {0.650 0.850}
+set psel_frame [dict create height [format %.3f $psel_height] tracks $psel_tracks sel_stub $psel_sel_stub]
 
 proc psel_rect {layer x1 y1 x2 y2} {
     global psel_at
     lassign $psel_at x0 y0
-    rect $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
+    rect $layer [expr {$x0 + min($x1, $x2)}] [expr {$y0 + min($y1, $y2)}] [expr {$x0 + max($x1, $x2)}] [expr {$y0 + max($y1, $y2)}]
 }
 
-# drain risers are as wide as their via landings, gate lines and channels 0.2
-proc psel_m2 {x y1 y2 {half 0.145}} {
-    psel_rect metal2 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+proc psel_m1 {x y1 y2 {half 0.13}} { psel_rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
+proc psel_m2 {x y1 y2} { psel_rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2 }
+proc psel_track {net} { return [dict get $::psel_track_y $net] }
+
+# via1 with its endcaps across (h) or along (v) the slice height
+proc psel_via1 {x y {m1 h} {m2 v}} {
+    set a [expr {$m1 eq "h" ? 0.145 : 0.105}]
+    set b [expr {$m1 eq "h" ? 0.105 : 0.145}]
+    psel_rect metal1 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    set a [expr {$m2 eq "h" ? 0.145 : 0.1}]
+    set b [expr {$m2 eq "h" ? 0.1 : 0.145}]
+    psel_rect metal2 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    psel_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# on a gate line or channel the line itself is the via's Metal2
-proc psel_via1 {x y1 {wide 1}} {
-    set y2 [expr {$y1 + 0.2}]
-    psel_rect metal1 [expr {$x - 0.145}] [expr {$y1 - 0.005}] [expr {$x + 0.145}] [expr {$y2 + 0.005}]
-    if {$wide} { psel_rect metal2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2 }
-    psel_rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+# via1 on a middle stripe, its metal1 0.4 wide and stretched to y1 y2 for area
+proc psel_drain {x y y1 y2} {
+    psel_rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    psel_via1 $x $y h v
 }
 
-proc psel_via2 {x track {wide 1}} {
-    global psel_tracks
-    lassign [dict get $psel_tracks $track] y1 y2
-    set half [expr {$wide ? 0.145 : 0.1}]
-    psel_rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    psel_rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+proc psel_via2 {x net} {
+    set y [psel_track $net]
+    psel_rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    psel_rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc psel_track_bottom {net} { return [lindex [dict get $::psel_tracks $net] 0] }
-proc psel_track_top {net} { return [lindex [dict get $::psel_tracks $net] 1] }
+# a lone via2 landing keeps 0.144 um2 of metal2 by running 0.72 from its track towards y
+proc psel_landing {x net y} {
+    set t [psel_track $net]
+    set far [expr {$y > $t ? $t - 0.145 + 0.72 : $t + 0.145 - 0.72}]
+    psel_m2 $x $far [expr {$y > $t ? $t - 0.145 : $t + 0.145}]
+    psel_via2 $x $net
+}
 
-# a device, with its gate via on its gate line and a via on its middle stripe. The gate via pad
-# grows away from the stripes, and the middle pad runs to the far side for Metal1 area.
-# returns x, contact centre, stripe offset and contact half height
+# a placed device: x, outer stripe offset, diffusion y1 y2, contact y1 y2, gate bar centre
 proc psel_fet {name} {
-    global psel_devices psel_cells psel_slot psel_row psel_at psel_pad_reach
+    global psel_devices psel_cells psel_x psel_at
     set i [lsearch -exact $psel_devices $name]
-    lassign [lrange $psel_devices $i [expr {$i + 4}]] name kind slot row side
-    lassign $psel_row($row) gy up
-    lassign [dict get $psel_cells $kind,$up] cell stripe mid gate contact
-    lassign $psel_at x0 y0
-    set x $psel_slot($slot)
-    set origin [expr {$gy - $gate}]
-    place $cell [expr {$x0 + $x}] [expr {$y0 + $origin}]
-    set cy [expr {$origin + $mid}]
-
-    set gx [expr {$x + ($side eq "L" ? -0.5 : 0.5)}]
+    lassign [lrange $psel_devices $i [expr {$i + 4}]] name kind slot up edge
+    lassign [dict get $psel_cells $kind,$up] cell stripe mid gate half
+    set x [dict get $psel_x $slot]
     if {$up} {
-        psel_rect metal1 [expr {$gx - 0.145}] [expr {$gy - 0.08}] [expr {$gx + 0.145}] [expr {$gy + 0.13}]
-        psel_rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.075}] [expr {$gx + 0.1}] [expr {$gy + 0.125}]
-        set y1 [expr {$cy - $psel_pad_reach}]
+        set y2 $edge
+        set y1 [expr {$edge - 2 * $half}]
     } else {
-        psel_rect metal1 [expr {$gx - 0.145}] [expr {$gy - 0.13}] [expr {$gx + 0.145}] [expr {$gy + 0.08}]
-        psel_rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.125}] [expr {$gx + 0.1}] [expr {$gy + 0.075}]
-        set y1 [expr {$cy - 0.11}]
+        set y1 $edge
+        set y2 [expr {$edge + 2 * $half}]
     }
-
-    psel_rect metal1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] [expr {$y1 + 0.11 + $psel_pad_reach}]
-    psel_rect metal2 [expr {$x - 0.145}] [expr {$cy - 0.1}] [expr {$x + 0.145}] [expr {$cy + 0.1}]
-    psel_rect via1 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$cy + 0.1}]
-    return [list $x $cy $stripe $contact]
+    set origin [expr {($y1 + $y2) / 2.0 - $mid}]
+    lassign $psel_at x0 y0
+    place $cell [expr {$x0 + $x}] [expr {$y0 + $origin}]
+    return [list $x $stripe $y1 $y2 [expr {$y1 + 0.07}] [expr {$y2 - 0.07}] [expr {$origin + $gate}]]
 }
 
-# outer stripes to y
+# outer stripes carried to y
 proc psel_legs {fet y} {
-    lassign $fet x cy stripe contact
+    lassign $fet x stripe y1 y2 c1 c2
     foreach sx [list -$stripe $stripe] {
-        set xs [expr {$x + $sx}]
-        psel_rect metal1 [expr {$xs - 0.13}] [expr {min($y, $cy)}] [expr {$xs + 0.13}] [expr {max($y, $cy)}]
+        psel_m1 [expr {$x + $sx}] [expr {min($y, $c1)}] [expr {max($y, $c2)}]
     }
 }
 
-# outer stripes joined on the far side by a bar from y1 up, which may run on east to x2
-proc psel_hoop {fet y1 {x2 {}}} {
-    global psel_bar
-    lassign $fet x cy stripe contact
-    psel_legs $fet $y1
-    set right [expr {$x + $stripe + 0.13}]
-    if {$x2 ne ""} { set right [expr {max($right, $x2)}] }
-    psel_rect metal1 [expr {$x - $stripe - 0.13}] $y1 $right [expr {$y1 + $psel_bar}]
+# outer stripes joined by a bar centred on y
+proc psel_hoop {fet y} {
+    lassign $fet x stripe
+    psel_legs $fet $y
+    psel_rect metal1 [expr {$x - $stripe - 0.13}] [expr {$y - 0.1}] [expr {$x + $stripe + 0.13}] [expr {$y + 0.1}]
+}
+
+# gate bar carried sideways to x, with a via1 there
+proc psel_gate {fet x} {
+    lassign $fet xc stripe y1 y2 c1 c2 gate
+    psel_rect metal1 [expr {min($x - 0.145, $xc)}] [expr {$gate - 0.08}] [expr {max($x + 0.145, $xc)}] [expr {$gate + 0.08}]
+    psel_via1 $x $gate
 }
 
 proc psel_slice {x0 y0} {
-    global psel_at psel_width psel_slot psel_channel psel_tracks psel_gate_line psel_row
-    global psel_devices psel_rail psel_height psel_strap psel_bar psel_y
+    global psel_at psel_width psel_height psel_rail psel_devices psel_tracks psel_x psel_column
+    global psel_sel_stub
     set psel_at [list $x0 $y0]
     set w $psel_width
+    set h $psel_height
+    foreach {name kind slot up edge} $psel_devices { set f($name) [psel_fet $name] }
+    dict for {slot x} $psel_x { set x$slot $x }
 
-    # rails, straps, taps, well, tracks
+    # rails and tracks
     psel_rect metal1 0 0 $w $psel_rail
-    psel_rect metal1 0 $psel_y(vdd_rail) $w $psel_height
-    psel_rect metal1 0 $psel_y(vss_strap) $w [expr {$psel_y(vss_strap) + $psel_strap}]
-    psel_rect metal1 0 $psel_y(vdd_strap) $w [expr {$psel_y(vdd_strap) + $psel_strap}]
-    psel_rect nwell 0 $psel_y(well) $w $psel_height
-    # magic's ptap and ntap are the kit's ptap1 and ntap1 devices and write SubCut and nBuLay
-    # into the GDS, so the ties are drawn as plain psd and nsd
-    psel_rect psd 0.4 0.15 7.1 0.45
-    psel_rect psc 0.47 0.22 7.03 0.38
-    # the n-well tie stays clear of po1, whose drain comes within 0.3 of the rail
-    set ntap_top [expr {$psel_height - 0.24}]
-    psel_rect nsd 3.95 [expr {$ntap_top - 0.3}] 7.1 $ntap_top
-    psel_rect nsc 4.02 [expr {$ntap_top - 0.23}] 7.03 [expr {$ntap_top - 0.07}]
+    psel_rect metal1 0 [expr {$h - $psel_rail}] $w $h
     dict for {net span} $psel_tracks {
         lassign $span y1 y2
         psel_rect metal3 0 $y1 $w $y2
     }
 
-    foreach {name kind slot row side} $psel_devices {
-        set fet($name) [psel_fet $name]
-    }
-    foreach slot {A B C D} { set x($slot) $psel_slot($slot) }
+    # wells and ties
+    # magic's ptap and ntap are the kit's ptap1 and ntap1 devices and write SubCut and nBuLay
+    # into the GDS, so the ties are drawn as plain psd and nsd
+    psel_rect nwell 0 10.49 $w $h
+    psel_rect nwell 0 5.93 $w 9.05
+    psel_rect nwell 5.43 1.53 7.37 3.1
+    psel_rect psd 0.4 0.15 7.1 0.45
+    psel_rect psc 0.47 0.22 7.03 0.38
+    psel_rect nsd 3.9 12.52 7.2 12.82
+    psel_rect nsc 3.97 12.59 7.13 12.75
+    psel_rect nsd 3.9 7.69 6.9 7.99
+    psel_rect nsc 3.97 7.76 6.83 7.92
+    psel_rect nsd 5.74 2.55 7.04 2.85
+    psel_rect nsc 5.81 2.62 6.97 2.78
 
-    # supplies, the straps joined to their rails through channel 1
-    set vss_top [expr {$psel_y(vss_strap) + $psel_strap}]
-    set vdd_top [expr {$psel_y(vdd_strap) + $psel_strap}]
-    foreach name {pe po1 ps2 ps1} { psel_legs $fet($name) $psel_y(vdd_rail) }
-    foreach name {pa1 pa2} { psel_legs $fet($name) $vdd_top }
-    foreach name {pb1 pb2} { psel_legs $fet($name) $psel_y(vdd_strap) }
-    foreach name {na2 nb2} { psel_legs $fet($name) $vss_top }
-    psel_legs $fet(ns2) $psel_y(vss_strap)
-    foreach name {ne no2 no1 ns1} { psel_legs $fet($name) $psel_rail }
-    set b1 $psel_channel(1)
-    psel_via1 $b1 0.2 0
-    psel_via1 $b1 [expr {$psel_y(vss_strap) + 0.04}] 0
-    psel_m2 $b1 0.15 [expr {$vss_top + 0.01}] 0.1
-    psel_via1 $b1 [expr {$psel_y(vdd_strap) + 0.04}] 0
-    psel_via1 $b1 [expr {$psel_y(vdd_rail) + 0.2}] 0
-    psel_m2 $b1 [expr {$psel_y(vdd_strap) - 0.01}] [expr {$psel_y(vdd_rail) + 0.45}] 0.1
+    # vss: a strap under the output nmos and down the east edge to the rail
+    psel_rect metal1 0.1 9.25 7.45 9.41
+    psel_rect metal1 7.25 0.3 7.45 9.41
 
-    # row 1: pe and ps1 drains jog across to their gate lines, po1 drain down to po
-    set jog $psel_y(jog,12)
-    set cy1 [lindex $fet(pe) 1]
-    psel_m2 $x(A) $cy1 [expr {$jog + 0.005}]
-    psel_via1 $x(A) [expr {$jog + 0.005}]
-    psel_rect metal1 [expr {$x(A) - 0.145}] $jog [expr {$x(B) + 0.645}] [expr {$jog + $psel_bar}]
-    psel_via1 [expr {$x(B) + 0.5}] [expr {$jog + 0.005}] 0
-    psel_m2 $x(D) $cy1 [expr {$jog + 0.005}]
-    psel_via1 $x(D) [expr {$jog + 0.005}]
-    psel_rect metal1 [expr {$x(C) - 0.645}] $jog [expr {$x(D) + 0.145}] [expr {$jog + $psel_bar}]
-    psel_via1 [expr {$x(C) - 0.5}] [expr {$jog + 0.005}] 0
-    psel_m2 $x(B) [lindex $fet(po1) 1] [psel_track_bottom po]
-    psel_via2 $x(B) po
-    # ps2's drain via sits under the sl track; its Metal2 runs up for area
-    psel_via2 $x(C) sl
-    psel_m2 $x(C) $cy1 [expr {$cy1 + 0.45}]
-
-    # row 2: po2's source up to po, its drain hoop carried to channel 3 for sel
-    set b3 $psel_channel(3)
-    set hoop $psel_y(hoop,2)
-    psel_m2 $x(C) [lindex $fet(po2) 1] [psel_track_top po]
-    psel_via2 $x(C) po
-    psel_hoop $fet(po2) $hoop [expr {$b3 + 0.145}]
-    psel_rect via1 [expr {$b3 - 0.1}] [expr {$hoop + 0.005}] [expr {$b3 + 0.1}] [expr {$hoop + 0.205}]
-
-    # row 3: pa down to its track, pa3 and pa4 drains up to the mb strap
-    set hoop $psel_y(hoop,3)
-    set strap $psel_y(mb_strap)
-    set cy3 [lindex $fet(pa1) 1]
-    foreach slot {A C} {
-        psel_m2 $x($slot) $cy3 [psel_track_bottom pa]
-        psel_via2 $x($slot) pa
-    }
-    foreach {name slot} {pa3 B pa4 D} {
-        psel_hoop $fet($name) $hoop
-        psel_via1 $x($slot) [expr {$hoop + 0.005}]
-        psel_via2 $x($slot) pa
-        psel_m2 $x($slot) [expr {$hoop + 0.005}] [expr {$hoop - 0.33}]
-        psel_m2 $x($slot) $cy3 [expr {$strap + 0.005}]
-        psel_via1 $x($slot) [expr {$strap + 0.005}]
-    }
-    psel_rect metal1 [expr {$x(B) - 0.145}] $strap [expr {$x(D) + 0.145}] [expr {$strap + $psel_bar}]
-    psel_via1 [expr {$x(C) + 0.5}] [expr {$strap + 0.005}] 0
-
-    # row 4: pb up to its track, pb3 and pb4 drains down to mb
-    set hoop $psel_y(hoop,4)
-    set cy4 [lindex $fet(pb1) 1]
-    foreach slot {B D} {
-        psel_m2 $x($slot) $cy4 [psel_track_top pb]
-        psel_via2 $x($slot) pb
-    }
-    foreach {name slot} {pb3 A pb4 C} {
-        psel_hoop $fet($name) $hoop
-        psel_via1 $x($slot) [expr {$hoop + 0.005}]
-        psel_via2 $x($slot) pb
-        psel_m2 $x($slot) [expr {$hoop + 0.005}] [expr {$hoop + 0.54}]
-        psel_m2 $x($slot) $cy4 [psel_track_bottom mb]
-        psel_via2 $x($slot) mb
+    # vdd: a metal2 spine from the rail down the east edge, clear of the driver's rail stack
+    psel_via1 5.6 12.6 h v
+    psel_m2 5.6 11.95 12.745
+    psel_rect metal2 5.5 11.95 7.425 12.15
+    psel_m2 7.325 2.275 12.15
+    foreach y {8.17 2.42} {
+        psel_rect metal2 6.85 [expr {$y - 0.145}] 7.425 [expr {$y + 0.145}]
+        psel_via1 6.95 $y v v
     }
 
-    # row 5: mb up to its track, na and nb down to theirs
-    set hoop $psel_y(hoop,5)
-    set cy5 [lindex $fet(na1) 1]
-    foreach slot {A B} {
-        psel_m2 $x($slot) $cy5 [psel_track_top mb]
-        psel_via2 $x($slot) mb
+    # output stage, each column's gates joined between the rows
+    # the gate contacts of the two rows keep 0.18 apart, so the poly between them is filled in,
+    # as wide as the narrower of the two gate pads
+    dict for {slot x} $psel_x {
+        psel_rect metal1 [expr {$x - 0.57}] 10.16 [expr {$x + 0.57}] 10.66
+        set inner [expr {$slot eq "A" ? 0.105 : 0.135}]
+        foreach side {-1 1} {
+            psel_rect poly [expr {$x + $side * $inner}] 10.38 [expr {$x + $side * 0.405}] 10.44
+        }
     }
-    psel_hoop $fet(na1) $hoop
-    psel_via1 $x(A) [expr {$hoop + 0.005}]
-    psel_via2 $x(A) na
-    psel_m2 $x(A) [expr {$hoop + 0.005}] [expr {$hoop - 0.37}]
-    psel_hoop $fet(nb1) $hoop
-    psel_via1 $x(B) [expr {$hoop + 0.005}]
-    psel_m2 $x(B) [expr {$hoop + 0.005}] [psel_track_bottom nb]
-    psel_via2 $x(B) nb
-    foreach {slot net} {C na D nb} {
-        psel_m2 $x($slot) $cy5 [psel_track_bottom $net]
-        psel_via2 $x($slot) $net
+    foreach name {po1 pe ps1} { psel_legs $f($name) [expr {$h - $psel_rail}] }
+    foreach name {no1 no2 ne ns1} { psel_legs $f($name) 9.33 }
+
+    # sel: no1 and no2 on the track, po2 on the stub that leaves the north edge
+    psel_drain $xA 9.74 9.63 9.9
+    psel_via2 $xA sel
+    psel_drain $xB 9.74 9.63 9.9
+    psel_landing $xB sel 9.0
+    psel_rect metal2 {*}[lindex $psel_sel_stub 0] 9.64 {*}[lindex $psel_sel_stub 1] $h
+    psel_via1 $xA 11.2 h v
+
+    # po: po1's drain straight up, po2's sources over a hoop
+    psel_hoop $f(po2) 11.76
+    psel_via1 1.35 11.76 h v
+    psel_m2 1.35 11.76 12.335
+    psel_via2 1.35 po
+    psel_m1 $xB 12.0 12.24
+    psel_via1 $xB [psel_track po]
+    psel_landing $xB po 11.0
+
+    # enb from pe and ne, and up from the po1 and no2 gates
+    psel_m1 $xC 10.87 11.3
+    psel_via1 $xC 11.1
+    psel_drain $xC 9.74 9.63 9.9
+    psel_m2 $xC 9.74 11.1
+    psel_via2 $xC enb
+    psel_rect metal1 [expr {$xB + 0.3}] 10.305 [expr {$xB + 0.645}] 10.515
+    psel_via1 [expr {$xB + 0.5}] 10.41
+    psel_m2 [expr {$xB + 0.5}] 10.41 [psel_track enb]
+    psel_via2 [expr {$xB + 0.5}] enb
+
+    # en and sgn to the inverter gates
+    psel_rect metal1 [expr {$xC + 0.3}] 10.305 [expr {$xC + 0.645}] 10.515
+    psel_via1 [expr {$xC + 0.5}] 10.41
+    psel_m2 [expr {$xC + 0.5}] 10.41 [psel_track en]
+    psel_via2 [expr {$xC + 0.5}] en
+    psel_via1 [expr {$xD - 0.45}] [psel_track sgn] v v
+    psel_landing [expr {$xD - 0.45}] sgn 9.0
+
+    # sb from ps1 and ns1
+    psel_m1 $xD 10.87 11.46
+    psel_via1 $xD [psel_track sb]
+    psel_via2 $xD sb
+    psel_drain $xD 9.74 9.63 9.9
+    psel_m2 $xD 9.74 [psel_track sb]
+
+    # mb from the output gates, under the sel stack and down to pa3
+    psel_rect metal1 [expr {$xA + 0.3}] 10.305 [expr {$xA + 0.645}] 10.515
+    psel_via1 [expr {$xA + 0.5}] 10.41
+    psel_m2 [expr {$xA + 0.5}] 9.185 10.41
+    psel_rect metal2 [expr {$xA - 0.1}] 9.185 [expr {$xA + 0.6}] 9.385
+
+    # pull-up a: pa1 and pa2 drains on the pa track, the pa3 and pa4 sources on it with a hoop
+    set ya [psel_track pa]
+    foreach name {pa1 pa2} slot {C D} {
+        set x [set x$slot]
+        psel_drain $x $ya 8.45 8.70
+        psel_landing $x pa 9.5
+        psel_hoop $f($name) 8.17
+    }
+    foreach name {pa3 pa4} slot {A B} {
+        set x [set x$slot]
+        psel_hoop $f($name) 8.17
+        set xo [expr {$x + [lindex $f($name) 1]}]
+        psel_via1 $xo [expr {$ya - 0.04}] v v
+        psel_landing $xo pa 7.0
+        psel_drain $x $ya 8.45 8.70
+        psel_m2 $x [psel_track mb] $ya
+        psel_via2 $x mb
+    }
+    psel_m2 $xA $ya 9.385
+
+    # pull-up b: pb1 and pb2 drains on the pb track, the pb3 and pb4 sources on it with a hoop
+    set yb [psel_track pb]
+    foreach name {pb1 pb2} slot {A B} {
+        set x [set x$slot]
+        psel_drain $x $yb 6.28 6.53
+        psel_landing $x pb 7.5
+        psel_hoop $f($name) 6.81
+    }
+    foreach name {pb3 pb4} slot {C D} {
+        set x [set x$slot]
+        psel_hoop $f($name) 6.81
+        set xo [expr {$x + [lindex $f($name) 1]}]
+        psel_via1 $xo [expr {$yb + 0.04}] v v
+        psel_landing $xo pb 5.0
+        psel_drain $x $yb 6.28 6.53
+        psel_m2 $x $yb [psel_track mb]
+        psel_via2 $x mb
     }
 
-    # row 6: ns2 drain jogs across to the sl gate line
-    set jog $psel_y(jog,67)
-    psel_m2 $x(C) [lindex $fet(ns2) 1] [expr {$jog + 0.005}]
-    psel_via1 $x(C) [expr {$jog + 0.005}]
-    psel_rect metal1 [expr {$x(C) - 0.145}] $jog [expr {$x(D) - 0.355}] [expr {$jog + $psel_bar}]
-    psel_via1 [expr {$x(D) - 0.5}] [expr {$jog + 0.005}] 0
+    # vdd bars of the pull-up, joined west of slot C, with the well tie under the upper one
+    psel_rect metal1 3.53 8.07 7.07 8.27
+    psel_rect metal1 0.21 6.71 3.72 6.91
+    psel_rect metal1 3.53 6.71 3.72 8.27
+    psel_rect metal1 3.9 7.69 6.9 8.07
 
-    # row 7: drains down to the tracks under the row; ns1's riser to sb is short, so it runs on
-    # past the track for Metal2 area
-    foreach {name slot net} {ne A enb no2 B sel no1 C sel ns1 D sb} {
-        set cy [lindex $fet($name) 1]
-        psel_m2 $x($slot) $cy [expr {min([psel_track_bottom $net], $cy - 0.5)}]
-        psel_via2 $x($slot) $net
+    # pull-down: nb on the track through the row, na under it
+    set yn [psel_track nb]
+    psel_hoop $f(nb1) 4.69
+    set xo [expr {$xA + [lindex $f(nb1) 1]}]
+    psel_via1 $xo $yn v v
+    psel_landing $xo nb 4.0
+    psel_drain $xA $yn 4.97 5.23
+    psel_m2 $xA $yn 5.68
+    psel_rect metal2 [expr {$xA - 0.1}] 5.48 [expr {$xA + 0.6}] 5.68
+    psel_m2 [expr {$xA + 0.5}] 5.48 [psel_track mb]
+    psel_rect metal2 [expr {$xA - 0.1}] 7.39 [expr {$xA + 0.6}] 7.59
+    psel_drain $xB $yn 4.97 5.23
+    psel_landing $xB nb 4.0
+    psel_hoop $f(nb2) 4.69
+    psel_via1 [expr {$xB + 0.5}] 4.69
+    psel_m2 [expr {$xB + 0.5}] 0.3 4.69
+    psel_via1 [expr {$xB + 0.5}] 0.3
+    psel_drain $xC $yn 4.97 5.23
+    psel_m2 $xC $yn $yb
+    psel_hoop $f(na1) 4.69
+    psel_via1 [expr {$xC + 0.5}] 4.69
+    psel_m2 [expr {$xC + 0.5}] [psel_track na] 4.69
+    psel_via2 [expr {$xC + 0.5}] na
+    psel_drain $xD $yn 4.97 5.23
+    psel_m2 $xD [psel_track na] $yn
+    psel_via2 $xD na
+    psel_hoop $f(na2) 4.69
+    psel_rect metal1 [expr {$xD + 0.5}] 4.59 7.45 4.79
+
+    # sb to sl inverter
+    psel_rect metal1 [expr {$xD - 0.57}] 1.2 [expr {$xD + 0.57}] 1.7
+    foreach side {-1 1} {
+        psel_rect poly [expr {$xD + $side * 0.135}] 1.42 [expr {$xD + $side * 0.405}] 1.48
     }
+    psel_legs $f(ns2) $psel_rail
+    psel_rect metal1 7.0 0.3 7.25 0.99
+    psel_drain $xD 0.91 0.79 1.02
+    psel_drain $xD 1.99 1.88 2.14
+    psel_m2 $xD 0.91 1.99
+    psel_via2 $xD sl
+    psel_hoop $f(ps2) 2.42
+    psel_rect metal1 5.76 2.42 7.04 2.9
 
-    # sel leaves on channel 3 at the top edge
-    psel_m2 $b3 [expr {[psel_track_bottom sel] - 0.05}] $psel_height 0.1
-    psel_via2 $b3 sel 0
-
-    # gate lines, each spanning its gate vias, the jogs that land on it and its track
-    set reach {}
-    foreach {name kind slot row side} $psel_devices {
-        set gy [lindex $psel_row($row) 0]
-        dict lappend reach $slot,$side [expr {$gy - 0.125}] [expr {$gy + 0.125}]
-    }
-    dict lappend reach B,R $psel_y(jog,12) [expr {$psel_y(jog,12) + $psel_bar}]
-    dict lappend reach C,L $psel_y(jog,12) [expr {$psel_y(jog,12) + $psel_bar}]
-    dict lappend reach C,R $psel_y(mb_strap) [expr {$psel_y(mb_strap) + $psel_bar}]
-    dict lappend reach D,L $psel_y(jog,67) [expr {$psel_y(jog,67) + $psel_bar}]
-    dict for {line net} $psel_gate_line {
-        lassign [split $line ,] slot side
-        set gx [expr {$psel_slot($slot) + ($side eq "L" ? -0.5 : 0.5)}]
-        set ys [concat [dict get $reach $line] [dict get $psel_tracks $net]]
-        psel_m2 $gx [expr {[tcl::mathfunc::min {*}$ys] - 0.05}] [expr {[tcl::mathfunc::max {*}$ys] + 0.05}] 0.1
-        psel_via2 $gx $net 0
+    # gate columns: lo_n, sl, lo_p and sb from row to row and on to their tracks
+    foreach {slot net rows} {A lo_n {pa3 pb1 nb1} B sl {pa4 pb2 nb2} C lo_p {pa1 pb3 na1} D sb {pa2 pb4 na2 ps2}} {
+        set cx [dict get $psel_column $slot]
+        set ys [list [psel_track $net]]
+        foreach name $rows {
+            psel_gate $f($name) $cx
+            lappend ys [lindex $f($name) 6]
+        }
+        psel_m2 $cx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        psel_via2 $cx $net
     }
 }
 set psel_sel_stub [dict get $psel_frame sel_stub]

@@ -44,7 +44,7 @@ foreach {kind up} {p300 0 p300 1 p750 0 p1500 0 n150 1 n400 1 n500 1} {
 
 # slots, and the lanes that carry the gate nets of the pull-up and pull-down columns
 set psel_x {A 0.85 B 2.70 C 4.55 D 6.40}
-set psel_column {A 0.28 B 1.775 C 3.625 D 5.475}
+set psel_column {A 0.28 B 2.05 C 3.625 D 5.475}
 
 # name, kind, slot, gate side (1 north), diffusion edge on the gate side
 # rows from the north: output pmos, output nmos, pull-up a, pull-up b, pull-down, and the
@@ -58,11 +58,12 @@ set psel_devices {
     ps2 p300 D 0 1.84   ns2 n150 D 1 1.06
 }
 
-# metal3 tracks by centre: the static nets packed at the north edge, the switching nets on the
-# contact lines of their rows or halfway between, at least 0.9 apart
+# metal3 tracks by centre: static nets packed at the north edge and sb on the vss rail, switching
+# nets on the contact lines of their rows or halfway between, at least 0.9 apart. po stays 0.24
+# below the metal3 of the driver's rail stack, which is wide enough to need that spacing.
 set psel_track_y {
-    po 12.165 en 11.755 sb 11.345 enb 10.935 sgn 10.525 sel 9.74
-    pa 8.59 mb 7.49 pb 6.39 nb 5.12 na 4.12 lo_p 3.19 lo_n 2.24 sl 1.29
+    po 12.165 en 11.755 enb 11.345 sgn 10.935 sel 9.74
+    pa 8.59 mb 7.49 pb 6.39 nb 5.12 na 4.12 lo_p 3.19 lo_n 2.24 sl 1.29 sb 0.34
 }
 set psel_tracks {}
 dict for {net y} $psel_track_y {
@@ -235,7 +236,7 @@ proc psel_slice {x0 y0} {
     psel_m1 $xC 10.87 11.3
     psel_via1 $xC 11.1
     psel_drain $xC 9.74 9.63 9.9
-    psel_m2 $xC 9.74 11.1
+    psel_m2 $xC 9.74 [psel_track enb]
     psel_via2 $xC enb
     psel_rect metal1 [expr {$xB + 0.3}] 10.305 [expr {$xB + 0.645}] 10.515
     psel_via1 [expr {$xB + 0.5}] 10.41
@@ -247,15 +248,16 @@ proc psel_slice {x0 y0} {
     psel_via1 [expr {$xC + 0.5}] 10.41
     psel_m2 [expr {$xC + 0.5}] 10.41 [psel_track en]
     psel_via2 [expr {$xC + 0.5}] en
-    psel_via1 [expr {$xD - 0.45}] [psel_track sgn] v v
-    psel_landing [expr {$xD - 0.45}] sgn 9.0
+    psel_via1 [expr {$xD - 0.45}] 10.41 v v
+    psel_m2 [expr {$xD - 0.45}] 10.41 [psel_track sgn]
+    psel_via2 [expr {$xD - 0.45}] sgn
 
-    # sb from ps1 and ns1
-    psel_m1 $xD 10.87 11.46
-    psel_via1 $xD [psel_track sb]
-    psel_via2 $xD sb
+    # sb from ps1 and ns1 over to the sb column
+    psel_m1 $xD 10.87 11.5
+    psel_via1 $xD 11.39
     psel_drain $xD 9.74 9.63 9.9
-    psel_m2 $xD 9.74 [psel_track sb]
+    psel_m2 $xD 9.74 11.39
+    psel_rect metal2 [expr {[dict get $psel_column D] - 0.1}] 11.29 [expr {$xD + 0.1}] 11.49
 
     # mb from the output gates, under the sel stack and down to pa3
     psel_rect metal1 [expr {$xA + 0.3}] 10.305 [expr {$xA + 0.645}] 10.515
@@ -271,12 +273,12 @@ proc psel_slice {x0 y0} {
         psel_landing $x pa 9.5
         psel_hoop $f($name) 8.17
     }
-    foreach name {pa3 pa4} slot {A B} {
+    foreach name {pa3 pa4} slot {A B} toward {7.0 10.0} {
         set x [set x$slot]
         psel_hoop $f($name) 8.17
         set xo [expr {$x + [lindex $f($name) 1]}]
         psel_via1 $xo [expr {$ya - 0.04}] v v
-        psel_landing $xo pa 7.0
+        psel_landing $xo pa $toward
         psel_drain $x $ya 8.45 8.70
         psel_m2 $x [psel_track mb] $ya
         psel_via2 $x mb
@@ -359,11 +361,11 @@ proc psel_slice {x0 y0} {
             psel_gate $f($name) $cx
             lappend ys [lindex $f($name) 6]
         }
+        if {$net eq "sb"} { lappend ys 11.39 }
         psel_m2 $cx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         psel_via2 $cx $net
     }
 }
-set psel_sel_stub [dict get $psel_frame sel_stub]
 
 # driver unit slice: one column a stage, PMOS in the well along the south edge with its gate
 # contact on top, NMOS above with its gate contact below, the two gates joined between them

@@ -377,6 +377,7 @@ set drv_devices {
     p3 sg13_lv_pmos 2.72 0.13 4
     n3 sg13_lv_nmos 3.4 0.13 2
 }
+set drv_stage1_wide {0.29 0.6}
 set drv_column [list 1 1.25 2 3.25 3 $gate_stub_x]
 set drv_p_bottom 1.1
 set drv_n_bottom 4.85
@@ -404,7 +405,8 @@ proc device_geometry {cell} {
     return [array get g]
 }
 
-foreach {name type w l nf} $drv_devices {
+proc drv_device {name type w l nf} {
+    global drv_cell drv_geom drv_size
     set top [expr {[string match *pmos $type] ? 1 : 0}]
     set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf conn_gates 1 \
         botc [expr {1 - $top}] topc $top viasrc 0 viadrn 0 viagate 0 m 1]
@@ -412,8 +414,13 @@ foreach {name type w l nf} $drv_devices {
     set drv_geom($name) [device_geometry $cell]
     set drv_size($name) [list $w $nf]
 }
+foreach {name type w l nf} $drv_devices { drv_device $name $type $w $l $nf }
+# bi1's and bq1's first stages drive the column that joins their two slices as well, so they
+# are wider by as much (WP1 and WN1 of their drv instances)
+drv_device p1wide sg13_lv_pmos [lindex $drv_stage1_wide 0] 0.33 2
+drv_device n1wide sg13_lv_nmos [lindex $drv_stage1_wide 1] 0.13 2
 
-proc drv_slice {x0 y0 {stub 1}} {
+proc drv_slice {x0 y0 {stub 1} {wide 0}} {
     global drv_cell drv_geom drv_size drv_column drv_p_bottom drv_n_bottom drv_well_top
     global drv_vdd_top drv_vss drv_height drv_track drv_track_w drv_in_offset slice_pitch
     set pitch $slice_pitch
@@ -434,8 +441,10 @@ proc drv_slice {x0 y0 {stub 1}} {
     foreach {stage xc} $drv_column {
         set xc [expr {$x0 + $xc}]
         foreach side {p n} {
-            array set g $drv_geom($side$stage)
-            lassign $drv_size($side$stage) w nf
+            set device $side$stage
+            if {$stage == 1 && $wide} { set device ${side}1wide }
+            array set g $drv_geom($device)
+            lassign $drv_size($device) w nf
             if {$side eq "p"} {
                 set ya [expr {$y0 + $drv_p_bottom + ($w < 0.4 ? 0.2 : 0.0)}]
             } else {
@@ -443,7 +452,7 @@ proc drv_slice {x0 y0 {stub 1}} {
             }
             # activ is centred on the stripe labels' y
             set yc [expr {$ya + $w / 2.0 - $g(mid)}]
-            place $drv_cell($side$stage) $xc $yc
+            place $drv_cell($device) $xc $yc
             set first [expr {$xc + $g(first)}]
             set gate($side) [expr {$yc + $g(gate)}]
             set bottom($side) $ya
@@ -538,8 +547,9 @@ set lines_top [lindex [dict get $line_y lo270] 1]
 set lo_floor [expr {([lindex [dict get $line_y lo0] 0] + [lindex [dict get $line_y lo0] 1]) / 2.0}]
 if {$lines_top > $band_m - 1.0} { error [format "band L needs %.2f um, the slice gives %.2f" [expr {$lines_top + 1.0}] $band_m] }
 
-# Metal4 columns of a slice: the taps and en, then the joins of a stacked slice to its cell
-set column_x {lo_p 0.3 lo_n 0.8 sgn 1.3 en 1.8 a 2.3 sel 2.8}
+# Metal4 columns of a slice: the taps and en, then a stacked slice's join to its cell, between
+# the VDD stacks
+set column_x {lo_p 0.3 lo_n 0.8 sgn 1.3 en 1.8 a 5.65}
 set column_w 0.24
 
 proc track_y {net base} {
@@ -601,10 +611,10 @@ foreach {name units k} $row_cells {
         set x0 [expr {$x_cell + $s * $slice_pitch}]
         set x1 [expr {$x0 + $slice_pitch}]
         psel_slice $x0 $band_m
-        drv_slice $x0 [expr {$band_m + $psel_height}]
+        drv_slice $x0 [expr {$band_m + $psel_height}] 1 $is_stacked
         if {$is_stacked} {
             psel_slice $x0 0.0
-            drv_slice $x0 $psel_height 0
+            drv_slice $x0 $psel_height 0 1
         }
 
         # taps from the lines up to the selector's tracks
@@ -634,9 +644,9 @@ foreach {name units k} $row_cells {
             }
         }
 
-        # a stacked slice joins its cell at the selector's output and the first stage's
+        # a stacked slice joins its cell at the first stage's output
         if {$is_stacked} {
-            foreach net {a sel} {
+            foreach net {a} {
                 set cx [expr {$x0 + [dict get $column_x $net]}]
                 set low [track_y $net 0.0]
                 set top [track_y $net $band_m]
@@ -659,7 +669,7 @@ foreach {name units k} $row_cells {
     # en from the edge that faces the logic, on the middle slice
     set cx [expr {$x_cell + int($units / 2) * $slice_pitch + [dict get $column_x en]}]
     set top [track_y en $band_m]
-    column $cx 0.0 $top
+    column $cx 0.2 $top
     rect metal4 [expr {$cx - 0.1}] 0 [expr {$cx + 0.1}] 0.5
     via3_at $cx $top
     if {$is_stacked} { via3_at $cx [track_y en 0.0] }

@@ -7,8 +7,10 @@
 * and its output dx is left open. Joining at stage 2's output instead put bi1 4 to 8 ps off
 * the other cells at ss_cold, because an open copy of the last stage loads its input with more
 * Miller charge than the real one, which drives the switch gate. The second slice is drawn under
-* its cell, so its selector is an instance of its own that joins the first only at sel: joining
-* every inner net on columns through the slice made bi1 and bq1 40 to 80 ps late.
+* its cell, so its selector and first stage are instances of their own that join the first
+* slice's at the first stage's output alone: joining every inner net on columns through the
+* slice made bi1 and bq1 40 to 80 ps late. The column that joins them loads the first stage, so
+* that stage is wider by as much: p1 0.58 um in place of 0.5, n1 1.2 um in place of 1.
 
 * u0 to u5
 xsel_u0 lo0 lo180 en_0 i_sgn sel_0 VDD VSS psel S=8
@@ -30,15 +32,15 @@ xdrv_bi4 sel_6 out_6 VDD VSS a_6 drv S=4
 xsel_bi2 lo0 lo180 en_7 i_sgn sel_7 VDD VSS psel S=2
 xdrv_bi2 sel_7 out_7 VDD VSS a_7 drv S=2
 xsel_bi1 lo0 lo180 en_8 i_sgn sel_8 VDD VSS psel S=1
-xsel_bi1_load lo0 lo180 en_8 i_sgn sel_8 VDD VSS psel S=1
-xdrv_bi1 sel_8 out_8 VDD VSS a_8 drv S=1
-xdrv_bi1_load sel_8 dx_8 VDD VSS a_8 drv S=1
+xsel_bi1_load lo0 lo180 en_8 i_sgn sx_8 VDD VSS psel S=1
+xdrv_bi1 sel_8 out_8 VDD VSS a_8 drv S=1 WP1=0.58u WN1=1.2u
+xdrv_bi1_load sx_8 dx_8 VDD VSS a_8 drv S=1 WP1=0.58u WN1=1.2u
 xsel_bq4 lo270 lo90 en_9 q_sgn sel_9 VDD VSS psel S=4
 xdrv_bq4 sel_9 out_9 VDD VSS a_9 drv S=4
 xsel_bq2 lo270 lo90 en_10 q_sgn sel_10 VDD VSS psel S=2
 xdrv_bq2 sel_10 out_10 VDD VSS a_10 drv S=2
 xsel_bq1 lo270 lo90 en_11 q_sgn sel_11 VDD VSS psel S=1
-xsel_bq1_load lo270 lo90 en_11 q_sgn sel_11 VDD VSS psel S=1
-xdrv_bq1 sel_11 out_11 VDD VSS a_11 drv S=1
-xdrv_bq1_load sel_11 dx_11 VDD VSS a_11 drv S=1
+xsel_bq1_load lo270 lo90 en_11 q_sgn sx_11 VDD VSS psel S=1
+xdrv_bq1 sel_11 out_11 VDD VSS a_11 drv S=1 WP1=0.58u WN1=1.2u
+xdrv_bq1_load sx_11 dx_11 VDD VSS a_11 drv S=1 WP1=0.58u WN1=1.2u
 .ends

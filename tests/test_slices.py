@@ -70,8 +70,8 @@ def test_driver_row_points_each_slice_count_at_its_variant():
     assert used == {("psel", 8), ("psel", 4), ("psel", 2), ("psel", 1),
                     ("drv", 8), ("drv", 4), ("drv", 2), ("drv", 1)}
     assert "xsel_u0 lo0 lo180 en_0 i_sgn sel_0 VDD VSS psel_s8 S=8" in lines
-    assert "xsel_bq1_load lo270 lo90 en_11 q_sgn sel_11 VDD VSS psel_s1 S=1" in lines
-    assert "xdrv_bi1_load sel_8 dx_8 VDD VSS a_8 drv_s1 S=1" in lines
+    assert "xsel_bq1_load lo270 lo90 en_11 q_sgn sx_11 VDD VSS psel_s1 S=1" in lines
+    assert "xdrv_bi1_load sx_8 dx_8 VDD VSS a_8 drv_s1 S=1 WP1=0.58u WN1=1.2u" in lines
     instances = [line for line in lines if line.startswith("x")]
     assert len(instances) == 28
     assert not any(line.split()[-2] in ("psel", "drv") for line in instances)

@@ -65,14 +65,14 @@ C {devices/iopin.sym} -280 50 0 0 {name=p4 lab=VSS}
 C {devices/iopin.sym} -280 80 0 0 {name=p5 lab=a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=p1
 l=0.33u
-w=0.5u
+w=\{WP1\}
 ng=2
 m=\{S\}
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=n1
 l=0.13u
-w=1u
+w=\{WN1\}
 ng=2
 m=\{S\}
 model=sg13_lv_nmos

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname S=@S"
-template="name=x1 S=1"
+format="@name @pinlist @symname S=@S WP1=@WP1 WN1=@WN1"
+template="name=x1 S=1 WP1=0.5u WN1=1u"
 }
 V {}
 S {}

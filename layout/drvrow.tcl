@@ -527,29 +527,32 @@ set lines {lo0 lo180 lo90 lo270}
 set phase {I {lo_p lo0 lo_n lo180 sgn i_sgn} Q {lo_p lo270 lo_n lo90 sgn q_sgn}}
 
 set slice_h [expr {$psel_height + $drv_height}]
-set band_m $slice_h
-set row_h [expr {2 * $slice_h}]
 set units_all 0
 foreach {name units k} $row_cells { incr units_all $units }
 set row_w [expr {$units_all * $slice_pitch}]
 
-# band L lines: LO on TopMetal2, signs on TopMetal1, with 2 um of TopMetal2 to the VSS rail above
-# lo0 and lo180 never switch together, nor lo90 and lo270, so each pair shares a gap and the
-# pairs, whose edges meet, lie 6 um apart with the sign lines on Metal5 midway. Every LO line
-# then has one quiet neighbour and the same load.
+# band L lines, south to north. lo0 and lo180 never switch together, nor lo90 and lo270, so each
+# pair shares a 2 um gap with its sign line on Metal5 below the middle of the gap, and a VSS line
+# lies 2 um outside each pair: every LO line has the same neighbours and so the same load.
 set line_w 2.0
 set line_y {}
-foreach {line y} {lo0 1.0 lo180 5.0 i_sgn 8.75 q_sgn 10.25 lo90 13.0 lo270 17.0} {
-    set width [expr {[string match lo* $line] ? $line_w : 1.0}]
+foreach {line y} {vss_a 0.5 lo0 4.5 i_sgn 7.25 lo180 8.5 vss_b 12.5 lo90 16.5 q_sgn 19.25 lo270 20.5 vss_c 24.5} {
+    set width [expr {[string match *sgn $line] ? 0.5 : $line_w}]
     dict set line_y $line [list $y [expr {$y + $width}]]
 }
-set lines_top [lindex [dict get $line_y lo270] 1]
+set shields {vss_a vss_b vss_c}
+set lines_top [lindex [dict get $line_y vss_c] 1]
 set lo_floor [expr {([lindex [dict get $line_y lo0] 0] + [lindex [dict get $line_y lo0] 1]) / 2.0}]
-if {$lines_top > $band_m - 1.0} { error [format "band L needs %.2f um, the slice gives %.2f" [expr {$lines_top + 1.0}] $band_m] }
 
-# Metal4 columns of a slice: the taps and en, then a stacked slice's join to its cell, between
-# the VDD stacks
-set column_x {lo_p 0.3 lo_n 0.8 sgn 1.3 en 1.8 a 5.65}
+# band L holds the lines and, at its north edge, the stacked slices; band M the row of slices
+set band_m [expr {max($slice_h, $lines_top + 1.0)}]
+set stack_y [expr {$band_m - $slice_h}]
+set row_h [expr {$band_m + $slice_h}]
+
+# Metal4 columns of a slice: the LO taps side by side and clear of every other column, so that
+# lo_p and lo_n load their lines alike, en and sign beyond the VSS column, and a stacked slice's
+# join to its cell between the VDD stacks
+set column_x {lo_p 0.3 lo_n 0.8 en 3.45 sgn 3.95 a 5.65}
 set column_w 0.24
 
 proc track_y {net base} {
@@ -592,6 +595,23 @@ set vss_t [expr {$band_m + $psel_height + ($dv1 + $dv2) / 2.0}]
 set tm1_vdd $vdd_m
 set tm1_vss_t [expr {$row_h - 1.05}]
 
+# the VSS column reaches down to every VSS line of band L
+proc shield_taps {x0} {
+    global vss_column line_y shields band_m
+    lassign $vss_column c1 c2
+    set low [lindex [dict get $line_y [lindex $shields 0]] 0]
+    rect metal4 [expr {$x0 + $c1}] [expr {$low + 0.5}] [expr {$x0 + $c2}] $band_m
+    foreach line $shields {
+        lassign [dict get $line_y $line] l1 l2
+        set yc [expr {($l1 + $l2) / 2.0}]
+        rect via4 [expr {$x0 + $c1}] [expr {$yc - 0.25}] [expr {$x0 + $c2}] [expr {$yc + 0.25}]
+        rect metal5 [expr {$x0 + $c1 - 0.15}] [expr {$yc - 0.62}] [expr {$x0 + $c1 + 1.75}] [expr {$yc + 0.62}]
+        rect via5 [expr {$x0 + $c1 + 0.18}] [expr {$yc - 0.62}] [expr {$x0 + $c1 + 1.42}] [expr {$yc + 0.62}]
+        rect metal6 [expr {$x0 + $c1 - 0.15}] [expr {$yc - 0.95}] [expr {$x0 + $c1 + 1.75}] [expr {$yc + 0.95}]
+        rect via6 [expr {$x0 + $c1 - 0.15}] [expr {$yc - 0.95}] [expr {$x0 + $c1 + 1.75}] [expr {$yc + 0.95}]
+    }
+}
+
 proc vss_column {x0 y_low} {
     global vss_column vss_t
     lassign $vss_column c1 c2
@@ -613,8 +633,8 @@ foreach {name units k} $row_cells {
         psel_slice $x0 $band_m
         drv_slice $x0 [expr {$band_m + $psel_height}] 1 $is_stacked
         if {$is_stacked} {
-            psel_slice $x0 0.0
-            drv_slice $x0 $psel_height 0 1
+            psel_slice $x0 $stack_y
+            drv_slice $x0 [expr {$stack_y + $psel_height}] 0 1
         }
 
         # taps from the lines up to the selector's tracks
@@ -624,11 +644,11 @@ foreach {name units k} $row_cells {
             set top [track_y $net $band_m]
             set bottom [expr {($l1 + $l2) / 2.0}]
             if {$is_stacked} {
-                set low [track_y $net 0.0]
+                set low [track_y $net $stack_y]
                 via3_at $cx $low
                 set bottom [expr {min($bottom, $low)}]
             }
-            # every LO tap reaches down to the lowest line, so that each line's taps are alike
+            # every LO tap reaches down to the lowest LO line, so that each line's taps are alike
             if {$net ne "sgn"} { set bottom [expr {min($bottom, $lo_floor)}] }
             column $cx $bottom $top
             via3_at $cx $top
@@ -648,7 +668,7 @@ foreach {name units k} $row_cells {
         if {$is_stacked} {
             foreach net {a} {
                 set cx [expr {$x0 + [dict get $column_x $net]}]
-                set low [track_y $net 0.0]
+                set low [track_y $net $stack_y]
                 set top [track_y $net $band_m]
                 column $cx $low $top
                 via3_at $cx $low
@@ -662,7 +682,10 @@ foreach {name units k} $row_cells {
             lassign $span v1 v2
             rail_stack [expr {$x0 + $v1}] [expr {$x0 + $v2}] [expr {$vdd_m - 0.25}] [expr {$vdd_m + 0.25}] $tm1_vdd
         }
-        if {!$is_stacked} { vss_column $x0 [expr {$band_m - 0.9}] }
+        if {!$is_stacked} {
+            vss_column $x0 [expr {$band_m - 0.9}]
+            shield_taps $x0
+        }
         rail_stack [expr {$x0 + 0.6}] [expr {$x0 + $gate_stub_x - 0.8}] [expr {$vss_t - 0.3}] [expr {$vss_t + 0.3}] $tm1_vss_t
     }
 
@@ -672,7 +695,7 @@ foreach {name units k} $row_cells {
     column $cx 0.2 $top
     rect metal4 [expr {$cx - 0.1}] 0 [expr {$cx + 0.1}] 0.5
     via3_at $cx $top
-    if {$is_stacked} { via3_at $cx [track_y en 0.0] }
+    if {$is_stacked} { via3_at $cx [track_y en $stack_y] }
     pin en_$k metal4 [expr {$cx - 0.1}] 0 [expr {$cx + 0.1}] 0.5
     set ox [expr {$x_cell + int($units / 2) * $slice_pitch + $gate_stub_x}]
     pin out_$k metal2 [expr {$ox - 0.1}] [expr {$row_h - 0.3}] [expr {$ox + 0.1}] $row_h
@@ -699,15 +722,16 @@ foreach xb [list $island1 [lindex [dict get $spans [lindex $stacked end]] 0] $is
 rect metal1 $island1 [expr {$band_m - $drv_height + $dv2 - 0.05}] $island2 [expr {$band_m + 0.1}]
 set ext1 [expr {$island1 - $slice_pitch}]
 set ext2 [expr {$island2 + $slice_pitch}]
-rect metal1 $ext1 0 $ext2 0.6
-rect metal1 $ext1 [expr {$psel_height - 0.6}] $ext2 [expr {$psel_height + $drv_vdd_top}]
+rect metal1 $ext1 $stack_y $ext2 [expr {$stack_y + 0.6}]
+rect metal1 $ext1 [expr {$stack_y + $psel_height - 0.6}] $ext2 [expr {$stack_y + $psel_height + $drv_vdd_top}]
 foreach x0 [list $ext1 $island2] {
-    lassign [lindex $vdd_stacks 0] v1
-    set sx1 [expr {$x0 + $v1}]
-    set sx2 [expr {$sx1 + 1.0}]
-    foreach layer {via1 via2 via3} { rect $layer $sx1 [expr {$psel_height - 0.5}] $sx2 [expr {$psel_height + 0.6}] }
-    rect metal4 $sx1 [expr {$psel_height - 0.5}] $sx2 [expr {$vdd_m + 0.25}]
-    vss_column $x0 0.1
+    lassign [lindex $vdd_stacks 0] v1 v2
+    set sx1 [expr {$x0 + $v2 - 0.75}]
+    set sx2 [expr {$x0 + $v2}]
+    set vdd_l [expr {$stack_y + $psel_height}]
+    foreach layer {via1 via2 via3} { rect $layer $sx1 [expr {$vdd_l - 0.5}] $sx2 [expr {$vdd_l + 0.6}] }
+    rect metal4 $sx1 [expr {$vdd_l - 0.5}] $sx2 [expr {$vdd_m + 0.25}]
+    vss_column $x0 [expr {$stack_y + 0.1}]
 }
 
 # lines of band L across the row, LO pins in the middle, sign pins south
@@ -716,7 +740,11 @@ foreach line $lines {
     rect metal7 0 $l1 $row_w $l2
     pin $line metal7 [expr {$row_w / 2 - 1.0}] $l1 [expr {$row_w / 2 + 1.0}] $l2
 }
-foreach line {i_sgn q_sgn} where [list [expr {$ext1 - $slice_pitch + 3.0}] [expr {$ext2 + 3.0}]] {
+foreach line $shields {
+    lassign [dict get $line_y $line] l1 l2
+    rect metal7 0 $l1 $row_w $l2
+}
+foreach line {i_sgn q_sgn} where [list [expr {$ext1 - $slice_pitch + 4.6}] [expr {$ext2 + 4.6}]] {
     lassign [dict get $line_y $line] l1 l2
     rect metal5 0 $l1 $row_w $l2
     rect via4 $where $l1 [expr {$where + 1.0}] $l2
@@ -729,8 +757,7 @@ foreach yc [list $tm1_vdd $tm1_vss_t] {
     rect metal6 0 [expr {$yc - 1.05}] $row_w [expr {$yc + 1.05}]
 }
 # TopMetal2 strips this long keep 5 um apart (TM2.bR), from the LO lines too
-set lo_top [tcl::mathfunc::max {*}[lmap line $lines { lindex [dict get $line_y $line] 1 }]]
-set tm2_vdd [list [expr {$lo_top + 5.0}] [expr {$tm1_vss_t - 1.05 - 5.0}]]
+set tm2_vdd [list [expr {$lines_top + 5.0}] [expr {$tm1_vss_t - 1.05 - 5.0}]]
 set tm2_vss_t [list [expr {$tm1_vss_t - 1.05}] $row_h]
 foreach {net band} [list VDD $tm2_vdd VSS $tm2_vss_t] {
     lassign $band b1 b2

@@ -316,8 +316,15 @@ def split_row(extracted_lines, schematic_lines, defaults=None):
     instance for every slice of its cell. The merge joins a cell's fingers and slices that
     share all nodes and sizes, so each such device's m must divide by the cell's slice count."""
     counts, owners, shared = row_cells(schematic_lines, defaults)
+    # the extraction names a net after the schematic unless the match cannot tell two
+    # instances' nets apart; such nets keep Magic's net_X_Y name, and may stand only where
+    # every instance left without named nets of its own has a single slice
+    lines = logical_lines(extracted_lines)
+    named = {token for line in lines for token in line.split()}
+    unnamed = {name for name in counts
+               if name not in owners.values() and not any(t.startswith(f"{name}_") for t in named)}
     out, inside = [], False
-    for line in logical_lines(extracted_lines):
+    for line in lines:
         stripped = line.strip()
         keyword = stripped.split()[0].lower() if stripped else ""
         if not stripped or stripped.startswith("*"):
@@ -343,6 +350,13 @@ def split_row(extracted_lines, schematic_lines, defaults=None):
             raise SliceError(f"line not understood: {stripped}")
         element = Element(line)
         nodes = element.positional[:-1]
+        anonymous = [node for node in nodes if re.fullmatch(r"net_[\d_]+", node)]
+        if anonymous:
+            if not unnamed or any(counts[name] != 1 for name in unnamed):
+                raise SliceError(f"net {anonymous[0]} has no name from the schematic, and the "
+                                 f"instances it may belong to have more than one slice: {stripped}")
+            out.append(line)
+            continue
         cells = {owner_of(node, counts, owners, shared) for node in nodes}
         cells.discard(None)
         if not cells:

@@ -115,6 +115,25 @@ def test_row_device_on_shared_nets_splits_over_the_instances_that_hold_them():
                          schematic)
 
 
+def test_row_device_on_unnamed_nets_stays_whole_in_a_single_slice_instance():
+    schematic = [".subckt pair lo y VDD VSS",
+                 "xone lo y VDD VSS sel S=1",
+                 "xtwo lo y VDD VSS sel S=1",
+                 "xbig lo y VDD VSS sel S=2",
+                 ".ends"]
+    merged = [".subckt pair lo y VDD VSS",
+              "X0 net_226_6_37_5 lo VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=2",
+              "X1 y xbig_mb VSS VSS sg13_lv_nmos w=1u l=0.13u m=4",
+              ".ends"]
+    # xone and xtwo cannot be told apart, so their inner nets keep Magic's names
+    devices = by_device(slices.split_row(merged, schematic))
+    assert len(devices["X0"]) == 1 and devices["X0"][0].params["m"] == "2"
+    assert len(devices["X1"]) == 2
+    wide = [line.replace("xtwo lo y VDD VSS sel S=1", "xtwo lo y VDD VSS sel S=2") for line in schematic]
+    with pytest.raises(slices.SliceError, match="no name from the schematic"):
+        slices.split_row(merged, wide)
+
+
 # what must fail
 
 @pytest.mark.parametrize("old, new, message", [

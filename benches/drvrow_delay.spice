@@ -1,7 +1,5 @@
 dubscpa drvrow_delay: LO pin to driver output of every cell, both edges, both phases of each selector
 .include lo_sources.spice
-.include ../spice/swrow.spice
-.include ../spice/carray.spice
 .options method=gear
 .csparam tstop={10.2*period}
 

@@ -220,17 +220,35 @@ carray   415 um x 130 um     62 cap_cmim units of 9.8 um in common centroid, 46 
                              and every bottom-plate route down to swrow's pins
 swrow    467 um x 42.4 um    62 switch slices, TopMetal rails fed from both ends, a tap
                              stack in each slice
+drvrow   467 um x 50.2 um    62 selector and driver slices under swrow's, and one more
+                             under each of bi1 and bq1, the LO lines and the sign lines
+core     467 um x 222 um     the three blocks stacked, 0.104 mm2
 =======  ==================  ==========================================================
 
-carray sits on swrow's north edge, and each bp_k pin of one lies on the other's (same x, Metal3).
-The switch row runs west to east u0, u2, u4, bi4, bi2, bi1, bq1, bq2, bq4, u5, u3 and u1, with
-the binary cells under carray's middle columns.
+From south to north the core is drvrow, swrow and carray. Each driver slice's output meets its
+switch slice's gate bus on a stub at the shared edge, and each bp_k pin of swrow lies on
+carray's (same x, Metal3), so every net from the four LO pins to the top plate is drawn. The
+rows run west to east u0, u2, u4, bi4, bi2, bi1, bq1, bq2, bq4, u5, u3 and u1, with the binary
+cells under carray's middle columns. The logic is placed and routed by the flow on its own,
+south of drvrow, and its routes to drvrow's en and sign pins are estimated (20 fF an enable,
+8 fF a sign).
 
-Both pass the kit's KLayout DRC and signoff's LVS (``signoff run signoff/carray.toml`` and
-``signoff run signoff/swrow.toml``). carray holds each cell's capacitance to within 0.18% of its
-weight at three corners and 0.29% over ten mismatch seeds; swrow holds its pull-up and pull-down
-within 12% at tt, ss_cold and ff_cold. The gate routes from the drivers are not drawn yet
-(the drivers are schematics) and carry an estimate of 2/S ohm and 1 fF a slice.
+================  =========  ======================================================
+drvrow pin        Layer      Place
+================  =========  ======================================================
+lo0 to lo270      TopMetal2  middle of the row, on each LO line
+en_0 to en_11     Metal4     south edge, at the middle slice of each cell
+i_sgn, q_sgn      Metal4     south edge, 216.2 and 253.9 um from the west end
+out_0 to out_11   Metal2     north edge, on swrow's gate stubs
+VDD, VSS          TopMetal2  both ends of the row (VDD is VDD_DRV)
+================  =========  ======================================================
+
+All three pass the kit's KLayout DRC and signoff's LVS (``signoff run`` on signoff/carray.toml,
+swrow.toml and drvrow.toml). carray holds each cell's capacitance to within 0.18% of its weight
+at three corners and 0.29% over ten mismatch seeds; swrow holds its pull-up and pull-down
+within 12% at tt, ss_cold and ff_cold. In drvrow the ten cells other than bi1 and bq1 agree in
+their delay from the LO pin to the driver output within 0.9 ps on each LO line; bi1 and bq1,
+whose stacked second slice joins on a column, are 2 to 6 ps off (design notes, Driver row).
 
 .. figure:: carray.png
 
@@ -242,3 +260,9 @@ within 12% at tt, ss_cold and ff_cold. The gate routes from the drivers are not 
 
    The west end of swrow, rails left out: u0's eight slices, each an NMOS and a PMOS below its
    two 1 um rsil.
+
+.. figure:: drvrow.png
+
+   drvrow from bi2 to bq2, TopMetal left out: the slices of band M under swrow's edge (north),
+   the second slices of bi1 and bq1 stacked under their own, and the Metal4 columns down to the
+   LO and sign lines of band L.

@@ -707,6 +707,39 @@ Ledger deck's operating point at tt
    point at tt with KLU (timestep too small), where the same deck at ss_hot ran. It ran with
    ngspice's Sparse solver, which the ledger at both corners then used.
 
+Failures of the driver row
+--------------------------
+
+Selector slice as a grid
+   The first selector slice ran eight full-height Metal2 gate lines through seven device rows
+   under fourteen Metal3 straps, some 0.21 um apart, with its output stage at the south edge.
+   Its switching nets carried 53 fF of wiring a slice (sel 11.9, mb 10.3 fF). At ss_hot mb fell
+   0.8 V in 250 ps and sel reached 0.47 V, so no switch toggled (full-code output -107 dBm). The
+   slice was redrawn in rows, with the output stage at the north edge next to the driver and
+   the straps of switching nets 0.9 um apart: sel 2.5 fF and mb 6.1 fF in a row of three
+   slices.
+
+Ties that wrote nBuLay
+   Magic's ntap and ptap types wrote nBuLay over the whole n-well in the GDS, and the deck then
+   asked 1 um from every NMOS to the well (NBL.e). The ties are plain nsd and psd implants now.
+   swrow still uses ntap and ptap, which its layout tolerates.
+
+VSS stack on the selector's straps
+   The first row put a VSS stack on the selector's south rail, whose Metal3 straps (sel, enb)
+   run over it. The rail now reaches into band L for its stack and climbs on Metal4 to the
+   driver's VSS stack.
+
+Unequal LO lines
+   With the four LO lines side by side and the sign lines next to lo180 and lo90, those two
+   carried 500 fF against 370 fF for lo0 and lo270, which moved the I and Q cells' delays by
+   about 5 ps at tt and 11 ps at ss_cold, and the sign column beside the lo_n tap loaded lo_n
+   by 4.8 fF a slice more. VSS lines outside each quiet pair, the sign lines under the middle
+   of the pairs and the LO taps side by side clear of other columns made the lines equal
+   within 6%.
+
+bi1 and bq1 late
+   Their stacked slices joined at every inner net made them 40 to 80 ps late (Driver row).
+
 Failures in the model round
 ---------------------------
 
@@ -834,6 +867,58 @@ swrow
    resistors that no tap reached: they floated, coupled to every plate below them and slowed the
    transient, and are no longer drawn.
 
+drvrow
+   ``layout/drvrow.tcl`` draws the twelve selectors and drivers as one row under swrow, on the
+   same 7.54 um slice pitch and in the same cell order, 467.5 um by 50.2 um. Each slice is a
+   selector slice (13.06 um) under a driver slice (9.65 um), and each driver slice's last stage
+   leaves its north edge on a Metal2 stub at 5.6 um into the slice, which swrow takes on a stub
+   of its own down to its gate bus, so no gate route is left between the blocks. The slices of
+   a cell share every inner node on full-width Metal3 straps that stop at the cell's edges, so
+   the row is the ``m={S}`` netlist of spice/drvrow.spice that LVS compares.
+
+   The row has two bands. Band M, at the north edge, holds every cell's slices. Band L, south of
+   it, carries the lines: VSS, lo0, lo180, VSS, lo90, lo270 and VSS on TopMetal2, 2 um wide with
+   2 um gaps, and i_sgn and q_sgn on Metal5 under the middle of the gap of each LO pair. lo0 and
+   lo180 never switch together, nor lo90 and lo270, so each LO line has one quiet LO neighbour
+   and one VSS neighbour, and the four lines carry alike (389, 411, 414 and 390 fF extracted,
+   lo0, lo180, lo90 and lo270). The pins of the LO lines sit in the middle of the row: the
+   drawn geometry gives an Elmore spread between the nearest and farthest tap of 0.009 ps a fF
+   of tap load fed there, against 0.041 ps fed at one end. Each slice takes lo_p and lo_n on
+   two Metal4 columns side by side that reach down to the lowest LO line, so that every tap of
+   every line is alike, and its sign on a column of its own; en comes up one column a cell from
+   a Metal4 pin on the south edge, which faces the logic.
+
+   bi1 and bq1 each have their second slice stacked under their own slice, at the north edge of
+   band L, and the two slices join at the first stage's output on one Metal4 column (below).
+   VDD reaches every slice from a TopMetal1 strip under a TopMetal2 strip over the selector's
+   top rail; VSS from a TopMetal1 strip and TopMetal2 strip at the north edge, over the driver's
+   VSS rail, and the selector's south rail, which its straps cover on Metal3, climbs to that
+   stack on a Metal4 column of its own. Both supplies have pins at both ends of the row. The
+   well and substrate ties are plain nsd and psd implants: Magic's ntap and ptap write nBuLay
+   over the whole well in the GDS, which then asks 1 um from every NMOS.
+
+   The selector slice has its output stage at the north edge, next to the driver, and its
+   AOI22 in rows facing each other across mb. Its switching nets carry, per slice of u0 in the
+   row's extraction: sel 4.6 fF (the driver's input route included), mb 6.2, pa 3.4, pb 3.6,
+   na 2.4, nb 2.2. The driver's carry a 3.3, b 3.7 and its output 4.9 fF (Failures of the
+   driver row).
+
+   ``make build/extracted/drvrow_merged.spice`` extracts the row (3712 devices) and merges its
+   parallel fingers and slices into 344 devices. Parallel fingers whose drain and source
+   areas differ now merge with the sums of their junction areas and perimeters, which enter
+   the model linearly, so swrow's merged netlist has 48 devices in place of 96 too.
+
+Pins of drvrow
+   ============  =========  ============================================================
+   Pin           Layer      Place
+   ============  =========  ============================================================
+   lo0 to lo270  TopMetal2  middle of the row (x 233.74 um), on each LO line
+   en_k          Metal4     south edge, at each cell's middle slice
+   i_sgn, q_sgn  Metal4     south edge, x 216.2 and 253.9 um
+   out_k         Metal2     north edge, each slice at 5.6 um into it (swrow's stubs)
+   VDD, VSS      TopMetal2  both ends of the row
+   ============  =========  ============================================================
+
 Current density
    At the ff_cold full-code current (19.7 mA average, 150 mA peak for the row) against the
    SG13G2 Process Specification's limits, section Maximum Current Densities, halved for 125 C,
@@ -844,6 +929,12 @@ Current density
    halved limit only at the peak of each edge. Each 1 um rsil head has three contacts. A unit
    carries 0.32 mA on average and 2.4 mA at the peak, so a contact carries 0.106 mA on average,
    71% of the halved limit, and 0.81 mA at the peak of an edge.
+
+   The selectors and drivers draw 13.3 mA on average and 65.4 mA at the peak from VDD_DRV at
+   ff_cold full code (fullcode at ff_cold, i(vdrv)). With each end of drvrow feeding half of
+   it, TopMetal1 carries 0.32 and TopMetal2 0.52 mA/um on average (1.55 and 2.54 at the peak)
+   against the halved 7.5 and 8.0 mA/um, and a slice's Via1 to Via4 cuts 0.027 mA each on
+   average (0.132 at the peak) against the halved 0.2 mA (``layout/drvrow.tcl`` prints these).
 
 Wiring resistance
 -----------------
@@ -888,6 +979,15 @@ first drawing's extraction, above the drawn figures in the table) and 2/S ohm fo
 from the driver, which is not drawn yet and also carries an estimated 1 fF a slice. carray sets
 each route's R times S from its load (Drawn core).
 
+With drvrow drawn, a slice's gate is fed from its own driver slice, so the gate resistance in
+pa_core is swrow's stub, gate bus and feeds from each slice's stub (2.73, 3.08 and 3.20 ohm
+times S for S = 8, 4 and 2 or 1 at typical, from swrow's drawn geometry) plus the driver's
+output route up to the shared edge (0.73 ohm a slice, the mean of its pull-up and pull-down
+paths). Each LO line is lumped in pa_core as one resistance, half the line from its pin to the
+far end plus a tap over the line's 32 taps, so that the mean tap sees the line's delay: 1.57,
+2.60 and 0.99 ohm at the typical, high and low corners. drvrow's rails are lumped the same way
+as swrow's: VDD 0.0332 and VSS 0.127 ohm at typical.
+
 Extraction in the whole circuit
 -------------------------------
 
@@ -910,6 +1010,63 @@ The drawn core costs efficiency. At tt, fullcode gave 15.4% on the schematic of 
 mostly to VDD between the generator's source and drain stripes, 0.76 pF on dn, 0.65 pF on the
 gates, 0.31 pF on the outputs), where the schematic had estimated 0.25 pF for all of them. The
 redrawn carray and swrow bring the extracted core back by about 1.5 mW at tt.
+
+Driver row
+----------
+
+The drawn driver row replaced the selectors' and drivers' schematics and their estimated wire
+loads (0.5 fF a slice on sel, a and b, 2 fF on the output, 1 fF and 2/S ohm for the gate route,
+40 fF on each LO line). Full code on the drawn row at the four corners (``signoff sim
+signoff/dubscpa.toml fullcode``, commit ac00aa6) against the CI run of commit 33fba00 with
+those estimates:
+
+==========  ================  ================  ================  ================
+Corner      Pout, dBm         Efficiency, %     Supply, mW        Pulse, %
+            (before, drawn)   (before, drawn)   (before, drawn)   (before, drawn)
+==========  ================  ================  ================  ================
+tt          7.40, 7.51        15.1, 15.03       36.4, 37.5        40.4, 41.8
+ss_hot      5.44, 5.49        12.44, 12.30      28.1, 28.8        48.8, 49.3
+ss_cold     6.41, 6.47        15.2, 15.06       28.8, 29.5        44.2, 45.1
+ff_cold     8.37, 8.48        15.6, 15.54       43.9, 45.3        35.1, 35.8
+==========  ================  ================  ================  ================
+
+The row's wiring costs 0.6 mW of driver supply at ss_hot (11.30 against 10.7 mW) and 0.14
+point of efficiency there; output power rises a little, because the gate routes, now drawn,
+are lower than their estimate (3.5 ohm times S for a unary cell against 6.3). With the match
+at 8.0 ohm the efficiency at ss_hot is 12.08% (12.25% before) and at 7.5 ohm 11.85% (12.01%),
+from scratch copies of the harness. AM-PM is 0.68 degree at tt and 2.10 at ss_cold (0.72 and
+2.36 before), and the worst vector error of the function codes 2.71% at tt and 7.00% at
+ss_cold (2.50% and 6.13%), the last on commit a22f845, whose selectors and drivers are those
+of the row now.
+
+bi1 and bq1
+   Their second slice lies under the first, so any join between the two runs 22.7 um, the
+   slice's height, and every join loads its node with its column. The driver's first-stage
+   output is the most sensitive node of the row: the stretch charges it through the weak
+   0.5/0.33 um PMOS, and its delay moves about 10 ps a fF. The attempts, by the delay from
+   the LO pin to the driver output at tt (drvrow_delay, bi1 and bq1 against the ten other cells,
+   which agree within 0.9 ps):
+
+   ==  ================================================================  ===================
+   #   Join                                                              bi1, bq1 late, ps
+   ==  ================================================================  ===================
+   1   every inner net of the selector, sel and a (the netlist of        40 to 80
+       the previous round)
+   2   sel and a, on columns side by side                                17 rise, 35 fall
+   3   a alone                                                           5 rise, 24 to 28 fall
+   4   a alone, first stage wider by the column's load: p1 0.58 um,      2 to 3 rise,
+       n1 1.2 um (0.56 and 1.16 left the fall 5 to 9 ps late, 0.6 and     -3 to +6 fall
+       1.2 put it 3 to 9 ps early)
+   5   as 4, with a VDD column of its own for the stacked slice and      30 fall
+       the VSS column through the island (reverted: it sits beside a)
+   6   sel alone, first stages apart                                     11 rise, 4 to 8 fall
+   ==  ================================================================  ===================
+
+   The row keeps attempt 4. Its delay row (at most 1 ps between the cells of one LO line, both
+   edges and both signs) reads 6.2 ps at tt, 4.8 at ss_cold and 3.9 at ff_cold (``signoff run
+   signoff/drvrow.toml``, with the drawn swrow and carray as its load), and stays in
+   signoff/pending: the residue changes sign with the selector's path and the edge, so no
+   single width removes it, and a fF of the column moves it 10 ps.
 
 Mismatch
 --------

@@ -311,9 +311,10 @@ fix below was then run as the last column says; the figures are in the design no
      - The row is reordered with the binary cells in the middle, carray is centred over it and
        draws every route down to swrow's pins, which it abuts. Each route's R times S and load
        are set for equal delay at the typical and high interconnect corners (within 0.30 and
-       0.23 ps). The gate routes, not drawn until the drivers are, carry 2/S ohm and 1 fF a
-       slice.
-     - ampm at every corner on the drawn routes; carray's weight rows.
+       0.23 ps). The drivers are drawn now as drvrow: each driver slice meets its switch slice's
+       gate bus on a stub at the shared edge, so the gate routes are drawn and extracted, their
+       resistance from the drawn geometry (3.5 ohm times S for a unary cell).
+     - ampm at every corner on the drawn routes; carray's weight rows; drvrow's LVS.
    * - D3
      - Every Rparasitic was typical at every corner, while the kit's high-resistance
        interconnect gives about 1.6 times the route resistance.
@@ -496,5 +497,9 @@ plan, the design notes, pa_core and the leaf schematics; nothing was simulated.
      - Every m={S} and merged device is expanded into S instances on the same nodes, so a
        cell's inner nodes stay joined. signoff's LVS of the split row against swrow's schematic
        matches, and the nominal figures of the two netlists agree to within the solver's
-       tolerance.
-     - tests/test_slices.py; the nominal comparison in the design notes.
+       tolerance. drvrow joins every inner node of a cell's slices on straps. bi1's and bq1's
+       extra slices are stacked under their own cell, with selectors of their own, and join it
+       at the first stage's output: joined at every inner net through the stack they ran 40 to
+       80 ps late, and as drawn they are still 2 to 6 ps off (drvrow's delay row, pending).
+     - tests/test_slices.py; the nominal comparison in the design notes; drvrow's LVS and its
+       delay row.

@@ -13,7 +13,7 @@ source impedance does not move with code.
         |
    code_logic (14 flip-flops): en for each cell, one sign for each axis
         |
- lo0 lo90 lo180 lo270 --> psel x12 --> drv x12 --> crsw x12 (swrow) --> carray (62 units) --> top
+ lo0 lo90 lo180 lo270 --> psel x12 --> drv x12 (drvrow) --> crsw x12 (swrow) --> carray (62 units) --> top
                                                                                   |
                                    off chip: 6.063 nH (Q = 15) -- 9.267 pF to ground -- 50 ohm
 ```
@@ -86,9 +86,9 @@ make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
 Both build what they need first: the leaf-cell netlists from xschem, the code logic through
-Yosys onto the kit's standard cells (simulated at transistor level), the drawn core (carray and
-swrow) from its Magic scripts, swrow's extraction with parallel devices merged, and the
-testbenches' code sources. Three targets run outside CI and their results are recorded in the
+Yosys onto the kit's standard cells (simulated at transistor level), the drawn core (carray,
+swrow and drvrow) from its Magic scripts, swrow's and drvrow's extractions with parallel
+devices merged, and the testbenches' code sources. Three targets run outside CI and their results are recorded in the
 design notes. `make crossings` runs switch_dc, fullcode and function at the corners beyond the
 locked ones (transistors against passives, fast and hot at low supply). `make mismatch` runs the
 mismatch runs of record, ten fixed seeds each of ampm at ss_cold and of fullcode and the model
@@ -105,12 +105,12 @@ redraws the datasheet figures from a sign-off run. `.ci/run` installs what CI ne
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells psel, drv, crsw |
-| layout/ | Magic scripts of the drawn core, carray and swrow, and the floorplan that they share |
-| spice/ | swrow, carray, pa_core |
+| layout/ | Magic scripts of the drawn core, carray, swrow and drvrow, and the floorplan that they share |
+| spice/ | drvrow, swrow, carray, pa_core |
 | rtl/ | code_logic |
 | flow/ | synthesis, netlisting, the OpenROAD flow script, the extraction merge, layout figures and the crossings configuration |
 | benches/ | ngspice testbenches, their measurement scripts, the model's benches and the logic bench |
 | dubscpa/ | waveform measurement, testbench code sources, the model and the slice expansion of the mismatch netlist (Python) |
 | tests/ | pytest cases, planted faults |
-| signoff/ | sign-off configurations (the whole circuit, carray, swrow), locked limits, open items |
+| signoff/ | sign-off configurations (the whole circuit, carray, swrow, drvrow), locked limits, open items |
 | doc/ | datasheet, design review, design notes, figures |

@@ -17,7 +17,9 @@ vss vss 0 0
 
 * forcing: gates at state times vdd, outputs at x times vdd, and the selectors' outputs high
 * for the drivers' pull-down sweep. The selector outputs are inner nets of the driver row, which
-* ngspice lets a top-level element reach by their flattened names (xdrvrow.sel_k).
+* ngspice lets a top-level element reach by their flattened names (xdrvrow.sel_k). bi1's and
+* bq1's two slices are alike to the extraction, which leaves their selector outputs unnamed, so
+* their first stage's joined output is held low instead, which is what a high selector gives.
 vselected selected 0 {vdd}
 vstate state 0 0 ac 0
 egate gate 0 state 0 {vdd}
@@ -72,7 +74,7 @@ vsense_7 sense_7 force_7 0
 eforce_7 force_7 0 x 0 {vdd}
 rgate_8 g_8 gsense_8 1e12
 vgsense_8 gsense_8 gate 0
-rsel_8 xdrvrow.sel_8 selected 1e12
+rsel_8 xdrvrow.a_8 0 1e12
 rforce_8 bs_8 sense_8 1e12
 vsense_8 sense_8 force_8 0
 eforce_8 force_8 0 x 0 {vdd}
@@ -90,7 +92,7 @@ vsense_10 sense_10 force_10 0
 eforce_10 force_10 0 x 0 {vdd}
 rgate_11 g_11 gsense_11 1e12
 vgsense_11 gsense_11 gate 0
-rsel_11 xdrvrow.sel_11 selected 1e12
+rsel_11 xdrvrow.a_11 0 1e12
 rforce_11 bs_11 sense_11 1e12
 vsense_11 sense_11 force_11 0
 eforce_11 force_11 0 x 0 {vdd}

@@ -6,9 +6,10 @@ transmitter on IHP SG13G2. A code (I, Q), each a sign and a magnitude from 0 to 
 phasor I + jQ of the output against LO0. Full code is I = Q = 31.
 
 Every figure on this sheet is labelled by its source. *Extracted* means the whole circuit in
-ngspice with carray and swrow simulated from their drawn layouts (extracted with capacitance
-only, their wiring resistance computed from the drawn geometry) and the selectors, drivers and
-logic as transistor-level schematics with estimated wire loads. *Schematic* means the leaf-cell
+ngspice with carray, swrow and drvrow (the selectors and drivers) simulated from their drawn
+layouts (extracted with capacitance only, their wiring resistance computed from the drawn
+geometry) and the logic as transistor-level schematics of the kit's standard cells, its routes
+to drvrow estimated. *Schematic* means the leaf-cell
 schematics alone. *Model* means the Python model of the switched array (Model, below), built at
 each corner from simulations of the extracted blocks. *Logic* figures come from the RTL, its
 gate netlist or its routed layout.

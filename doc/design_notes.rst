@@ -740,6 +740,16 @@ Unequal LO lines
 bi1 and bq1 late
    Their stacked slices joined at every inner net made them 40 to 80 ps late (Driver row).
 
+Slow sign lines
+   Each drawn sign line carries about 0.3 pF (its Metal5 line, 32 taps and the selectors' sign
+   inputs), against about 50 fF of gate in the schematic row, and the logic's flip-flop drives
+   it directly: at ss_hot i_sgn takes about 3 ns to rise after the clock edge. The model's
+   drive transient, which measured the fifth LO period, then saw the negative cells stop
+   between phases (model at ss_hot: a cell's output does not switch; model_inl at tt: 1.66 LSB
+   in sample 5). The drive is measured in the seventh period now. In use, a change of sign puts
+   a cell on the old phase for up to three periods after the clock edge, so the lines need a
+   buffer, which is listed in signoff/pending (sign_drive).
+
 Failures in the model round
 ---------------------------
 
@@ -976,8 +986,8 @@ but it counts every contact array as one cut and the rsil's own head contacts, w
 model already carries, so it is an upper bound and was not used. The gate resistance is
 swrow's gate bus (4.33, 3.87, 3.10 and 2.71 ohm times S at typical for S = 8, 4, 2, 1, from the
 first drawing's extraction, above the drawn figures in the table) and 2/S ohm for the route
-from the driver, which is not drawn yet and also carries an estimated 1 fF a slice. carray sets
-each route's R times S from its load (Drawn core).
+from the driver, which was not drawn then and also carried an estimated 1 fF a slice. carray
+sets each route's R times S from its load (Drawn core).
 
 With drvrow drawn, a slice's gate is fed from its own driver slice, so the gate resistance in
 pa_core is swrow's stub, gate bus and feeds from each slice's stub (2.73, 3.08 and 3.20 ohm
@@ -1156,18 +1166,21 @@ The expansion reads every cell, size and count from the netlists, in three steps
   the layout joins them. Lines whose m does not scale with S, such as the wire loads, stay as
   they are.
 - Every bench deck is flattened with its includes (harness, pa_core, code file), and every
-  instance of such a cell points at the variant of its own S. A cell built of sliced cells that
-  is not drawn would point at the variants in the same way.
-- swrow's merged extraction has each merged device split into one instance for every slice of
-  its cell, with m divided by S. The cell comes from the device's nets, either an inner net that
-  Magic names after the instance (xsw_u1_dp) or a pin that only one cell of spice/swrow.spice
-  uses (in_1, bp_1), and S from that instance.
+  instance of such a cell points at the variant of its own S.
+- swrow's and drvrow's merged extractions have each merged device split into one instance for
+  every slice of its cell, with m divided by S. The cell comes from the device's nets, either an
+  inner net that Magic names after the instance (xsw_u1_dp) or a pin that only one cell of the
+  row's schematic uses (in_1, bp_1), and S from that instance. A device on shared nets alone,
+  such as bi1's first stage that its two drivers share, is split over every instance that holds
+  all of its nets. bi1's and bq1's two selectors are alike to the extraction, which leaves their
+  nets with Magic's own names; their devices stay whole, which is right only because each of
+  those selectors has one slice, and the expansion fails otherwise.
 
 The merge of swrow's extraction joins a cell's fingers and slices alike, so the split assumes
 that a cell's slices are drawn the same and fails unless every merged device's m divides by its
-cell's S. On the present row every one does. The two end fingers of a slice keep their own
-instances there, since their junction areas differ, so a slice draws three times for each
-transistor. The expansion also fails on a net that belongs to no cell of the row's schematic, a
+cell's S. On the present rows every one does. The merge now joins fingers whose junction areas
+differ too, with those areas summed, so a slice's transistor is one instance in the split
+netlist, whose m counts its fingers. The expansion also fails on a net that belongs to no cell of the row's schematic, a
 device between two cells, an m that is no whole multiple of S, an instance whose S is not a
 number and any line that it cannot read (tests/test_slices.py). The split row is swrow's
 extracted netlist in the netlist of record, and signoff's comparison of it with spice/swrow.spice
@@ -1267,24 +1280,25 @@ Crossings
 
 ``make crossings`` runs switch_dc, fullcode and function at the crossings that the
 specification's ranges allow beyond the four locked corners, with the interconnect corner that
-follows the passives, outside CI. It was run on the design of this round (2:1 selector, small
-cells' second slice, 10 ps step, match at 8.5 ohm) with ``signoff sim -j 2 flow/crossings.toml
-switch_dc fullcode function --corner ss_bcs_cold,ff_wcs_cold,ff_low_hot`` (11 minutes on two
-cores, 18 CPU minutes). Every figure holds its row, the pulse stays inside its 55% bound and the
-delay spread inside its 2 ps budget. The switch's ratio at the ss MOS, best-case rsil crossing
-is 1.54 for crsw alone, within the 1.6 row; the unit resistance that a shorter rsil would buy
-(attempts 11 and 12 of the margin round) would take it past 1.6.
+follows the passives, outside CI. It was run on the drawn driver row (commit ac00aa6) with
+``signoff sim -j 3 flow/crossings.toml switch_dc fullcode function --corner
+ss_bcs_cold,ff_wcs_cold,ff_low_hot`` (11.2 minutes on three cores). Every figure holds its row
+and the pulse stays inside its 55% bound. The delay spread between cells, 2.37 ps at the ss MOS,
+best-case rsil crossing, is past its 2 ps budget, as it is at ss_cold (2.30 ps), where the row
+before the driver row was drawn had 0.49 and 0.35 ps: bi1 and bq1 set it (Driver row). The
+switch's ratio at that crossing is 1.54 for crsw alone, within the 1.6 row; the unit resistance
+that a shorter rsil would buy (attempts 11 and 12 of the margin round) would take it past 1.6.
 
 ==============================  ======  =======  =====  ==========  ======  =======  =========
 Corner                          g       r diff,  Pout,  Efficiency  Pulse,  Delay    Vector
                                 ratio   %        dBm                %       spread,  error, %
                                                                             ps
 ==============================  ======  =======  =====  ==========  ======  =======  =========
-ss MOS, bcs passives, 1.08 V,   1.54    10.3     6.71   16.2%       44.3    0.49     6.17
+ss MOS, bcs passives, 1.08 V,   1.54    10.3     6.77   16.0%       45.4    2.37     6.95
 -40 C
-ff MOS, wcs passives, 1.32 V,   1.06    9.2      8.01   14.1%       35.0    0.14     1.49
+ff MOS, wcs passives, 1.32 V,   1.06    9.2      8.09   14.0%       35.5    1.16     1.99
 -40 C
-ff MOS, bcs passives, 1.08 V,   1.09    11.2     6.20   13.9%       42.5    0.30     1.92
+ff MOS, bcs passives, 1.08 V,   1.09    11.2     6.26   13.7%       43.4    1.76     2.19
 125 C
 ==============================  ======  =======  =====  ==========  ======  =======  =========
 

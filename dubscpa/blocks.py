@@ -83,10 +83,11 @@ SWEEP_GATE = (0.0, 1.0, 0.05)
 CAP_GATE = (0.0, 0.5, 1.0)
 CAP_OUTPUT = (0.0, 0.5, 1.0)
 
-# the drive transient's clock edge registers full code at 2 LO periods; at ss_cold the
-# negative I cells' first whole pulse ends in the fifth period
-DRIVE_WINDOW = (4, 5)
-DRIVE_STOP = 5.1
+# the drive transient's clock edge registers full code at 2 LO periods. The logic's sign output
+# charges the drawn row's sign line (about 0.3 pF) in about 3 ns at ss_hot, so the drive is
+# measured in the seventh period, where every cell runs on its new phase
+DRIVE_WINDOW = (6, 7)
+DRIVE_STOP = 7.1
 
 # the transients' largest step, the transistor benches' own. Against 5 ps a full-code run at
 # ss_cold read 0.072 dB low and 1.4 to 1.9 degrees early at 20 ps and 0.008 dB low and 0.4

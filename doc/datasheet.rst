@@ -68,7 +68,7 @@ Performance
 -----------
 
 Full code (I = Q = 31) unless stated, from ``signoff run signoff/dubscpa.toml`` in the CI run of
-commit 33fba00 on 2026-12-21. Corners: tt (1.2 V, 27 C, typical interconnect), ss_hot (1.08 V,
+commit e9b4384 on 2026-12-21. Corners: tt (1.2 V, 27 C, typical interconnect), ss_hot (1.08 V,
 125 C, worst-case passives, high-resistance interconnect), ss_cold (1.08 V, -40 C, worst-case
 passives, high-resistance interconnect), ff_cold (1.32 V, -40 C, best-case passives,
 low-resistance interconnect).
@@ -76,27 +76,28 @@ low-resistance interconnect).
 ===============================================  =========  ==============  ======  ======  =======  =======
 Parameter                                        Source     Limit           tt      ss_hot  ss_cold  ff_cold
 ===============================================  =========  ==============  ======  ======  =======  =======
-Output power into 50 ohm, dBm                    extracted  at least 5      7.40    5.44    6.41     8.37
-Efficiency, drivers and match included, %        extracted  at least 12     15.1    12.44   15.2     15.6
-Supply power, mW                                 extracted  at most 40, tt  36.4    28.1    28.8     43.9
-Switch supply (VDD_SW), mW                       extracted                  22.5    17.4    18.0     26.2
-Selectors and drivers (VDD_DRV), mW              extracted                  13.9    10.7    10.8     17.6
-Logic (VDD_DIG), mW                              extracted                  0.04    0.03    0.03     0.05
-AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       0.72    1.49    2.36     0.63
-Vector error of the function codes, %            extracted  at most 10      2.50    4.14    6.13     2.10
+Output power into 50 ohm, dBm                    extracted  at least 5      7.51    5.48    6.45     8.47
+Efficiency, drivers and match included, %        extracted  at least 12     15.0    12.27   15.0     15.5
+Supply power, mW                                 extracted  at most 40, tt  37.5    28.8    29.5     45.3
+Switch supply (VDD_SW), mW                       extracted                  22.7    17.4    18.0     26.6
+Selectors and drivers (VDD_DRV), mW              extracted                  14.8    11.3    11.4     18.7
+Logic (VDD_DIG), mW                              extracted                  0.07    0.10    0.10     0.05
+AM-PM, codes 3 to 31 on the diagonal, deg        extracted  at most 3       0.66    0.95    2.05     0.72
+Vector error of the function codes, %            extracted  at most 10      2.75    4.27    6.92     2.16
 Switch conductance ratio, DC (I/V)               schematic  at most 1.6     1.13    1.17    1.39     1.11
 Switch conductance ratio, incremental (dI/dV)    schematic                  1.51    1.69    3.23     1.38
-Bottom-plate pulse width, % of period            extracted                  40.4    48.8    44.2     35.1
-Delay spread between cell sizes, ps              extracted                  0.28    0.45    0.35     0.23
-Model against transistors, full-code power, dB   model      at most 0.5     0.033   0.043   0.015    0.011
-INL of the I axis, 10 mismatch samples, LSB      model      at most 0.5     0.053
-ACLR, 1 Msymbol/s QPSK, dB                       model                      53.5    53.3    53.6     53.5
-ACLR with the measured AM-AM and AM-PM, dB       model                      53.3    52.6    51.0     53.5
+Bottom-plate pulse width, % of period            extracted                  41.8    49.3    45.0     35.8
+Delay spread between cell sizes, ps              extracted                  1.59    2.15    2.29     1.38
+Model against transistors, full-code power, dB   model      at most 0.5     0.042   0.058   0.0003   0.019
+INL of the I axis, 10 mismatch samples, LSB      model      at most 0.5     0.076
+ACLR, 1 Msymbol/s QPSK, dB                       model                      53.2    52.9    53.1     53.2
+ACLR with the measured AM-AM and AM-PM, dB       model                      53.2    52.8    51.3     53.3
 ===============================================  =========  ==============  ======  ======  =======  =======
 
-With the match at 8.0 ohm (5.968 nH, 2.287 ohm, 9.686 pF) the efficiency at ss_hot is 12.25%
-and at 7.5 ohm (5.868 nH, 2.249 ohm, 10.155 pF) 12.01% (extracted, ``signoff sim`` on a copy of
-the harness, design notes, Match).
+With the match at 8.0 ohm (5.968 nH, 2.287 ohm, 9.686 pF) the efficiency at ss_hot is 12.08%
+and at 7.5 ohm (5.868 nH, 2.249 ohm, 10.155 pF) 11.85% (extracted, ``signoff sim`` on a copy of
+the harness, design notes, Driver row). The delay spread between cells is set by bi1 and bq1,
+whose stacked second slice joins the first on a column (design notes, Driver row).
 
 The switch ratio row reads DC conductance, current over voltage, as the specification's model
 sentence does; the incremental ratio is given beside it, and shows the transistors leaving

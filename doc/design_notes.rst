@@ -1275,6 +1275,25 @@ their devices separately. The m={S} netlist draws each cell's width and length t
 its AM-PM spreads four times as wide and two samples pass 3 degrees; its spread is that of the
 bench, not of the silicon, and it is kept only for nominal runs.
 
+On the drawn driver row (commit 68c14f7), ``make slices`` writes the same netlist with drvrow's
+merged extraction split slice by slice, and ``signoff sim -j 2 build/slices/dubscpa.toml
+fullcode --corner ss_hot --samples 10`` (11.8 min of wall time on two cores, sharing the
+machine with a CI run) gives:
+
+===============================================  =======  ==============  =======
+Figure                                           Nominal  Range           Sigma
+===============================================  =======  ==============  =======
+efficiency at ss_hot, %                          12.27    12.16 to 12.36  0.064
+output power at ss_hot, dBm                      5.48     5.43 to 5.52    0.029
+pulse width at ss_hot, %                         49.3     48.5 to 50.6    0.67
+supply of the selectors and drivers, mW          11.30    11.29 to 11.32  0.007
+===============================================  =======  ==============  =======
+
+Efficiency at ss_hot holds 12% in every sample at 8.5 ohm. The runs of record of AM-PM at
+ss_cold and of the model at ss_hot were not repeated on the drawn row: the model's run was
+stopped when its drive transient was found to measure the negative cells before the drawn
+sign lines settle (Failures of the driver row), and neither was run again in this round.
+
 Crossings
 ---------
 
@@ -1462,7 +1481,9 @@ ff_cold  0.01, 0.014    0.072     8.40, 8.37    -0.03, -0.04, -0.05;    1.36, 0.
 The model reads 0.014 to 0.037 dB from the transistors at full code, high at every corner but
 ss_cold, and within 0.06 LSB and 0.34 degree at the lower codes. On this round's design (2:1
 selector, 10 ps step) the CI run of commit 33fba00 gave 0.033, 0.043, 0.015 and 0.011 dB at tt,
-ss_hot, ss_cold and ff_cold, with the lower codes within 0.052 LSB and 0.63 degree. The bench costs 5.1 to 5.6 CPU
+ss_hot, ss_cold and ff_cold, with the lower codes within 0.052 LSB and 0.63 degree. On the drawn
+driver row the CI run of commit e9b4384 gave 0.042, 0.058, 0.0003 and 0.019 dB, and INL 0.039 to
+0.076 LSB over the ten samples. The bench costs 5.1 to 5.6 CPU
 minutes a corner on a shared machine. At tt the stepped transient takes 3.0 of them, the sweeps
 and AC runs 1.1, the two open-circuit transients 1.25 and the settled solve 6 s.
 
@@ -1557,3 +1578,12 @@ step and that model, took 868 s on 8 cores and 64 CPU minutes, every check passi
 selector has 22 devices a slice where the 4:1 gate had 56, which shortens every whole-circuit
 run; how much of the saving comes from it was not measured bench by bench. A 2-core machine
 would need about 35 minutes.
+
+The CI run on commit e9b4384, with the drawn driver row, took 1794 s on 8 cores and 109 CPU
+minutes, every configuration ending SIGNOFF PASS but drvrow's, which is OPEN on its delay row.
+drvrow's configuration adds DRC, LVS and extraction of three blocks and its delay bench (230 s
+at each of three corners side by side, on Magic's flat extraction of the row, 3712 devices).
+The whole-circuit benches simulate drvrow's merged extraction (344 devices, against 22 and 6
+unit devices with m for each of the 26 instances of the schematic); how much of the rise from
+64 CPU minutes comes from each was not measured bench by bench. It is above the 100 CPU minutes
+aimed at, and a 2-core machine would need about an hour.

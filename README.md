@@ -31,46 +31,53 @@ cell serves one axis only and its selector sees only that axis's two phases.
 
 ## Results
 
-Figures are from the extracted core: carray and swrow simulated from their drawn layouts
-(capacitance extracted, wiring resistance computed from the drawn geometry at each corner's
-interconnect corner, the bottom-plate routes drawn), with the selectors, drivers and logic as
-transistor-level schematics, and the match presenting 8.5 ohm. The switch ratio is crsw's
-schematic, where the specification sets that row, and the last four rows come from the model,
-built at each corner from one simulation session of the extracted circuit. The run is `signoff
-run signoff/dubscpa.toml` in the CI run of commit 33fba00 on 2026-12-21 (fresh clone, empty
-HOME, SIGNOFF PASS for all three configurations, project items in `signoff/pending`); signoff's
-report calls these rows "on the schematic" because the selectors and drivers are not drawn.
+Figures are from the extracted core: carray, swrow and drvrow (the selectors and drivers)
+simulated from their drawn layouts (capacitance extracted, wiring resistance computed from the
+drawn geometry at each corner's interconnect corner, every net from the LO pins to the top plate
+drawn), with the logic as transistor-level schematics of the kit's standard cells, its routes to
+drvrow estimated, and the match presenting 8.5 ohm. The switch ratio is crsw's schematic, where
+the specification sets that row, and the last four rows come from the model, built at each corner
+from one simulation session of the extracted circuit. The run is `signoff run
+signoff/dubscpa.toml` in the CI run of commit e9b4384 on 2026-12-21 (fresh clone, empty HOME;
+carray, swrow and dubscpa end SIGNOFF PASS, drvrow SIGNOFF OPEN on its own delay row, and the
+project items are in `signoff/pending`); signoff's report calls the rows "on the schematic"
+because the logic's standard cells have no layout here.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Switch conductance ratio, 10% to 90% swing (schematic) | at most 1.6 | 1.13 | 1.17 | 1.39 | 1.11 |
-| Full-code output power into 50 ohm, dBm | at least 5 | 7.40 | 5.44 | 6.41 | 8.37 |
-| Full-code efficiency, drivers and match included | at least 12% | 15.1% | 12.44% | 15.2% | 15.6% |
-| Full-code supply power, mW | at most 40 at tt | 36.4 | 28.1 | 28.8 | 43.9 |
-| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 (1 at tt, stretch) | 0.72 | 1.49 | 2.36 | 0.63 |
-| Worst vector error of the function codes | at most 10% | 2.50% | 4.14% | 6.13% | 2.10% |
-| Bottom-plate pulse width (budget) | at least 46% at ss_hot, at most 43% at tt, 55% anywhere | 40.4% | 48.8% | 44.2% | 35.1% |
-| Delay spread between cell sizes, ps (budget) | 2 | 0.28 | 0.45 | 0.35 | 0.23 |
-| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.033 | 0.043 | 0.015 | 0.011 |
-| INL of the I axis, 10 mismatch samples, LSB (model) | at most 0.5 | 0.053 | | | |
-| ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.5 | 53.3 | 53.6 | 53.5 |
-| ACLR with the transistors' AM-AM and AM-PM, dB (model, printed) | | 53.3 | 52.6 | 51.0 | 53.5 |
+| Full-code output power into 50 ohm, dBm | at least 5 | 7.51 | 5.48 | 6.45 | 8.47 |
+| Full-code efficiency, drivers and match included | at least 12% | 15.0% | 12.27% | 15.0% | 15.5% |
+| Full-code supply power, mW | at most 40 at tt | 37.5 | 28.8 | 29.5 | 45.3 |
+| AM-PM over diagonal codes 3, 8, 16, 31, degrees | at most 3 (1 at tt, stretch) | 0.66 | 0.95 | 2.05 | 0.72 |
+| Worst vector error of the function codes | at most 10% | 2.75% | 4.27% | 6.92% | 2.16% |
+| Bottom-plate pulse width (budget) | at least 46% at ss_hot, at most 43% at tt, 55% anywhere | 41.8% | 49.3% | 45.0% | 35.8% |
+| Delay spread between cell sizes, ps (budget) | 2 | 1.59 | 2.15 | 2.29 | 1.38 |
+| Model against transistors, full-code power, dB (model) | at most 0.5 | 0.042 | 0.058 | 0.0003 | 0.019 |
+| INL of the I axis, 10 mismatch samples, LSB (model) | at most 0.5 | 0.076 | | | |
+| ACLR of a 1 Msymbol/s QPSK signal, dB (model, printed) | | 53.2 | 52.9 | 53.1 | 53.2 |
+| ACLR with the transistors' AM-AM and AM-PM, dB (model, printed) | | 53.2 | 52.8 | 51.3 | 53.3 |
 
 Every row of the specification is met at every corner, and the AM-PM stretch goal of 1 degree
-at tt is met too. Efficiency at ss_hot is 12.44% at 8.5 ohm, 12.25% at 8.0 ohm and 12.01% at
-7.5 ohm (the ends of "about 8 ohms", `signoff sim` on copies of the harness). Ten fixed-seed
-mismatch samples with every slice drawn on its own (the runs of `make mismatch`, outside CI) give AM-PM at ss_cold from 2.47 to 2.99 degrees, efficiency at ss_hot from
-12.30% to 12.52% and the model within 0.041 to 0.043 dB of the transistors on the same draw. The
-margin targets still missed are listed with their best figures in `signoff/pending`: 12.5%
-efficiency at 8.0 ohm, 12% at 7.5 ohm in every sample, 13% and 5.5 dBm at ss_hot. The gate
-routes from the drivers are still estimates. The datasheet gives the full figures, the supply
-split and the mismatch runs; the design notes give every attempt.
+at tt is met too. Drawing the selectors and drivers cost 0.17 point of efficiency at ss_hot
+(12.44% before, with estimated wire loads) and moved AM-PM at ss_cold from 2.36 to 2.05 degrees;
+at 8.0 ohm the efficiency at ss_hot is 12.08% and at 7.5 ohm 11.85% (the ends of "about 8
+ohms", `signoff sim` on copies of the harness). Ten fixed-seed mismatch samples of fullcode at
+ss_hot with every slice drawn on its own (outside CI) hold 12.16% to 12.36%. The delay spread
+between cells is past its 2 ps budget at ss_hot and ss_cold: bi1 and bq1, whose second slice is
+stacked under the first and joins it on a column, run 2 to 6 ps off the other cells, which is
+drvrow's own delay row, open in `signoff/pending`. The other open items there are the margin
+targets still missed (12.5% at 8.0 ohm, 12% at 7.5 ohm in every sample, 13% and 5.5 dBm at
+ss_hot), the logic's routes to drvrow, which stay estimates, and a buffer for the sign lines,
+which the drawn row loads with about 0.3 pF each. The datasheet gives the full figures and the
+drawn core; the design notes give every attempt.
 
 The code logic passes its own bench (0 failed checks, 0 unknown outputs after reset) and routes
 through the kit's stock OpenROAD flow at the benches' 7.65 ns clock with 3.034 ns of setup slack
-and 0.275 ns of hold slack. All four planted faults are caught: a shorted pull-down rsil (switch
+and 0.275 ns of hold slack. All five planted faults are caught: a shorted pull-down rsil (switch
 ratio 2.97 to 4.14), a carray unit on its neighbour's route (carray's LVS), bi2 drawn with three
-units (INL 0.84 to 0.87 LSB) and Q's unary cells allocated from u0 (280007 failed checks).
+units (INL 0.84 to 0.89 LSB), Q's unary cells allocated from u0 (280007 failed checks) and u3
+typed on the I axis in drvrow's script (drvrow's LVS).
 
 ## Set-up and use
 
@@ -96,9 +103,12 @@ at ss_hot, on the netlist that `make slices` writes into build/slices, in which 
 the selectors, drivers and switch row is an instance of its own. `make flow` runs the code logic
 through the stock OpenROAD flow into build/flow, and `make plots` (which needs matplotlib)
 redraws the datasheet figures from a sign-off run. `.ci/run` installs what CI needs and calls
-`make test`. Its run on commit 33fba00 (2026-12-21), which the table above quotes, took
-14.5 minutes (868 s) on 8 cores in a fresh clone with an empty HOME, and 64 CPU minutes in all
-(the `times` line that it prints), so a 2-core machine would need about 35 minutes of CI's 120.
+`make test`. Its run on commit e9b4384 (2026-12-21), which the table above quotes, took
+29.9 minutes (1794 s) on 8 cores in a fresh clone with an empty HOME, and 109 CPU minutes in
+all (the `times` line that it prints), above the 100 CPU minutes aimed at: the drawn driver row
+adds its own configuration (its delay bench ran 230 s at each of three corners side by side, on
+Magic's extraction of the row) and a larger whole-circuit netlist. A 2-core machine would need
+about an hour of CI's 120 minutes.
 
 ## Layout of the repository
 

@@ -1289,10 +1289,15 @@ pulse width at ss_hot, %                         49.3     48.5 to 50.6    0.67
 supply of the selectors and drivers, mW          11.30    11.29 to 11.32  0.007
 ===============================================  =======  ==============  =======
 
-Efficiency at ss_hot holds 12% in every sample at 8.5 ohm. The runs of record of AM-PM at
-ss_cold and of the model at ss_hot were not repeated on the drawn row: the model's run was
-stopped when its drive transient was found to measure the negative cells before the drawn
-sign lines settle (Failures of the driver row), and neither was run again in this round.
+Efficiency at ss_hot holds 12% in every sample at 8.5 ohm. ``signoff sim -j 8
+build/slices/dubscpa.toml ampm --corner ss_cold --samples 10`` on the same netlist (10.9 min of
+wall time) gives AM-PM at ss_cold of 2.04 degrees nominal and 1.55 to 3.39 over the ten seeds
+(sigma 0.53), where the row before the driver row was drawn gave 2.47 to 2.99: seed 7 passes
+3 degrees, so the margin target of 3 degrees in every sample is missed on the drawn row. The
+phase of code 3, which bi1 and bq1 make with bi2 and bq2, spreads 122.9 to 125.2 degrees
+(sigma 0.71, against 0.41 before). The model's run of record at ss_hot was stopped when its
+drive transient was found to measure the negative cells before the drawn sign lines settle
+(Failures of the driver row), and was not run again in this round.
 
 Crossings
 ---------

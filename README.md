@@ -62,13 +62,14 @@ Every row of the specification is met at every corner, and the AM-PM stretch goa
 at tt is met too. Drawing the selectors and drivers cost 0.17 point of efficiency at ss_hot
 (12.44% before, with estimated wire loads) and moved AM-PM at ss_cold from 2.36 to 2.05 degrees;
 at 8.0 ohm the efficiency at ss_hot is 12.08% and at 7.5 ohm 11.85% (the ends of "about 8
-ohms", `signoff sim` on copies of the harness). Ten fixed-seed mismatch samples of fullcode at
-ss_hot with every slice drawn on its own (outside CI) hold 12.16% to 12.36%. The delay spread
+ohms", `signoff sim` on copies of the harness). Ten fixed-seed mismatch samples with every
+slice drawn on its own (outside CI) hold efficiency at ss_hot at 12.16% to 12.36%, and give
+AM-PM at ss_cold from 1.55 to 3.39 degrees, one sample past the 3 degree margin target. The delay spread
 between cells is past its 2 ps budget at ss_hot and ss_cold: bi1 and bq1, whose second slice is
 stacked under the first and joins it on a column, run 2 to 6 ps off the other cells, which is
 drvrow's own delay row, open in `signoff/pending`. The other open items there are the margin
 targets still missed (12.5% at 8.0 ohm, 12% at 7.5 ohm in every sample, 13% and 5.5 dBm at
-ss_hot), the logic's routes to drvrow, which stay estimates, and a buffer for the sign lines,
+ss_hot, 3 degrees of AM-PM at ss_cold in every sample), the logic's routes to drvrow, which stay estimates, and a buffer for the sign lines,
 which the drawn row loads with about 0.3 pF each. The datasheet gives the full figures and the
 drawn core; the design notes give every attempt.
 

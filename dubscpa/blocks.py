@@ -22,7 +22,6 @@ HARNESS = BENCHES / "harness.spice"
 # in place of the transistor benches' seven moved the diagonal by at most 0.033 dB and
 # 0.05 degree at tt, and its bow by at most 0.007 LSB.
 STEP_LEVELS = (3, 8, 16, 31)
-
 STEP_HOLD = 6
 
 
@@ -225,10 +224,9 @@ def control_lines(vdd, axes, steps, stop):
     # the drivers against forced gates, output high (selectors idle) and low
     lines += ["alter vx dc = 0.5", f"dc vstate {gate[0]} {gate[1]} {gate[2]}",
               f"wrdata driver_up.txt {gate_sense}"]
-    selectors = [f"rsel_{k}" for k in cells]
-    lines += resistors(selectors, SHORT)
+    lines += resistors([f"rsel_{k}" for k in cells], SHORT)
     lines += [f"dc vstate {gate[0]} {gate[1]} {gate[2]}", f"wrdata driver_down.txt {gate_sense}"]
-    lines += resistors(selectors, OPEN)
+    lines += resistors([f"rsel_{k}" for k in cells], OPEN)
     for i, state in enumerate(CAP_GATE):
         for j, level in enumerate(CAP_OUTPUT):
             lines += [f"alter vstate dc = {state}", f"alter vx dc = {level}",

@@ -155,35 +155,47 @@ than a third of the period) and the charge of the switch drains, rsil bodies and
 Mismatch
 --------
 
-Ten fixed seeds at the corner that bounds each row, outside CI, on the netlist in which every
-slice of the selectors, drivers and switch row is an instance of its own, as silicon draws it
-(``make mismatch``; design notes, Mismatch runs of record). The match presents 8.5 ohm unless
-stated.
+Ten fixed seeds (1 to 10) at the corner that bounds each row, outside CI, on the drawn driver
+row (commit 68c14f7; the commits after it change only the model's code, the pending list and the
+documents) and on the netlist in which every slice of the selectors, drivers and switch row is an
+instance of its own, as silicon draws it (``make mismatch``; design notes, Mismatch runs of
+record). The match presents 8.5 ohm. The nominal phase of code 3 was not recorded on this run.
 
-==============================================  =========  ======  ================  ========
-Figure                                          Nominal    Mean    Range             Sigma
-==============================================  =========  ======  ================  ========
-AM-PM at ss_cold, codes 3 to 31, degrees        2.36       2.65    2.47 to 2.99      0.16
-phase of code 3 at ss_cold, degrees             163.93     163.8   163.4 to 164.5    0.41
-phase of code 31 at ss_cold, degrees            166.29     166.3   165.9 to 166.6    0.21
-efficiency at ss_hot, %                         12.44      12.42   12.30 to 12.52    0.067
-output power at ss_hot, dBm                     5.44       5.44    5.38 to 5.48      0.029
-supply power at ss_hot, mW                      28.14      28.13   28.07 to 28.18    0.033
-pulse width at ss_hot, %                        48.8       49.0    48.6 to 49.5      0.30
-efficiency at ss_hot, match at 7.5 ohm, %       12.01      11.99   11.87 to 12.09    0.064
-output power at ss_hot, match at 7.5 ohm, dBm   5.36       5.36    5.30 to 5.40      0.029
-model against transistors at ss_hot, dB         0.043      0.042   0.041 to 0.043    0.0006
-supply power at tt, mW                          36.42      36.41   36.36 to 36.45    0.031
-switch conductance ratio at ss_cold             1.387      1.391   1.388 to 1.395    0.0023
-==============================================  =========  ======  ================  ========
+==============================================  =========  ================  ========
+Figure                                          Nominal    Range             Sigma
+==============================================  =========  ================  ========
+AM-PM at ss_cold, codes 3 to 31, degrees        2.04       1.55 to 3.39      0.53
+phase of code 3 at ss_cold, degrees             .          122.9 to 125.2    0.71
+efficiency at ss_hot, %                         12.27      12.16 to 12.36    0.064
+output power at ss_hot, dBm                     5.48       5.43 to 5.52      0.029
+pulse width at ss_hot, %                        49.3       48.5 to 50.6      0.67
+selector and driver supply at ss_hot, mW        11.30      11.29 to 11.32    0.007
+==============================================  =========  ================  ========
 
-Every sample holds the specification's rows. AM-PM at ss_cold stays within 3 degrees in every
-sample, with 0.01 degree to spare in the worst. With the match at 7.5 ohm six samples of ten fall
-below 12% at ss_hot, which the specification's rows do not cover but the design's own margin
-target does (``signoff/pending``). With the devices of more than one slice drawn once a cell
-(m={S}, the benches' nominal netlist) the same seeds give AM-PM from 1.87 to 4.68 degrees and
-efficiency from 12.21% to 12.76%, because that netlist draws the width and length terms of a
-whole cell once.
+Efficiency at ss_hot holds 12% in every sample. AM-PM at ss_cold fails 3 degrees in one sample of
+ten (3.39 degrees, seed 7). The AM-PM row is set at the corners, not under mismatch, so no row of
+the specification is missed; the design's own margin target of 3 degrees in every sample is
+(``signoff/pending``). bi1 and bq1, which make code 3 with bi2 and bq2, set the spread (design
+notes, Mismatch runs of record and Driver row).
+
+The model's agreement, efficiency with the match at 7.5 ohm, supply power at tt and the switch
+ratio were not run under mismatch on the drawn driver row. On the design before it was drawn,
+on the same kind of netlist and seeds, they gave:
+
+==============================================  =========  ================  ========
+Figure, design before the driver row was drawn  Nominal    Range             Sigma
+==============================================  =========  ================  ========
+efficiency at ss_hot, match at 7.5 ohm, %       12.01      11.87 to 12.09    0.064
+model against transistors at ss_hot, dB         0.043      0.041 to 0.043    0.0006
+supply power at tt, mW                          36.42      36.36 to 36.45    0.031
+switch conductance ratio at ss_cold             1.387      1.388 to 1.395    0.0023
+==============================================  =========  ================  ========
+
+On the drawn driver row the nominal efficiency at ss_hot with the match at 7.5 ohm is 11.85%, so
+that margin target is missed before any sample is drawn (``signoff/pending``). On the design
+before the driver row was drawn, the m={S} netlist (the benches' nominal netlist, which draws the
+width and length terms of a whole cell once) gave AM-PM from 1.87 to 4.68 degrees and efficiency
+from 12.21% to 12.76% on the same seeds.
 
 Model
 -----
@@ -246,8 +258,8 @@ VDD, VSS          TopMetal2  both ends of the row (VDD is VDD_DRV)
 ================  =========  ======================================================
 
 All three pass the kit's KLayout DRC and signoff's LVS (``signoff run`` on signoff/carray.toml,
-swrow.toml and drvrow.toml). carray holds each cell's capacitance to within 0.18% of its weight
-at three corners and 0.29% over ten mismatch seeds; swrow holds its pull-up and pull-down
+swrow.toml and drvrow.toml). carray holds each cell's capacitance to within 0.20% of its weight
+at three corners and 0.37% over ten mismatch seeds; swrow holds its pull-up and pull-down
 within 12% at tt, ss_cold and ff_cold. In drvrow the ten cells other than bi1 and bq1 agree in
 their delay from the LO pin to the driver output within 0.9 ps on each LO line; bi1 and bq1,
 whose stacked second slice joins on a column, are 2 to 6 ps off (design notes, Driver row).

@@ -174,9 +174,9 @@ selector and driver supply at ss_hot, mW        11.30      11.29 to 11.32    0.0
 
 Efficiency at ss_hot holds 12% in every sample. AM-PM at ss_cold fails 3 degrees in one sample of
 ten (3.39 degrees, seed 7). The AM-PM row is set at the corners, not under mismatch, so no row of
-the specification is missed; the design's own margin target of 3 degrees in every sample is
-(``signoff/pending``). bi1 and bq1, which make code 3 with bi2 and bq2, set the spread (design
-notes, Mismatch runs of record and Driver row).
+the specification is missed, but the design's own margin target of 3 degrees in every sample is
+missed (``signoff/pending``). bi1 and bq1, which make code 3 with bi2 and bq2, set the spread
+(design notes, Mismatch runs of record and Driver row).
 
 The model's agreement, efficiency with the match at 7.5 ohm, supply power at tt and the switch
 ratio were not run under mismatch on the drawn driver row. On the design before it was drawn,
@@ -191,11 +191,10 @@ supply power at tt, mW                          36.42      36.36 to 36.45    0.0
 switch conductance ratio at ss_cold             1.387      1.388 to 1.395    0.0023
 ==============================================  =========  ================  ========
 
-On the drawn driver row the nominal efficiency at ss_hot with the match at 7.5 ohm is 11.85%, so
-that margin target is missed before any sample is drawn (``signoff/pending``). On the design
-before the driver row was drawn, the m={S} netlist (the benches' nominal netlist, which draws the
-width and length terms of a whole cell once) gave AM-PM from 1.87 to 4.68 degrees and efficiency
-from 12.21% to 12.76% on the same seeds.
+On the drawn driver row the nominal efficiency at 7.5 ohm is already 11.85% (Performance). On
+the design before the driver row was drawn, the m={S} netlist (the benches' nominal netlist,
+which draws the width and length terms of a whole cell once) gave AM-PM from 1.87 to 4.68
+degrees and efficiency from 12.21% to 12.76% on the same seeds.
 
 Model
 -----

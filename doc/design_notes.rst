@@ -1591,4 +1591,8 @@ at each of three corners side by side, on Magic's flat extraction of the row, 37
 The whole-circuit benches simulate drvrow's merged extraction (344 devices, against 22 and 6
 unit devices with m for each of the 26 instances of the schematic); how much of the rise from
 64 CPU minutes comes from each was not measured bench by bench. It is above the 100 CPU minutes
-aimed at, and a 2-core machine would need about an hour.
+aimed at, and a 2-core machine would need about an hour. The CI run on commit 54e1553, whose
+design and benches are those of e9b4384 (it changed the datasheet alone), took 2334 s on 8 cores
+and 150 CPU minutes, with the same worst-corner figures and the same signoff results; why it
+took 41 CPU minutes more was not looked into. At that figure a 2-core machine would need about
+75 minutes.

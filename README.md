@@ -108,8 +108,10 @@ redraws the datasheet figures from a sign-off run. `.ci/run` installs what CI ne
 29.9 minutes (1794 s) on 8 cores in a fresh clone with an empty HOME, and 109 CPU minutes in
 all (the `times` line that it prints), above the 100 CPU minutes aimed at: the drawn driver row
 adds its own configuration (its delay bench ran 230 s at each of three corners side by side, on
-Magic's extraction of the row) and a larger whole-circuit netlist. A 2-core machine would need
-about an hour of CI's 120 minutes.
+Magic's extraction of the row) and a larger whole-circuit netlist. The run on commit 54e1553
+(2026-12-22), whose design and benches are those of e9b4384 and whose worst-corner figures are
+the table's, took 38.9 minutes (2334 s) and 150 CPU minutes; the cause of the difference was
+not looked into. A 2-core machine would need about 75 minutes of CI's 120 at the higher figure.
 
 ## Layout of the repository
 

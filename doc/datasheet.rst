@@ -257,7 +257,9 @@ VDD, VSS          TopMetal2  both ends of the row (VDD is VDD_DRV)
 ================  =========  ======================================================
 
 All three pass the kit's KLayout DRC and signoff's LVS (``signoff run`` on signoff/carray.toml,
-swrow.toml and drvrow.toml). carray holds each cell's capacitance to within 0.20% of its weight
+swrow.toml and drvrow.toml). That deck reports none of the wide-line space rows (M1.e, M1.f,
+Mn.e, Mn.f and TM2.bR); all three hold them in ``tests/test_layout.py``, which checks them
+from the kit's own rule values. carray holds each cell's capacitance to within 0.20% of its weight
 at three corners and 0.37% over ten mismatch seeds; swrow holds its pull-up and pull-down
 within 12% at tt, ss_cold and ff_cold. In drvrow the ten cells other than bi1 and bq1 agree in
 their delay from the LO pin to the driver output within 0.9 ps on each LO line; bi1 and bq1,

@@ -866,7 +866,13 @@ swrow
    carries as 0.0125 and 0.031 ohm lumped (a twelfth, for current spread evenly along a row fed
    from both ends). The single VDD strip of the previous drawing was 0.38 ohm end to end, fed
    from one end. Every slice has its own tap stacks, so the tap resistance is exactly
-   proportional to 1/S. The supply bars and tap stacks sit beside the drain bars, not over them,
+   proportional to 1/S. Each slice takes its output up to the output bus on a 3 um stack, and
+   each cell's pin stack down from the bus to its bp_k pin on Metal3 is 2.4 um wide a slice. In
+   the 8-slice cells the pin stack stops 0.25 um short of the two slice stacks that it does not
+   join, since both are wide lines on Metal3 to Metal5 (Mn.e: 0.24 um beside a line wider than
+   0.39 um over a run of more than 1 um); this takes 0.04 um off each end and no cut. The kit's
+   deck, as the sign-off runs it, reports no wide-line row, so ``tests/test_layout.py`` checks
+   them on all three blocks. The supply bars and tap stacks sit beside the drain bars, not over them,
    and the sources take Metal2 only over the top of each finger (the generator's ``viadrn 0``),
    because Metal2 along a finger couples each source stripe to both of its drain neighbours.
 
@@ -1544,6 +1550,7 @@ crsw_shorted_pulldown_resistor        switch_g_ratio          2.97 to 4.14 over 
 carray_unit_on_neighbour_route        carray's LVS            netlists do not match
 carray_bi2_three_units                inl                     0.84 to 0.87 LSB over the 10 samples
 code_logic_q_unary_from_u0            logic_bench             280007 failed checks
+swrow_pin_stack_beside_slice_stack    swrow's Mn.e (pytest)   12 each on M3.e, M4.e and M5.e
 ====================================  ======================  ===================================
 
 bi2 with three units is drawn in both the placement table and the schematic, so carray's LVS

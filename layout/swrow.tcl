@@ -273,6 +273,14 @@ foreach {name units k} $cells {
     # the pin's stack down to Metal3 grows with the cell, so its resistance scales as 1/S;
     # TopVia1 wants 0.42 um of TopMetal1 around it, so that layer stops short of the edge
     set pin_half [expr {1.2 * $units}]
+    # both it and each slice's output stack are wide lines on Metal3 to Metal5, so where it does
+    # not join a slice's stack it stops 0.25 um short of it (Mn.e: 0.24 um beside a line wider
+    # than 0.39 um over a run of more than 1 um); in an 8-slice cell this takes 0.04 um off each
+    # end and leaves the number of cuts as it was
+    for {set s 0} {$s < $units} {incr s} {
+        set gap [expr {$x_mid - $pin_half - ($x_cell + $s * $pitch + $out_x + 1.5)}]
+        if {$gap > 0 && $gap < 0.25} { set pin_half [expr {$pin_half - (0.25 - $gap)}] }
+    }
     foreach layer {via3 via4} {
         rect $layer [expr {$x_mid - $pin_half}] [expr {$row_top - 2.6}] [expr {$x_mid + $pin_half}] $row_top
     }

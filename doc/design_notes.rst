@@ -203,6 +203,14 @@ Weaker edge for the pulse start
    tt and 35% at ss_hot and the output power by 0.9 dB, because that edge also sets where the
    stretched pulse starts. It was not kept.
 
+Wide-line space at swrow's pin stacks
+   Each 8-slice cell's pin stack ended 0.21 um from the output stack of the slice outside it at
+   both ends, on Metal3 to Metal5 over a 1.6 um run, where Mn.e asks 0.24 um beside a line wider
+   than 0.39 um: 12 places a layer. The kit's deck, as the sign-off runs it, does not report the
+   wide-line rows, so both swrow's and drvrow's configurations passed it. The stack now stops
+   0.25 um short of a slice stack that it does not join (Drawn core, swrow), and
+   ``tests/test_layout.py`` checks the wide-line rows on all three blocks.
+
 Efficiency attempts
 -------------------
 
@@ -872,8 +880,8 @@ swrow
    join, since both are wide lines on Metal3 to Metal5 (Mn.e: 0.24 um beside a line wider than
    0.39 um over a run of more than 1 um); this takes 0.04 um off each end and no cut. The kit's
    deck, as the sign-off runs it, reports no wide-line row, so ``tests/test_layout.py`` checks
-   them on all three blocks. The supply bars and tap stacks sit beside the drain bars, not over them,
-   and the sources take Metal2 only over the top of each finger (the generator's ``viadrn 0``),
+   them on all three blocks. The supply bars and tap stacks sit beside the drain bars, not over
+   them, and the sources take Metal2 only over the top of each finger (the generator's ``viadrn 0``),
    because Metal2 along a finger couples each source stripe to both of its drain neighbours.
 
    The switching nets carry 1.66 pF of wiring (dp 0.56, dn 0.45, gates 0.46, outputs 0.19 pF),
@@ -1601,7 +1609,6 @@ unit devices with m for each of the 26 instances of the schematic); how much of 
 aimed at, and a 2-core machine would need about an hour. The CI run on commit 54e1553, whose
 design and benches are those of e9b4384 (it changed the datasheet alone), took 2334 s on 8 cores
 and 150 CPU minutes, with the same worst-corner figures and the same signoff results; why it
-took 41 CPU minutes more was not looked into. The CI run on commit b91f4b4, with swrow's pin
-stacks moved clear of its slice stacks, took 2275 s and 144 CPU minutes, with the same
+took 41 CPU minutes more was not looked into. The CI run on commit b91f4b4 took 2275 s and 144 CPU minutes, with the same
 worst-corner figures and signoff results. At 150 CPU minutes a 2-core machine would need about
 75 minutes.

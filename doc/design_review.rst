@@ -8,7 +8,8 @@ review of the plan added findings 12 to 14, which were also worked by hand and n
 by the reviewers. Where a finding is not covered yet, the table says so, and the open item
 stands in ``signoff/pending``. Five later reviews follow the first table: one of the first whole
 circuit, one of the changes that it led to, one of the drawn core, one of the margin round and
-one of the plan change that followed it.
+one of the plan change that followed it. A check of the drawn core's layout rules beyond the
+sign-off's DRC comes last.
 
 .. list-table::
    :header-rows: 1
@@ -503,3 +504,29 @@ plan, the design notes, pa_core and the leaf schematics; nothing was simulated.
        80 ps late, and as drawn they are still 2 to 6 ps off (drvrow's delay row, pending).
      - tests/test_slices.py; the nominal comparison in the design notes; drvrow's LVS and its
        delay row.
+
+Layout rules beyond the sign-off's DRC
+--------------------------------------
+
+The drawn core of commit f1b70c7 was checked from a clean checkout against the kit's layout
+rules, outside the sign-off, whose KLayout deck does not report the wide-line space rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - swrow's pin stack of each 8-slice cell ends 0.21 um from a slice's output stack at both
+       ends, on Metal3 to Metal5 over a 1.6 um run: 12 places a layer on M3.e, M4.e and M5.e
+       (0.24 um beside a line wider than 0.39 um), seen in both swrow's and drvrow's
+       configurations.
+     - high
+     - The pin stack stops 0.25 um short of a slice stack that it does not join, 0.04 um off each
+       end with the same number of cuts (design notes, Drawn core, swrow).
+     - tests/test_layout.py: M1.e, M1.f, Mn.e, Mn.f and TM2.bR on carray, swrow and drvrow, and
+       the planted swrow_pin_stack_beside_slice_stack found at the 12 places a layer.

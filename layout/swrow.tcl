@@ -21,6 +21,8 @@ set riser_w 0.8
 set foot_w 1.2
 set link_w 1.0
 set feed_w 0.6
+# each slice's output stack up to the output bus
+set out_stack_w 3.0
 set source_via_h 0.85
 
 source [file join [file dirname [info script]] floorplan.tcl]
@@ -258,7 +260,7 @@ foreach {name units k} $cells {
         # output strap across both resistor heads, with a stack up to the output bus
         rect metal1 [expr {$x0 + $xrp - $head}] [expr {$out_y - 0.1}] [expr {$x0 + $xrn + $head}] [expr {$out_y + 0.4}]
         foreach layer {via1 via2 via3 via4 via5} {
-            rect $layer [expr {$x0 + $out_x - 1.5}] [expr {$out_y + 0.4}] [expr {$x0 + $out_x + 1.5}] [expr {$out_y + 2.0}]
+            rect $layer [expr {$x0 + $out_x - $out_stack_w / 2.0}] [expr {$out_y + 0.4}] [expr {$x0 + $out_x + $out_stack_w / 2.0}] [expr {$out_y + 2.0}]
         }
     }
 
@@ -276,9 +278,10 @@ foreach {name units k} $cells {
     # both it and each slice's output stack are wide lines on Metal3 to Metal5, so where it does
     # not join a slice's stack it stops 0.25 um short of it (Mn.e: 0.24 um beside a line wider
     # than 0.39 um over a run of more than 1 um); in an 8-slice cell this takes 0.04 um off each
-    # end and leaves the number of cuts as it was
+    # end and leaves the number of cuts as it was. The cell is symmetric about its pin, so the
+    # west end's gap stands for both ends.
     for {set s 0} {$s < $units} {incr s} {
-        set gap [expr {$x_mid - $pin_half - ($x_cell + $s * $pitch + $out_x + 1.5)}]
+        set gap [expr {$x_mid - $pin_half - ($x_cell + $s * $pitch + $out_x + $out_stack_w / 2.0)}]
         if {$gap > 0 && $gap < 0.25} { set pin_half [expr {$pin_half - (0.25 - $gap)}] }
     }
     foreach layer {via3 via4} {

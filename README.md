@@ -78,19 +78,19 @@ through the kit's stock OpenROAD flow at the benches' 7.65 ns clock with 3.034 n
 and 0.275 ns of hold slack. All five planted faults are caught: a shorted pull-down rsil (switch
 ratio 2.97 to 4.14), a carray unit on its neighbour's route (carray's LVS), bi2 drawn with three
 units (INL 0.84 to 0.89 LSB), Q's unary cells allocated from u0 (280007 failed checks) and u3
-typed on the I axis in drvrow's script (drvrow's LVS). The kit's KLayout deck, as the sign-off runs it, reports
-none of the wide-line space rows (M1.e, M1.f, Mn.e, Mn.f and TM2.bR): `tests/test_layout.py` checks
-them on carray, swrow and drvrow, which hold all of them, and finds the planted swrow pin stack
-0.21 um from its slice stacks (12 places on each of M3.e, M4.e and M5.e; CI run on commit
-b91f4b4).
+typed on the I axis in drvrow's script (drvrow's LVS). The kit's KLayout deck, as the sign-off
+runs it, reports none of the wide-line space rows (M1.e, M1.f, Mn.e, Mn.f and TM2.bR):
+`tests/test_layout.py` checks them on carray, swrow and drvrow, which hold all of them, and finds
+the planted swrow pin stack 0.21 um from its slice stacks (12 places on each of M3.e, M4.e and
+M5.e; CI run on commit b91f4b4).
 
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Yosys, Magic, netgen,
 KLayout, Verilator, Icarus Verilog, OpenROAD with the kit's OpenROAD-flow-scripts platform under
-`FLOW_HOME`, python3 with numpy, pytest and the klayout module, and `signoff`, the project's sign-off command. Only a last line of
-SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+`FLOW_HOME`, python3 with numpy, pytest and the klayout module, and `signoff`, the project's
+sign-off command. Only a last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`.
 
 ```
 make sim     # full-code transient at tt: output power, efficiency and phase
@@ -115,9 +115,8 @@ adds its own configuration (its delay bench ran 230 s at each of three corners s
 Magic's extraction of the row) and a larger whole-circuit netlist. The run on commit 54e1553
 (2026-12-22), whose design and benches are those of e9b4384 and whose worst-corner figures are
 the table's, took 38.9 minutes (2334 s) and 150 CPU minutes; the cause of the difference was
-not looked into. The run on commit b91f4b4 (2026-12-24), which moved swrow's pin stacks clear of
-its slice stacks, gave the same worst-corner figures in 37.9 minutes (2275 s) and 144 CPU
-minutes. A 2-core machine would need about 75 minutes of CI's 120 at the higher figure.
+not looked into. The run on commit b91f4b4 (2026-12-24) gave the same worst-corner figures in
+37.9 minutes (2275 s) and 144 CPU minutes. A 2-core machine would need about 75 minutes of CI's 120 at the higher figure.
 
 ## Layout of the repository
 

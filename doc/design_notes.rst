@@ -1609,6 +1609,6 @@ unit devices with m for each of the 26 instances of the schematic); how much of 
 aimed at, and a 2-core machine would need about an hour. The CI run on commit 54e1553, whose
 design and benches are those of e9b4384 (it changed the datasheet alone), took 2334 s on 8 cores
 and 150 CPU minutes, with the same worst-corner figures and the same signoff results; why it
-took 41 CPU minutes more was not looked into. The CI run on commit b91f4b4 took 2275 s and 144 CPU minutes, with the same
-worst-corner figures and signoff results. At 150 CPU minutes a 2-core machine would need about
-75 minutes.
+took 41 CPU minutes more was not looked into. The CI runs on commits b91f4b4 and 8cbbbdd took 2275 s and 144 CPU minutes, and
+2406 s and 152 CPU minutes, with the same worst-corner figures and signoff results. At 152 CPU
+minutes a 2-core machine would need about 76 minutes.

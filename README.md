@@ -115,8 +115,10 @@ adds its own configuration (its delay bench ran 230 s at each of three corners s
 Magic's extraction of the row) and a larger whole-circuit netlist. The run on commit 54e1553
 (2026-12-22), whose design and benches are those of e9b4384 and whose worst-corner figures are
 the table's, took 38.9 minutes (2334 s) and 150 CPU minutes; the cause of the difference was
-not looked into. The run on commit b91f4b4 (2026-12-24) gave the same worst-corner figures in
-37.9 minutes (2275 s) and 144 CPU minutes. A 2-core machine would need about 75 minutes of CI's 120 at the higher figure.
+not looked into. The runs on commits b91f4b4 and 8cbbbdd (2026-12-24) gave the same
+worst-corner figures in 37.9 minutes (2275 s) and 144 CPU minutes, and in 40.1 minutes (2406 s)
+and 152 CPU minutes. A 2-core machine would need about 76 minutes of CI's 120 at the highest
+figure.
 
 ## Layout of the repository
 
